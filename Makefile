@@ -1,0 +1,40 @@
+# aitsizer
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/ota_mmzcc.toml
+
+.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest signoff clean
+
+ota: layout netlist rebuilt-views signoff
+
+test: pytest layout netlist rebuilt-views guard-ring pending signoff
+
+# schematics from sizes; the committed copies live under designs/
+cells:
+	$(PYTHON) -m aitsizer cells
+
+# a fresh copy under build/, which signoff compares with the committed one
+rebuilt-views:
+	$(PYTHON) -m aitsizer cells --out build/designs
+
+layout:
+	$(PYTHON) -m aitsizer layout
+
+netlist:
+	$(PYTHON) -m aitsizer netlist
+
+guard-ring: layout
+	$(PYTHON) -m aitsizer guard-ring
+
+pending:
+	$(PYTHON) -m aitsizer pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+
+clean:
+	rm -rf build

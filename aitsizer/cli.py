@@ -1,0 +1,85 @@
+"""Command line"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from aitsizer.kit import KitError, check_kit
+
+SPEC = Path("signoff/ota_mmzcc.limits.toml")
+GENERATOR = "python -m aitsizer cells"
+
+
+def spec_kit(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("kit", "")
+
+
+def step_cells(args):
+    from aitsizer.designs import CELL_NAMES, PORTS, instances, load_sizes
+    from aitsizer.views.xschem import write_schematic
+    for cell in args.cells or CELL_NAMES:
+        path = Path(args.out) / cell / f"{cell}.sch"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_schematic(path, cell, PORTS[cell], instances(cell, load_sizes(cell)), GENERATOR)
+        print(f"schematic: {path}")
+    return 0
+
+
+def step_layout(args):
+    from aitsizer.designs import CELL_NAMES, load_sizes
+    from aitsizer.layout.cells import write_gds
+    for cell in args.cells or CELL_NAMES:
+        path = Path(args.out) / f"{cell}.gds"
+        box = write_gds(cell, path, size=load_sizes(cell))
+        print(f"layout: {path} {box.width():.2f} x {box.height():.2f} um")
+    return 0
+
+
+def step_netlist(args):
+    from aitsizer.designs import CELL_NAMES
+    from aitsizer.views.xschem import netlist
+    for cell in args.cells or CELL_NAMES:
+        source = Path("designs") / cell / f"{cell}.sch"
+        target = Path(args.out) / f"{cell}.spice"
+        netlist(source, target)
+        print(f"netlist: {target}")
+    return 0
+
+
+def step_guard_ring(args):
+    from aitsizer.checks import guard_ring
+    files = args.cells or sorted(str(path) for path in Path("build/gds").glob("*.gds"))
+    return guard_ring.main(files)
+
+
+def step_pending(args):
+    from aitsizer.checks import pending
+    return pending.main(args.cells)
+
+
+STEPS = {
+    "cells": (step_cells, "designs", "write each cell's xschem schematic from its sizes"),
+    "layout": (step_layout, "build/gds", "draw each cell's GDS"),
+    "netlist": (step_netlist, "build/netlist", "netlist each schematic with xschem"),
+    "guard-ring": (step_guard_ring, "", "check the n-tap ring of every input well"),
+    "pending": (step_pending, "", "fail when a pending row covers a met row"),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aitsizer")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("cells", nargs="*", help="cells or files; all when none is given")
+    parser.add_argument("--out", help="output folder")
+    parser.add_argument("--kit", help="process kit (default: the specification's)")
+    args = parser.parse_args(argv)
+    function, default_out, _ = STEPS[args.step]
+    args.out = args.out or default_out
+    try:
+        check_kit(args.kit or spec_kit(SPEC))
+    except (KitError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return function(args)

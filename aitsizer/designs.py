@@ -1,0 +1,62 @@
+"""Cells of the project and their schematics"""
+
+import json
+from pathlib import Path
+
+from aitsizer.layout.cells import MimSize, PairSize
+
+DESIGNS = Path("designs")
+
+PORTS = {
+    "bd_pair": [("S", "inout"), ("DA", "inout"), ("DB", "inout"), ("G", "in"),
+                ("BA", "in"), ("BB", "in")],
+    "cmim": [("TOP", "inout"), ("BOT", "inout")],
+}
+
+
+def load_sizes(cell, root=Path(".")):
+    path = root / DESIGNS / cell / "sizes.json"
+    data = json.loads(path.read_text())
+    if data.get("cell") != cell:
+        raise ValueError(f"{path} is not the size file of {cell}")
+    if cell == "bd_pair":
+        return PairSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
+    if cell == "cmim":
+        return MimSize(float(data["width"]), float(data["length"]))
+    raise ValueError(f"no cell named {cell}")
+
+
+def _fet(name, model, drain, gate, source, bulk, width, length, fingers):
+    return {
+        "symbol": f"sky130_fd_pr/{model}.sym",
+        "name": name,
+        "pins": {"D": drain, "G": gate, "S": source, "B": bulk},
+        "params": {"L": length, "W": round(width, 6), "nf": fingers, "mult": 1,
+                   "model": model, "spiceprefix": "X"},
+    }
+
+
+def instances(cell, size):
+    if cell == "bd_pair":
+        size.check()
+        model = "pfet_01v8_lvt"
+        fw, nf, length = size.finger_width, size.fingers, size.length
+        # one dummy at each end of every island: four in the A wells, two in the B well
+        return [
+            _fet("MA", model, "DA", "G", "S", "BA", fw * nf, length, nf),
+            _fet("MB", model, "DB", "G", "S", "BB", fw * nf, length, nf),
+            _fet("MDUMA", model, "S", "S", "S", "BA", fw * 4, length, 4),
+            _fet("MDUMB", model, "S", "S", "S", "BB", fw * 2, length, 2),
+        ]
+    if cell == "cmim":
+        return [{
+            "symbol": "sky130_fd_pr/cap_mim_m3_1.sym",
+            "name": "C1",
+            "pins": {"c0": "TOP", "c1": "BOT"},
+            "params": {"W": size.width, "L": size.length, "MF": 1,
+                       "model": "cap_mim_m3_1", "spiceprefix": "X"},
+        }]
+    raise ValueError(f"no cell named {cell}")
+
+
+CELL_NAMES = tuple(PORTS)

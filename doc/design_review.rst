@@ -1,0 +1,113 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan and of the second
+review of the plan, with the fix that the project took and the test or run that
+covers each. "Not yet" names the part that will cover a finding once it is built;
+each such part has its ``unbuilt:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Table sweeps that ``alter`` an instance's L keep the old model bin and exit 0
+       (pfet_01v8_lvt at ss, 0 C: ID 62 % low).
+     - high
+     - One instance per (L, finger width), or ``alterparam`` with ``reset``, in one
+       model load per corner.
+     - Not yet: the table tests compare a point at each L, one across a bin edge,
+       with a fresh single-device deck (``unbuilt:tables_pfet_01v8_lvt``).
+   * - 2
+     - A fixed gate bias leaves the bulk-driven pair no headroom (source node spread
+       of 0.29 V between sf and fs; DC gain 38.9 dB).
+     - high
+     - Pair gates driven from a replica at the pair's current density; VSD of tail
+       and pair of at least 4 UT are sizing constraints at every corner and VCM end.
+     - Not yet: the sizer's headroom table and the operating points of the bias
+       chain (``unbuilt:sizer``).
+   * - 3
+     - An auxiliary nfet driven from the input has no operating point at VCM 0.1 V.
+     - high
+     - Auxiliary gates sit on first-stage nodes X and Y, never on INP or INN.
+     - Not yet: the schematic's operating point at VCM 0.1 and 0.4 V at every corner
+       (``unbuilt:schematic_ota_mmzcc``).
+   * - 4
+     - Diode-fed bias mirrors break the current budget at fs_70c (2.43 uA) or starve
+       the tail at sf_0c.
+     - high
+     - Bias chain sized first at sf_0c and fs_70c, VDS of every mirror output at
+       least 4 UT and every diode's gate inside the rails.
+     - Not yet: supply_current and gbw at every corner, and the bias chain alone at
+       sf_0c and fs_70c in the sizer's tests (``unbuilt:sizer``).
+   * - 5
+     - Tables without a finger-width axis, and lookups at half width, fail for narrow
+       devices.
+     - high
+     - Finger width is a table axis, none below 0.42 um. Sizes are (finger width,
+       count, L), and the layout primitives refuse a finger under 0.42 um.
+     - Partly: ``tests/test_primitives.py`` refuses a 0.41 um finger. Not yet: the
+       four lookup rows (``unbuilt:bench_lookups``).
+   * - 6
+     - The area budget did not hold the offset stretch row (3.53 mV from the pair
+       alone at 250 um2 a device).
+     - medium
+     - About 1170 um2 of pair gate and 810 um2 of load gate; the sizer holds the
+       offset row as a constraint and prints its area.
+     - Not yet: the offset_sigma row and the sizer's area report
+       (``unbuilt:bench_offset``, ``unbuilt:sizer``).
+   * - 7
+     - A met row can be put back on the pending list while CI stays green.
+     - medium
+     - ``signoff/met`` lists rows met once, and ``make test`` fails when a pending
+       row covers one.
+     - ``tests/test_pending.py`` re-adds a met row four ways, each of which fails,
+       and ``make pending`` runs in ``make test``.
+   * - 8
+     - The datasheet could read a failed or partial sign-off run.
+     - medium
+     - The datasheet reads only a report whose verdict is PASS or OPEN, and every
+       ``signoff sim`` call has its own ``--out``.
+     - Not yet: a datasheet test on a FAIL report and on a missing report
+       (``unbuilt:datasheet_ota_mmzcc``).
+   * - 9
+     - ``lookups`` divides by zero on dummies.
+     - medium
+     - Only devices that the sizer looked up are checked, and devices whose source
+       and drain share a net are dropped.
+     - Not yet: a lookups test on a netlist with a dummy (``unbuilt:bench_lookups``).
+       The bd_pair dummies already have source and drain on one net.
+   * - 10
+     - The LEF was built after the sign-off run that checks it.
+     - medium
+     - LEF and Verilog-A are built before ``make signoff``; the datasheet after it.
+     - Not yet: CI on a clean clone once the LEF exists (``unbuilt:lef_ota_mmzcc``).
+   * - R2.1
+     - No binding row runs under mismatch, though the gain rests on a small
+       cross-coupled nfet whose gm falls about 35 % at 3 sigma (gain 39.9 dB in the
+       second review's estimate).
+     - high
+     - openloop and loop run over 30 fixed-seed mismatch samples at tt and at the
+       worst gain corners, with the binding limits on every sample.
+     - Not yet: ``unbuilt:mismatch_binding_rows``, after the openloop and loop
+       benches.
+   * - R2.2
+     - The output level of the dc_gain measurement is not defined, so the bench
+       and the sizer can measure at different levels (output pfet VSD 100 mV at
+       70 C, VCM 0.4 V in the follower).
+     - high
+     - openloop, predict and the sizer take the DC point in unity-gain feedback
+       with OUT at VCM, and break the loop for AC only.
+     - Not yet: ``unbuilt:bench_openloop`` carries the rule.
+   * - R2.3
+     - The MIM corner study ran only the shortest bench, while high Cc threatens
+       GBW (openloop) and low Cc threatens phase margin (loop).
+     - high
+     - Both openloop and loop run at every crossing, at all their VCM values, on the
+       extracted netlist.
+     - Not yet: ``unbuilt:corner_crossing_study`` carries the rule.

@@ -1,0 +1,110 @@
+"""Primitive and cell geometry"""
+
+import klayout.db as db
+import pytest
+
+from aitsizer.kit import LAYERS
+from aitsizer.layout.cells import MimSize, PairSize, bd_pair, cmim
+from aitsizer.layout.draw import DBU, Canvas, nm
+from aitsizer.layout.primitives import mos_row
+
+SIZES = [PairSize(4.0, 4, 1.0), PairSize(0.42, 8, 0.35), PairSize(2.5, 4, 4.0)]
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def draw(function, size):
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = function(layout, size=size)
+    return layout, cell
+
+
+def enclosure_gap(inner, outer, margin):
+    """Parts of inner grown by margin that fall outside outer"""
+    return inner.sized(nm(margin)) - outer
+
+
+@pytest.mark.parametrize("size", SIZES, ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
+def test_gate_area_per_finger(size):
+    print(f"bd_pair {size}: gate area per finger")
+    layout, cell = draw(bd_pair, size)
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    fingers = list(gates.each())
+    # two devices and a dummy at each end of three islands
+    assert len(fingers) == 2 * size.fingers + 6
+    expected = size.finger_width * size.length
+    for polygon in fingers:
+        assert polygon.area() * DBU * DBU == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("size", SIZES, ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
+def test_implant_enclosures(size):
+    print(f"bd_pair {size}: psdm, nsdm, lvtn and npc enclosures")
+    layout, cell = draw(bd_pair, size)
+    diff = region(layout, cell, "diff")
+    tap = region(layout, cell, "tap")
+    poly = region(layout, cell, "poly")
+    licon = region(layout, cell, "licon")
+    assert enclosure_gap(diff, region(layout, cell, "psdm"), 0.125).is_empty()
+    assert enclosure_gap(tap, region(layout, cell, "nsdm"), 0.125).is_empty()
+    gates = poly & diff
+    assert enclosure_gap(gates, region(layout, cell, "lvtn"), 0.18).is_empty()
+    poly_contacts = (licon & poly) - diff - tap
+    assert not poly_contacts.is_empty()
+    assert enclosure_gap(poly_contacts, region(layout, cell, "npc"), 0.1).is_empty()
+    # the implants never overlap
+    assert (region(layout, cell, "psdm") & region(layout, cell, "nsdm")).is_empty()
+
+
+def test_enclosure_test_sees_a_short_implant():
+    print("an implant drawn 0.1 um past the diffusion is caught")
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = Canvas(layout, "short")
+    canvas.rect("diff", 0, 0, 1, 1)
+    canvas.rect("psdm", -0.1, -0.1, 1.1, 1.1)
+    diff = region(layout, canvas.cell, "diff")
+    assert not enclosure_gap(diff, region(layout, canvas.cell, "psdm"), 0.125).is_empty()
+
+
+def test_wells_keep_their_spacing():
+    print("bd_pair: three n-wells, 1.27 um apart")
+    layout, cell = draw(bd_pair, PairSize())
+    wells = sorted(region(layout, cell, "nwell").each(), key=lambda p: p.bbox().left)
+    assert len(wells) == 3
+    for left, right in zip(wells, wells[1:]):
+        assert (right.bbox().left - left.bbox().right) * DBU >= 1.27 - 1e-9
+
+
+@pytest.mark.parametrize("width,length", [(30.0, 30.0), (10.0, 12.5)])
+def test_mim_area(width, length):
+    print(f"cmim {width} x {length}: capm area")
+    layout, cell = draw(cmim, MimSize(width, length))
+    capm = region(layout, cell, "capm")
+    assert capm.area() * DBU * DBU == pytest.approx(width * length, rel=1e-9)
+    assert enclosure_gap(capm, region(layout, cell, "met3"), 0.14).is_empty()
+    via3 = region(layout, cell, "via3")
+    assert not via3.is_empty()
+    assert enclosure_gap(via3, capm, 0.14).is_empty()
+
+
+@pytest.mark.parametrize("kind,width,length", [
+    ("pfet", 0.41, 1.0), ("pfet", 1.0, 0.3), ("nfet", 1.0, 0.1), ("nmos", 1.0, 1.0),
+    ("pfet", 1.0025, 1.0)])
+def test_device_limits(kind, width, length):
+    print(f"{kind} W {width} L {length} is refused")
+    layout = db.Layout()
+    with pytest.raises(ValueError):
+        mos_row(Canvas(layout, "x"), kind, width, length, ["active"])
+
+
+def test_pair_needs_four_fingers():
+    print("bd_pair with 6 fingers is refused")
+    with pytest.raises(ValueError):
+        draw(bd_pair, PairSize(4.0, 6, 1.0))
