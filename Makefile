@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ota_mmzcc.toml
 
-.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest signoff clean
+.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff clean
 
 ota: layout netlist rebuilt-views signoff
 
-test: pytest layout netlist rebuilt-views guard-ring pending signoff
+test: pytest layout netlist rebuilt-views guard-ring pending sweep signoff
 
 # schematics from sizes; the committed copies live under designs/
 cells:
@@ -32,6 +32,10 @@ pending:
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+# primitives at the sizes that the sizer may pick, through drc, lvs and pex
+sweep:
+	bash tests/sweep_sizes.sh
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

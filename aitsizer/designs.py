@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from aitsizer.layout.cells import MimSize, PairSize
+from aitsizer.layout.cells import FetSize, MimSize, PairSize
 
 DESIGNS = Path("designs")
 
@@ -11,6 +11,7 @@ PORTS = {
     "bd_pair": [("S", "inout"), ("DA", "inout"), ("DB", "inout"), ("G", "in"),
                 ("BA", "in"), ("BB", "in")],
     "cmim": [("TOP", "inout"), ("BOT", "inout")],
+    "nfet_unit": [("D", "inout"), ("G", "in"), ("S", "inout"), ("B", "inout")],
 }
 
 
@@ -23,6 +24,8 @@ def load_sizes(cell, root=Path(".")):
         return PairSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     if cell == "cmim":
         return MimSize(float(data["width"]), float(data["length"]))
+    if cell == "nfet_unit":
+        return FetSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     raise ValueError(f"no cell named {cell}")
 
 
@@ -47,6 +50,14 @@ def instances(cell, size):
             _fet("MB", model, "DB", "G", "S", "BB", fw * nf, length, nf),
             _fet("MDUMA", model, "S", "S", "S", "BA", fw * 4, length, 4),
             _fet("MDUMB", model, "S", "S", "S", "BB", fw * 2, length, 2),
+        ]
+    if cell == "nfet_unit":
+        size.check()
+        model = "nfet_01v8_lvt"
+        fw, nf, length = size.finger_width, size.fingers, size.length
+        return [
+            _fet("MN", model, "D", "G", "S", "B", fw * nf, length, nf),
+            _fet("MDUM", model, "S", "S", "S", "B", fw * 2, length, 2),
         ]
     if cell == "cmim":
         return [{

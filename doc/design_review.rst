@@ -103,7 +103,11 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - openloop, predict and the sizer take the DC point in unity-gain feedback
        with OUT at VCM, and break the loop for AC only.
-     - Not yet: ``unbuilt:bench_openloop`` carries the rule.
+     - The case holds, and is larger than estimated. A lone pfet_01v8_lvt (W 10 um
+       in 2 fingers, L 4 um, tt, 70 C) set to 450 nA at VSD 0.25 V has gds/ID of
+       0.20 /V there and 3.54 /V at VSD 0.10 V (run:
+       ``python tests/cases/review_case2_output_pfet.py``). Not yet: the bench,
+       ``unbuilt:bench_openloop`` carries the rule.
    * - R2.3
      - The MIM corner study ran only the shortest bench, while high Cc threatens
        GBW (openloop) and low Cc threatens phase margin (loop).

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from aitsizer.kit import LAYERS
-from aitsizer.layout.cells import MimSize, PairSize, bd_pair, cmim
+from aitsizer.layout.cells import FetSize, MimSize, PairSize, bd_pair, cmim, nfet_unit
 from aitsizer.layout.draw import DBU, Canvas, nm
 from aitsizer.layout.primitives import mos_row
 
@@ -60,6 +60,27 @@ def test_implant_enclosures(size):
     assert enclosure_gap(poly_contacts, region(layout, cell, "npc"), 0.1).is_empty()
     # the implants never overlap
     assert (region(layout, cell, "psdm") & region(layout, cell, "nsdm")).is_empty()
+
+
+@pytest.mark.parametrize("size", [FetSize(2.0, 4, 1.0), FetSize(0.42, 2, 0.15), FetSize(5.0, 2, 8.0)],
+                         ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
+def test_nfet_unit_geometry(size):
+    print(f"nfet_unit {size}: gate area, nsdm, psdm, lvtn and npc, no n-well")
+    layout, cell = draw(nfet_unit, size)
+    diff = region(layout, cell, "diff")
+    tap = region(layout, cell, "tap")
+    poly = region(layout, cell, "poly")
+    gates = poly & diff
+    fingers = list(gates.each())
+    assert len(fingers) == size.fingers + 2
+    for polygon in fingers:
+        assert polygon.area() * DBU * DBU == pytest.approx(size.finger_width * size.length, rel=1e-9)
+    assert enclosure_gap(diff, region(layout, cell, "nsdm"), 0.125).is_empty()
+    assert enclosure_gap(tap, region(layout, cell, "psdm"), 0.125).is_empty()
+    assert enclosure_gap(gates, region(layout, cell, "lvtn"), 0.18).is_empty()
+    poly_contacts = (region(layout, cell, "licon") & poly) - diff - tap
+    assert enclosure_gap(poly_contacts, region(layout, cell, "npc"), 0.1).is_empty()
+    assert region(layout, cell, "nwell").is_empty()
 
 
 def test_enclosure_test_sees_a_short_implant():

@@ -6,8 +6,7 @@ import klayout.db as db
 
 from aitsizer.kit import RULES
 from aitsizer.layout.draw import DBU, Canvas, snap, via1
-from aitsizer.layout.primitives import (METAL1_STRIP, RING_METAL, TAP_WIDTH,
-                                        mim_cap, mos_row, tap_ring)
+from aitsizer.layout.primitives import RING_METAL, TAP_WIDTH, mim_cap, mos_row, tap_ring
 
 # Clearances inside a well island: diffusion to the ring's tap, top and bottom
 RING_SIDE = 0.40
@@ -47,6 +46,88 @@ def column_nets(active, drain):
     return nets
 
 
+@dataclass
+class FetSize:
+    finger_width: float = 2.0
+    fingers: int = 2
+    length: float = 1.0
+
+    def check(self):
+        if self.fingers < 2 or self.fingers % 2:
+            raise ValueError(f"nfet_unit needs an even finger count, not {self.fingers}")
+
+
+@dataclass
+class Plan:
+    """Vertical plan shared by the islands of a cell, in um from the diffusion's bottom"""
+
+    bus_y: dict
+    inner_bottom: float
+    inner_top: float
+
+    @classmethod
+    def below(cls, finger_width, nets):
+        bus_y = {net: FIRST_BUS - index * BUS_PITCH for index, net in enumerate(nets)}
+        lowest_metal = min(bus_y.values()) - 0.16
+        inset = (TAP_WIDTH - RING_METAL) / 2
+        inner_bottom = snap(lowest_metal - RULES["met1_space"] - inset - 0.06)
+        return cls(bus_y, inner_bottom, finger_width + RING_TOP)
+
+    @property
+    def ring_bottom_y(self):
+        return self.inner_bottom - TAP_WIDTH / 2
+
+    @property
+    def ring_top_y(self):
+        return self.inner_top + TAP_WIDTH / 2
+
+
+def island(canvas, kind, size, active, x_left, plan, drain, bulk_y):
+    """One device with a dummy at each end, closed by its own tap ring.
+
+    A pfet island sits in an n-well of its own. Source and drain columns drop to
+    the buses of the plan, the gates rise to a via row at gate_y, and the ring is
+    tapped up to met2 at bulk_y. Returns the outer box (the well's for a pfet) and
+    the gate row's y.
+    """
+    r = RULES
+    well_margin = r["nwell_tap"] if kind == "pfet" else 0.0
+    x_diff = x_left + well_margin + TAP_WIDTH + RING_SIDE
+    row = mos_row(canvas, kind, size.finger_width, size.length, island_roles(active), x0=x_diff)
+    inner = (row.diff[0] - RING_SIDE, plan.inner_bottom, row.diff[2] + RING_SIDE, plan.inner_top)
+    outer = tap_ring(canvas, "n" if kind == "pfet" else "p", inner)
+    if kind == "pfet":
+        grow = r["nwell_tap"]
+        outer = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        canvas.rect("nwell", *outer)
+
+    # source and drain columns down to their buses
+    for (x1, y1, x2, y2), net in zip(row.column_metal, column_nets(active, drain)):
+        target = plan.bus_y[net]
+        canvas.rect("met1", x1, target - 0.16, x2, y1)
+        via1(canvas, (x1 + x2) / 2, target)
+
+    # gates up to the gate bus
+    low, high = row.gate_bar
+    gate_y = (low + high) / 2
+    for gx1, gx2 in row.active:
+        via1(canvas, (gx1 + gx2) / 2, gate_y)
+
+    # ring up to its bulk bus
+    ring_x1 = inner[0] - TAP_WIDTH
+    span = inner[2] - inner[0] + 2 * TAP_WIDTH
+    for fraction in (0.25, 0.5, 0.75):
+        via1(canvas, snap(ring_x1 + span * fraction), bulk_y)
+    return outer, gate_y
+
+
+def buses(canvas, left, right, rows):
+    """met2 buses across the cell, each labelled as a port at its left end"""
+    for net, y in rows:
+        canvas.rect("met2", left, y - BUS / 2, right, y + BUS / 2)
+        canvas.port("met2", net, left, y - BUS / 2, left + BUS, y + BUS / 2)
+
+
 def bd_pair(layout, size=PairSize(), name="bd_pair"):
     """Common-centroid bulk-driven pfet_01v8_lvt pair, A B B A over three well islands.
 
@@ -55,62 +136,31 @@ def bd_pair(layout, size=PairSize(), name="bd_pair"):
     """
     size.check()
     canvas = Canvas(layout, name)
-    r = RULES
-    width = size.finger_width
+    plan = Plan.below(size.finger_width, ["S", "DA", "DB"])
+    bulk_y = {"A": plan.ring_bottom_y, "B": plan.ring_top_y}
     islands = [("A", size.fingers // 2), ("B", size.fingers), ("A", size.fingers // 2)]
-
-    # vertical plan shared by every island
-    bus_y = {"S": FIRST_BUS, "DA": FIRST_BUS - BUS_PITCH, "DB": FIRST_BUS - 2 * BUS_PITCH}
-    lowest_metal = min(bus_y.values()) - 0.16
-    inset = (TAP_WIDTH - RING_METAL) / 2
-    inner_bottom = snap(lowest_metal - r["met1_space"] - inset - 0.06)
-    inner_top = width + RING_TOP
-    bulk_y = {"A": inner_bottom - TAP_WIDTH / 2, "B": inner_top + TAP_WIDTH / 2}
 
     x_well = 0.0
     wells = []
-    gate_y = None
     for device, active in islands:
-        roles = island_roles(active)
-        margin = r["nwell_tap"] + TAP_WIDTH + RING_SIDE
-        x_diff = x_well + margin
-        row = mos_row(canvas, "pfet", width, size.length, roles, x0=x_diff, y0=0.0)
-        inner = (row.diff[0] - RING_SIDE, inner_bottom, row.diff[2] + RING_SIDE, inner_top)
-        outer = tap_ring(canvas, "n", inner)
-        grow = r["nwell_tap"]
-        well = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-        canvas.rect("nwell", *well)
+        well, gate_y = island(canvas, "pfet", size, active, x_well, plan, "D" + device, bulk_y[device])
         wells.append(well)
+        x_well = well[2] + RULES["nwell_space"]
 
-        # source and drain columns down to their buses
-        drain = "D" + device
-        for (x1, y1, x2, y2), net in zip(row.column_metal, column_nets(active, drain)):
-            cx = (x1 + x2) / 2
-            target = bus_y[net]
-            canvas.rect("met1", x1, target - 0.16, x2, y1)
-            via1(canvas, cx, target)
+    buses(canvas, wells[0][0], wells[-1][2],
+          [("S", plan.bus_y["S"]), ("DA", plan.bus_y["DA"]), ("DB", plan.bus_y["DB"]),
+           ("G", gate_y), ("BA", bulk_y["A"]), ("BB", bulk_y["B"])])
+    return canvas.cell
 
-        # gates up to the G bus
-        low, high = row.gate_bar
-        gate_y = (low + high) / 2
-        for gx1, gx2 in row.active:
-            via1(canvas, (gx1 + gx2) / 2, gate_y)
 
-        # bulk: the ring's top (B) or bottom (A) side to its bus
-        y = bulk_y[device]
-        span = outer[2] - outer[0]
-        for fraction in (0.25, 0.5, 0.75):
-            via1(canvas, snap(outer[0] + span * fraction), y)
-        x_well = well[2] + r["nwell_space"]
-
-    # buses across the cell, labelled at the left end
-    left = wells[0][0]
-    right = wells[-1][2]
-    buses = [("S", bus_y["S"]), ("DA", bus_y["DA"]), ("DB", bus_y["DB"]), ("G", gate_y),
-             ("BA", bulk_y["A"]), ("BB", bulk_y["B"])]
-    for net, y in buses:
-        canvas.rect("met2", left, y - BUS / 2, right, y + BUS / 2)
-        canvas.port("met2", net, left, y - BUS / 2, left + BUS, y + BUS / 2)
+def nfet_unit(layout, size=FetSize(), name="nfet_unit"):
+    """One nfet_01v8_lvt with end dummies inside a p-tap ring: D G S B"""
+    size.check()
+    canvas = Canvas(layout, name)
+    plan = Plan.below(size.finger_width, ["S", "D"])
+    outer, gate_y = island(canvas, "nfet", size, size.fingers, 0.0, plan, "D", plan.ring_bottom_y)
+    buses(canvas, outer[0], outer[2],
+          [("D", plan.bus_y["D"]), ("G", gate_y), ("S", plan.bus_y["S"]), ("B", plan.ring_bottom_y)])
     return canvas.cell
 
 
@@ -127,7 +177,7 @@ def cmim(layout, size=MimSize(), name="cmim"):
     return canvas.cell
 
 
-CELLS = {"bd_pair": bd_pair, "cmim": cmim}
+CELLS = {"bd_pair": bd_pair, "cmim": cmim, "nfet_unit": nfet_unit}
 
 
 def write_gds(name, path, **sizes):

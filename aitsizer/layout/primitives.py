@@ -131,10 +131,12 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
     runs = _runs(roles, "active")
     row.gate_bar = None
     for first, last in runs:
-        bar_x1 = row.gates[first][0]
-        bar_x2 = row.gates[last][1]
-        canvas.rect("poly", bar_x1, head_low, bar_x2, head_high)
         centres = [(row.gates[i][0] + row.gates[i][1]) / 2 for i in range(first, last + 1)]
+        # widen the bar past the end contacts when the gates are narrower than a licon
+        reach = licon / 2 + r["poly_licon"]
+        bar_x1 = min(row.gates[first][0], centres[0] - reach)
+        bar_x2 = max(row.gates[last][1], centres[-1] + reach)
+        canvas.rect("poly", bar_x1, head_low, bar_x2, head_high)
         for cx in centres:
             _poly_contact(canvas, cx, (head_low + head_high) / 2, npc=False)
             canvas.rect("mcon", cx - mcon / 2, (head_low + head_high) / 2 - mcon / 2,
