@@ -134,5 +134,10 @@ RULES = {
     "pfet_l_min": 0.35,
 }
 
-# MIM capacitance density of cap_mim_m3_1, fF/um2 (area term only)
+# cap_mim_m3_1 at tt: area and perimeter terms
 MIM_DENSITY_FF_UM2 = 2.0
+MIM_PERIMETER_FF_UM = 0.15
+
+
+def mim_capacitance_ff(width, length):
+    return MIM_DENSITY_FF_UM2 * width * length + MIM_PERIMETER_FF_UM * 2 * (width + length)

@@ -1,0 +1,37 @@
+"""MIM capacitance against the kit's model"""
+
+import subprocess
+
+import pytest
+
+from aitsizer.kit import combined_library, mim_capacitance_ff
+
+DECK = """* cap_mim_m3_1 capacitance
+.lib {library} tt
+v1 top 0 dc 0 ac 1
+xc top 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length} MF=1
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let farad = -imag(i(v1)) / (2 * pi * 1e6)
+print farad
+.endc
+.end
+"""
+
+
+def simulate(folder, width, length):
+    deck = folder / "mim.sp"
+    deck.write_text(DECK.format(library=combined_library(), width=width, length=length))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("farad")]
+    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
+    return float(lines[0].split("=")[1]) * 1e15
+
+
+@pytest.mark.parametrize("width,length", [(30.0, 30.0), (10.0, 10.0), (5.0, 40.0)])
+def test_mim_capacitance(tmp_path, width, length):
+    simulated = simulate(tmp_path, width, length)
+    estimate = mim_capacitance_ff(width, length)
+    print(f"cap_mim_m3_1 {width} x {length} um: ngspice {simulated:.1f} fF, estimate {estimate:.1f} fF")
+    assert estimate == pytest.approx(simulated, rel=0.02)
