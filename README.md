@@ -20,8 +20,9 @@ with multipath Miller zero-cancellation compensation. Its specification is
 
 Smaller steps are make targets too: `make layout` (GDS into `build/gds/`),
 `make netlist` (xschem netlists into `build/netlist/`), `make cells` (rewrites the
-committed schematics from `designs/*/sizes.json`), `make guard-ring` and
-`make signoff`.
+committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
+(the primitives at more sizes through DRC, LVS and extraction) and
+`make signoff`. The cells are described in `doc/cells.md`.
 
 ## Sign-off
 

@@ -1,0 +1,98 @@
+# Central cells
+
+The first cells of ota_mmzcc are drawn in KLayout's Python API from the project's
+own primitives in `aitsizer/layout/`. Each cell's size comes from its
+`designs/CELL/sizes.json`, which also feeds the generated xschem schematic, so the
+layout and the schematic can't drift apart. You rebuild both with:
+
+```
+make cells     # schematics from sizes.json (committed)
+make layout    # GDS into build/gds/
+make netlist   # xschem netlists into build/netlist/
+make signoff   # DRC, LVS, RC extraction and the rest of sign-off
+```
+
+## bd_pair
+
+The bulk-driven input pair: two pfet_01v8_lvt whose n-wells are the inputs. The
+devices are split A B B A over three n-well islands, so both have their centroid
+at the cell's centre. Each island holds one device with a dummy at each end of its
+row, and an n-tap ring on that device's bulk net closes the island. The dummies
+tie gate, source and drain to S, so LVS drops them as shorted devices.
+
+| port | metal | function |
+|---|---|---|
+| S | met2 | common source, to the tail |
+| DA | met2 | drain of device A |
+| DB | met2 | drain of device B |
+| G | met2 | gates of both devices |
+| BA | met2 | bulk (n-well) of device A, the first input |
+| BB | met2 | bulk (n-well) of device B, the second input |
+
+The ports are met2 buses that run across the whole cell, labelled at its left
+edge. Source and drain columns drop on met1 to their buses below the row; the
+gates meet in a poly bar above it and rise to the G bus.
+
+The provisional size is a finger width of 4 um, 4 fingers a side and L of 1 um,
+until the sizer gives one. The well islands cost area: at this size the cell is
+27.58 um by 8.03 um (221.47 um2) for 32 um2 of active gate and 24 um2 of dummy
+gate. The islands are 1.27 um apart (n-well spacing), and each adds 0.99 um left and
+right of its diffusion (0.40 um to the tap, a 0.41 um tap and 0.18 um of well
+past it).
+
+## cmim
+
+A cap_mim_m3_1 capacitor, provisionally 30 um by 30 um. The bottom plate is met3
+(port BOT, on a 2 um tab at the left) and the top plate is met4 (port TOP),
+reached through a via3 array on a 1 um pitch.
+
+The kit's model gives exactly 2.0 fF/um2 of area and 0.15 fF/um of perimeter at
+tt (1818 fF for 30 um by 30 um), which `tests/test_mim_model.py` compares with
+ngspice. RC extraction adds 78.3 fF from BOT to TOP on this cell (4.3 %), and the
+sizer must count it as part of Cc.
+
+## nfet_unit
+
+One nfet_01v8_lvt with a dummy at each end, closed by a p-tap ring on its bulk. It
+proves the nfet primitive and the p-tap ring through sign-off, and it is the unit
+from which the first-stage load will be built. Ports D, G, S and B are met2
+buses. The provisional size is a finger width of 2 um, 4 fingers and L of 1 um.
+
+## Primitives and rules
+
+The primitives keep these distances, which the tests in `tests/test_primitives.py`
+hold because neither deck checks every implant enclosure:
+
+| rule | value |
+|---|---|
+| nsdm or psdm past diffusion and tap | 0.125 um |
+| lvtn past the gate | 0.18 um |
+| npc past a poly contact | 0.1 um |
+| finger width | 0.42 um or more |
+| L | 0.35 um or more (pfet), 0.15 um or more (nfet) |
+| gate to gate, across a contact column | 0.30 um |
+| diffusion edge to a gate contact pad | 0.27 um |
+
+A pfet_01v8_lvt or nfet_01v8_lvt needs the lvtn layer, or LVS reads the plain
+device. A gate contact narrower than a licon is widened on the poly bar.
+
+`make sweep` draws both devices at four more sizes (finger widths from 0.42 um to
+5 um, L from 0.15 um to 8 um, listed in `tests/cases/size_sweep.txt`) and runs
+each through DRC, LVS and extraction. It is part of `make test`.
+
+## Sign-off figures
+
+From `make test` at the commit that added this page (signoff 1.6c, 8 cores):
+
+| cell | area (um2) | wiring capacitance (fF) |
+|---|---|---|
+| bd_pair | 221.47 | 63.98 |
+| cmim | 977.44 | 99.64 |
+| nfet_unit | 53.04 | 8.90 |
+
+| check | time (s) |
+|---|---|
+| drc | 3.2 |
+| lvs | 0.6 |
+| pex | 1.3 |
+| faults (2 planted) | 4.4 |
