@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from aitsizer.layout.cells import FetSize, MimSize, PairSize
+from aitsizer.layout.cells import FetSize, MimSize
 
 DESIGNS = Path("designs")
 
@@ -20,44 +20,41 @@ def load_sizes(cell, root=Path(".")):
     data = json.loads(path.read_text())
     if data.get("cell") != cell:
         raise ValueError(f"{path} is not the size file of {cell}")
-    if cell == "bd_pair":
-        return PairSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
+    if cell in ("bd_pair", "nfet_unit"):
+        return FetSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     if cell == "cmim":
         return MimSize(float(data["width"]), float(data["length"]))
-    if cell == "nfet_unit":
-        return FetSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     raise ValueError(f"no cell named {cell}")
 
 
-def _fet(name, model, drain, gate, source, bulk, width, length, fingers):
+def _fet(name, model, nets, size, fingers):
+    drain, gate, source, bulk = nets
     return {
         "symbol": f"sky130_fd_pr/{model}.sym",
         "name": name,
         "pins": {"D": drain, "G": gate, "S": source, "B": bulk},
-        "params": {"L": length, "W": round(width, 6), "nf": fingers, "mult": 1,
-                   "model": model, "spiceprefix": "X"},
+        "params": {"L": size.length, "W": round(size.finger_width * fingers, 6), "nf": fingers,
+                   "mult": 1, "model": model, "spiceprefix": "X"},
     }
 
 
 def instances(cell, size):
+    # one dummy at each end of every island, with gate, source and drain on S
     if cell == "bd_pair":
-        size.check()
+        size.check_fingers(4, cell)
         model = "pfet_01v8_lvt"
-        fw, nf, length = size.finger_width, size.fingers, size.length
-        # one dummy at each end of every island: four in the A wells, two in the B well
         return [
-            _fet("MA", model, "DA", "G", "S", "BA", fw * nf, length, nf),
-            _fet("MB", model, "DB", "G", "S", "BB", fw * nf, length, nf),
-            _fet("MDUMA", model, "S", "S", "S", "BA", fw * 4, length, 4),
-            _fet("MDUMB", model, "S", "S", "S", "BB", fw * 2, length, 2),
+            _fet("MA", model, ("DA", "G", "S", "BA"), size, size.fingers),
+            _fet("MB", model, ("DB", "G", "S", "BB"), size, size.fingers),
+            _fet("MDUMA", model, ("S", "S", "S", "BA"), size, 4),
+            _fet("MDUMB", model, ("S", "S", "S", "BB"), size, 2),
         ]
     if cell == "nfet_unit":
-        size.check()
+        size.check_fingers(2, cell)
         model = "nfet_01v8_lvt"
-        fw, nf, length = size.finger_width, size.fingers, size.length
         return [
-            _fet("MN", model, "D", "G", "S", "B", fw * nf, length, nf),
-            _fet("MDUM", model, "S", "S", "S", "B", fw * 2, length, 2),
+            _fet("MN", model, ("D", "G", "S", "B"), size, size.fingers),
+            _fet("MDUM", model, ("S", "S", "S", "B"), size, 2),
         ]
     if cell == "cmim":
         return [{

@@ -94,8 +94,10 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - openloop and loop run over 30 fixed-seed mismatch samples at tt and at the
        worst gain corners, with the binding limits on every sample.
-     - Not yet: ``unbuilt:mismatch_binding_rows``, after the openloop and loop
-       benches.
+     - The arithmetic holds: in weak inversion a 16.5 mV shift at 70 C scales the
+       device's current and gm by exp(-16.5 mV / (1.3 x 29.6 mV)) = 0.65, so r
+       falls from 0.45 to 0.29 and the boost from 5.2 dB to 3.0 dB. Not yet:
+       ``unbuilt:mismatch_binding_rows``, after the openloop and loop benches.
    * - R2.2
      - The output level of the dc_gain measurement is not defined, so the bench
        and the sizer can measure at different levels (output pfet VSD 100 mV at
@@ -114,4 +116,7 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - Both openloop and loop run at every crossing, at all their VCM values, on the
        extracted netlist.
-     - Not yet: ``unbuilt:corner_crossing_study`` carries the rule.
+     - The premise holds: cap_mim_m3_1 of 30 um by 30 um moves from 1818 fF at tt
+       to 1608 fF (ll, -11.6 %) and 2040 fF (hh, +12.2 %) in the kit's model
+       (run: ``pytest -s tests/test_mim_model.py``), so high Cc alone takes 11 %
+       off GBW. Not yet: ``unbuilt:corner_crossing_study`` carries the rule.

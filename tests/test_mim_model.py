@@ -7,7 +7,7 @@ import pytest
 from aitsizer.kit import combined_library, mim_capacitance_ff
 
 DECK = """* cap_mim_m3_1 capacitance
-.lib {library} tt
+.lib {library} {section}
 v1 top 0 dc 0 ac 1
 xc top 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length} MF=1
 .control
@@ -20,9 +20,9 @@ print farad
 """
 
 
-def simulate(folder, width, length):
+def simulate(folder, width, length, section="tt"):
     deck = folder / "mim.sp"
-    deck.write_text(DECK.format(library=combined_library(), width=width, length=length))
+    deck.write_text(DECK.format(library=combined_library(), section=section, width=width, length=length))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     lines = [line for line in result.stdout.splitlines() if line.startswith("farad")]
     assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
@@ -35,3 +35,13 @@ def test_mim_capacitance(tmp_path, width, length):
     estimate = mim_capacitance_ff(width, length)
     print(f"cap_mim_m3_1 {width} x {length} um: ngspice {simulated:.1f} fF, estimate {estimate:.1f} fF")
     assert estimate == pytest.approx(simulated, rel=0.02)
+
+
+def test_mim_cap_corners(tmp_path):
+    typical = simulate(tmp_path, 30.0, 30.0)
+    low = simulate(tmp_path, 30.0, 30.0, "ll")
+    high = simulate(tmp_path, 30.0, 30.0, "hh")
+    print(f"cap_mim_m3_1 30 x 30 um: ll {low:.1f} fF ({low / typical - 1:+.1%}), "
+          f"tt {typical:.1f} fF, hh {high:.1f} fF ({high / typical - 1:+.1%})")
+    assert 0.80 * typical < low < 0.95 * typical
+    assert 1.05 * typical < high < 1.20 * typical

@@ -4,11 +4,11 @@ import klayout.db as db
 import pytest
 
 from aitsizer.kit import LAYERS
-from aitsizer.layout.cells import FetSize, MimSize, PairSize, bd_pair, cmim, nfet_unit
+from aitsizer.layout.cells import FetSize, MimSize, bd_pair, cmim, nfet_unit
 from aitsizer.layout.draw import DBU, Canvas, nm
 from aitsizer.layout.primitives import mos_row
 
-SIZES = [PairSize(4.0, 4, 1.0), PairSize(0.42, 8, 0.35), PairSize(2.5, 4, 4.0)]
+SIZES = [FetSize(4.0, 4, 1.0), FetSize(0.42, 8, 0.35), FetSize(2.5, 4, 4.0)]
 
 
 def region(layout, cell, name):
@@ -96,7 +96,7 @@ def test_enclosure_test_sees_a_short_implant():
 
 def test_wells_keep_their_spacing():
     print("bd_pair: three n-wells, 1.27 um apart")
-    layout, cell = draw(bd_pair, PairSize())
+    layout, cell = draw(bd_pair, FetSize(4.0, 4, 1.0))
     wells = sorted(region(layout, cell, "nwell").each(), key=lambda p: p.bbox().left)
     assert len(wells) == 3
     for left, right in zip(wells, wells[1:]):
@@ -128,4 +128,4 @@ def test_device_limits(kind, width, length):
 def test_pair_needs_four_fingers():
     print("bd_pair with 6 fingers is refused")
     with pytest.raises(ValueError):
-        draw(bd_pair, PairSize(4.0, 6, 1.0))
+        draw(bd_pair, FetSize(4.0, 6, 1.0))

@@ -17,20 +17,21 @@ FIRST_BUS = -0.45
 
 
 @dataclass
-class PairSize:
-    finger_width: float = 4.0
-    fingers: int = 4
-    length: float = 1.0
+class FetSize:
+    finger_width: float
+    fingers: int
+    length: float
 
-    def check(self):
-        if self.fingers < 4 or self.fingers % 4:
-            raise ValueError(f"bd_pair needs a finger count that is a multiple of 4, not {self.fingers}")
+    def check_fingers(self, multiple, cell):
+        if self.fingers < multiple or self.fingers % multiple:
+            raise ValueError(f"{cell} needs a finger count that is a multiple of {multiple}, "
+                             f"not {self.fingers}")
 
 
 @dataclass
 class MimSize:
-    width: float = 30.0
-    length: float = 30.0
+    width: float
+    length: float
 
 
 def island_roles(active):
@@ -44,17 +45,6 @@ def column_nets(active, drain):
         nets.append(drain if index % 2 == 0 else "S")
     nets.append("S")
     return nets
-
-
-@dataclass
-class FetSize:
-    finger_width: float = 2.0
-    fingers: int = 2
-    length: float = 1.0
-
-    def check(self):
-        if self.fingers < 2 or self.fingers % 2:
-            raise ValueError(f"nfet_unit needs an even finger count, not {self.fingers}")
 
 
 @dataclass
@@ -128,13 +118,13 @@ def buses(canvas, left, right, rows):
         canvas.port("met2", net, left, y - BUS / 2, left + BUS, y + BUS / 2)
 
 
-def bd_pair(layout, size=PairSize(), name="bd_pair"):
+def bd_pair(layout, size, name="bd_pair"):
     """Common-centroid bulk-driven pfet_01v8_lvt pair, A B B A over three well islands.
 
     Each island is one n-well closed by an n-tap ring on that device's bulk. The
     ports are met2 buses that run across the cell: S DA DB G BA BB.
     """
-    size.check()
+    size.check_fingers(4, name)
     canvas = Canvas(layout, name)
     plan = Plan.below(size.finger_width, ["S", "DA", "DB"])
     bulk_y = {"A": plan.ring_bottom_y, "B": plan.ring_top_y}
@@ -153,9 +143,9 @@ def bd_pair(layout, size=PairSize(), name="bd_pair"):
     return canvas.cell
 
 
-def nfet_unit(layout, size=FetSize(), name="nfet_unit"):
+def nfet_unit(layout, size, name="nfet_unit"):
     """One nfet_01v8_lvt with end dummies inside a p-tap ring: D G S B"""
-    size.check()
+    size.check_fingers(2, name)
     canvas = Canvas(layout, name)
     plan = Plan.below(size.finger_width, ["S", "D"])
     outer, gate_y = island(canvas, "nfet", size, size.fingers, 0.0, plan, "D", plan.ring_bottom_y)
@@ -164,7 +154,7 @@ def nfet_unit(layout, size=FetSize(), name="nfet_unit"):
     return canvas.cell
 
 
-def cmim(layout, size=MimSize(), name="cmim"):
+def cmim(layout, size, name="cmim"):
     """cap_mim_m3_1 with TOP on met4 and BOT on a met3 tab at its left"""
     canvas = Canvas(layout, name)
     capm, bottom = mim_cap(canvas, size.width, size.length)
