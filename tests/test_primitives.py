@@ -129,3 +129,10 @@ def test_pair_needs_four_fingers():
     print("bd_pair with 6 fingers is refused")
     with pytest.raises(ValueError):
         draw(bd_pair, FetSize(4.0, 6, 1.0))
+
+
+def test_split_active_run_refused():
+    print("a row whose active gates are split by a dummy is refused")
+    layout = db.Layout()
+    with pytest.raises(ValueError, match="one run"):
+        mos_row(Canvas(layout, "x"), "pfet", 1.0, 1.0, ["dummy", "active", "dummy", "active", "dummy"])

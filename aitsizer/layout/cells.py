@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aitsizer.kit import RULES
-from aitsizer.layout.draw import DBU, Canvas, snap, via1
+from aitsizer.layout.draw import DBU, VIA1_REACH, Canvas, snap, via1
 from aitsizer.layout.primitives import RING_METAL, TAP_WIDTH, mim_cap, mos_row, tap_ring
 
 # Clearances inside a well island: diffusion to the ring's tap, top and bottom
@@ -58,7 +58,7 @@ class Plan:
     @classmethod
     def below(cls, finger_width, nets):
         bus_y = {net: FIRST_BUS - index * BUS_PITCH for index, net in enumerate(nets)}
-        lowest_metal = min(bus_y.values()) - 0.16
+        lowest_metal = min(bus_y.values()) - VIA1_REACH
         inset = (TAP_WIDTH - RING_METAL) / 2
         inner_bottom = snap(lowest_metal - RULES["met1_space"] - inset - 0.06)
         return cls(bus_y, inner_bottom, finger_width + RING_TOP)
@@ -94,7 +94,7 @@ def island(canvas, kind, size, active, x_left, plan, drain, bulk_y):
     # source and drain columns down to their buses
     for (x1, y1, x2, y2), net in zip(row.column_metal, column_nets(active, drain)):
         target = plan.bus_y[net]
-        canvas.rect("met1", x1, target - 0.16, x2, y1)
+        canvas.rect("met1", x1, target - VIA1_REACH, x2, y1)
         via1(canvas, (x1 + x2) / 2, target)
 
     # gates up to the gate bus

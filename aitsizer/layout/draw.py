@@ -1,12 +1,12 @@
 """Drawing helpers"""
 
-import math
-
 import klayout.db as db
 
 from aitsizer.kit import LAYERS, RULES
 
 DBU = 0.001
+# Half height of a via1 landing on a vertical met1 strip
+VIA1_REACH = RULES["via1"] / 2 + RULES["met1_via1_end"]
 
 
 def nm(value_um):
@@ -15,10 +15,6 @@ def nm(value_um):
 
 def snap(value_um, grid=RULES["grid"]):
     return round(round(value_um / grid) * grid, 6)
-
-
-def snap_up(value_um, grid=RULES["grid"]):
-    return round(math.ceil(round(value_um / grid, 6)) * grid, 6)
 
 
 class Canvas:

@@ -28,8 +28,6 @@ class MosRow:
     gates: list = field(default_factory=list)
     column_metal: list = field(default_factory=list)
     gate_bar: tuple = ()
-    bottom: float = 0.0
-    top: float = 0.0
 
     @property
     def active(self):
@@ -129,7 +127,8 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
 
     # poly bar over each run of active gates
     runs = _runs(roles, "active")
-    row.gate_bar = None
+    if len(runs) > 1:
+        raise ValueError("active gates must form one run between the dummies")
     for first, last in runs:
         centres = [(row.gates[i][0] + row.gates[i][1]) / 2 for i in range(first, last + 1)]
         # widen the bar past the end contacts when the gates are narrower than a licon
@@ -153,8 +152,6 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
                     centres[-1] + mcon / 2 + r["met1_mcon_end"], metal_high)
         row.gate_bar = (metal_low, metal_high)
 
-    row.bottom = foot_low if "dummy" in roles else y0 - endcap
-    row.top = head_high if "active" in roles else y0 + width + endcap
     return row
 
 
