@@ -96,3 +96,7 @@ From `make test` at the commit that added this page (signoff 1.6c, 8 cores):
 | lvs | 0.6 |
 | pex | 1.3 |
 | faults (2 planted) | 4.4 |
+
+On two cores (`taskset -c 0,1`), a whole `make signoff` took 11.4 s and a clean
+clone's `.ci/run` took 69 s, of which pytest took 28 s, mostly in the ngspice runs
+of the MIM model test.
