@@ -30,57 +30,38 @@ def enclosure_gap(inner, outer, margin):
     return inner.sized(nm(margin)) - outer
 
 
-@pytest.mark.parametrize("size", SIZES, ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
-def test_gate_area_per_finger(size):
-    print(f"bd_pair {size}: gate area per finger")
-    layout, cell = draw(bd_pair, size)
-    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
-    fingers = list(gates.each())
-    # two devices and a dummy at each end of three islands
-    assert len(fingers) == 2 * size.fingers + 6
-    expected = size.finger_width * size.length
-    for polygon in fingers:
-        assert polygon.area() * DBU * DBU == pytest.approx(expected, rel=1e-9)
+# cell, size, gates drawn, implant of the diffusion, implant of the tap
+CASES = [(bd_pair, size, 2 * size.fingers + 6, "psdm", "nsdm") for size in SIZES] + [
+    (nfet_unit, size, size.fingers + 2, "nsdm", "psdm")
+    for size in (FetSize(2.0, 4, 1.0), FetSize(0.42, 2, 0.15), FetSize(5.0, 2, 8.0))]
 
 
-@pytest.mark.parametrize("size", SIZES, ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
-def test_implant_enclosures(size):
-    print(f"bd_pair {size}: psdm, nsdm, lvtn and npc enclosures")
-    layout, cell = draw(bd_pair, size)
+@pytest.mark.parametrize("function,size,count,diff_implant,tap_implant", CASES,
+                         ids=lambda v: getattr(v, "__name__", None))
+def test_device_geometry(function, size, count, diff_implant, tap_implant):
+    print(f"{function.__name__} {size}: gate area per finger, implant, lvtn and npc enclosures")
+    layout, cell = draw(function, size)
     diff = region(layout, cell, "diff")
     tap = region(layout, cell, "tap")
     poly = region(layout, cell, "poly")
-    licon = region(layout, cell, "licon")
-    assert enclosure_gap(diff, region(layout, cell, "psdm"), 0.125).is_empty()
-    assert enclosure_gap(tap, region(layout, cell, "nsdm"), 0.125).is_empty()
-    gates = poly & diff
-    assert enclosure_gap(gates, region(layout, cell, "lvtn"), 0.18).is_empty()
-    poly_contacts = (licon & poly) - diff - tap
-    assert not poly_contacts.is_empty()
-    assert enclosure_gap(poly_contacts, region(layout, cell, "npc"), 0.1).is_empty()
-    # the implants never overlap
-    assert (region(layout, cell, "psdm") & region(layout, cell, "nsdm")).is_empty()
 
-
-@pytest.mark.parametrize("size", [FetSize(2.0, 4, 1.0), FetSize(0.42, 2, 0.15), FetSize(5.0, 2, 8.0)],
-                         ids=lambda s: f"w{s.finger_width}_n{s.fingers}_l{s.length}")
-def test_nfet_unit_geometry(size):
-    print(f"nfet_unit {size}: gate area, nsdm, psdm, lvtn and npc, no n-well")
-    layout, cell = draw(nfet_unit, size)
-    diff = region(layout, cell, "diff")
-    tap = region(layout, cell, "tap")
-    poly = region(layout, cell, "poly")
+    # every finger, dummies included, is finger width by L
     gates = poly & diff
     fingers = list(gates.each())
-    assert len(fingers) == size.fingers + 2
+    assert len(fingers) == count
     for polygon in fingers:
         assert polygon.area() * DBU * DBU == pytest.approx(size.finger_width * size.length, rel=1e-9)
-    assert enclosure_gap(diff, region(layout, cell, "nsdm"), 0.125).is_empty()
-    assert enclosure_gap(tap, region(layout, cell, "psdm"), 0.125).is_empty()
+
+    # enclosures that neither deck checks
+    assert enclosure_gap(diff, region(layout, cell, diff_implant), 0.125).is_empty()
+    assert enclosure_gap(tap, region(layout, cell, tap_implant), 0.125).is_empty()
     assert enclosure_gap(gates, region(layout, cell, "lvtn"), 0.18).is_empty()
     poly_contacts = (region(layout, cell, "licon") & poly) - diff - tap
+    assert not poly_contacts.is_empty()
     assert enclosure_gap(poly_contacts, region(layout, cell, "npc"), 0.1).is_empty()
-    assert region(layout, cell, "nwell").is_empty()
+    assert (region(layout, cell, "psdm") & region(layout, cell, "nsdm")).is_empty()
+    if function is nfet_unit:
+        assert region(layout, cell, "nwell").is_empty()
 
 
 def test_enclosure_test_sees_a_short_implant():

@@ -125,7 +125,7 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
         for cx in (left, right):
             canvas.rect("li1", cx - licon / 2, foot_high - 0.01, cx + licon / 2, li_bottom + 0.01)
 
-    # poly bar over each run of active gates
+    # poly bar over the active gates
     runs = _runs(roles, "active")
     if len(runs) > 1:
         raise ValueError("active gates must form one run between the dummies")
