@@ -19,9 +19,15 @@ class SpiceError(RuntimeError):
     pass
 
 
+# Ngspice picks the kit's model bin from W as written unless wnflag is set, and then
+# from W/nf. Magic extracts one device per finger, so every deck sets it to bin alike.
+OPTIONS = "wnflag=1"
+
+
 def header(title, section="tt", temp=27):
     return (f"* {title}\n"
             f".lib {combined_library()} {section}\n"
+            f".option {OPTIONS}\n"
             f".temp {temp}\n")
 
 

@@ -1,13 +1,11 @@
 """MIM capacitance against the kit's model"""
 
-import subprocess
-
 import pytest
 
-from aitsizer.kit import combined_library, mim_capacitance_ff
+from aitsizer.kit import mim_capacitance_ff
+from aitsizer.spice import figure, header, run
 
-DECK = """* cap_mim_m3_1 capacitance
-.lib {library} {section}
+DECK = """\
 v1 top 0 dc 0 ac 1
 xc top 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length} MF=1
 .control
@@ -21,12 +19,9 @@ print farad
 
 
 def simulate(folder, width, length, section="tt"):
-    deck = folder / "mim.sp"
-    deck.write_text(DECK.format(library=combined_library(), section=section, width=width, length=length))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("farad")]
-    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
-    return float(lines[0].split("=")[1]) * 1e15
+    deck = header("cap_mim_m3_1 capacitance", section) + DECK.format(width=width, length=length)
+    log = run(folder / section, deck, "mim.sp")
+    return figure(log, "farad") * 1e15
 
 
 @pytest.mark.parametrize("width,length", [(30.0, 30.0), (10.0, 10.0), (5.0, 40.0)])

@@ -3,21 +3,21 @@
 # Second review, case 2: the output stage's pfet load at 450 nA, 70 C, tt, set at
 # VSD 0.25 V and then moved to the VSD that OUT = VCM = 0.4 V leaves it.
 
-import os
-import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-LIBRARY = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from aitsizer.spice import header, run  # noqa: E402
+
 CURRENT = 450e-9
 
 
 def deck(sweep, gate, drain, data, temp, length, width, fingers):
-    return f"""* output pfet at 0.5 V
-.lib {LIBRARY} tt
-.temp {temp}
+    return header("output pfet at 0.5 V", "tt", temp) + f"""\
 vdd s 0 0.5
 vg g 0 {gate}
 vd d 0 {drain}
@@ -32,8 +32,7 @@ wrdata {data} -i(vd)
 
 
 def simulate(folder, text):
-    (folder / "deck.sp").write_text(text)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True)
+    run(folder, text)
     return np.loadtxt(folder / "out.txt")
 
 
