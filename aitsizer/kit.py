@@ -132,6 +132,11 @@ RULES = {
     "fet_width_min": 0.42,
     "nfet_l_min": 0.15,
     "pfet_l_min": 0.35,
+    "fet_l_max": 10.0,
+    # Magic's LU.2 and LU.3 reach 15 um from a tap contact; an island's ring reaches
+    # the middle of a row up to about 26.7 um wide, so 25 um keeps a margin
+    "fet_width_max": 25.0,
+    "tap_reach": 15.0,
 }
 
 # cap_mim_m3_1 at tt: area and perimeter terms

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from aitsizer.kit import LAYERS
+from aitsizer.kit import LAYERS, RULES
 from aitsizer.layout.cells import FetSize, MimSize, bd_pair, cmim, nfet_unit
 from aitsizer.layout.draw import DBU, Canvas, nm
 from aitsizer.layout.primitives import mos_row
@@ -98,7 +98,7 @@ def test_mim_area(width, length):
 
 @pytest.mark.parametrize("kind,width,length", [
     ("pfet", 0.41, 1.0), ("pfet", 1.0, 0.3), ("nfet", 1.0, 0.1), ("nmos", 1.0, 1.0),
-    ("pfet", 1.0025, 1.0)])
+    ("pfet", 1.0025, 1.0), ("nfet", 25.005, 1.0), ("pfet", 1.0, 10.005)])
 def test_device_limits(kind, width, length):
     print(f"{kind} W {width} L {length} is refused")
     layout = db.Layout()
@@ -117,3 +117,109 @@ def test_split_active_run_refused():
     layout = db.Layout()
     with pytest.raises(ValueError, match="one run"):
         mos_row(Canvas(layout, "x"), "pfet", 1.0, 1.0, ["dummy", "active", "dummy", "active", "dummy"])
+
+
+# exact sizes of the cuts that the primitives draw
+CUT_SIZES = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via3": 0.2}
+GRID_NM = 5
+
+
+def lengths_on_grid(least):
+    """Every length on the 5 nm grid for half a micrometre above the least, then a few long ones"""
+    short = [round(least + step * 0.005, 3) for step in range(101)]
+    return short + [1.005, 2.995, 4.005, 9.995, 10.0]
+
+
+def grid_faults(layout, cell):
+    """Vertices off the 5 nm grid and cuts of the wrong size, by layer"""
+    faults = []
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                polygon = shape.polygon.transformed(iterator.trans())
+                off = [point for point in polygon.each_point_hull()
+                       if point.x % GRID_NM or point.y % GRID_NM]
+                if off:
+                    faults.append(f"{name} vertex off grid at {off[0]}")
+                if name in CUT_SIZES:
+                    box = polygon.bbox()
+                    side = nm(CUT_SIZES[name])
+                    if not polygon.is_box() or box.width() != side or box.height() != side:
+                        faults.append(f"{name} cut {box} is not {CUT_SIZES[name]} um square")
+            iterator.next()
+    return faults
+
+
+@pytest.mark.parametrize("function,least,fingers", [(bd_pair, 0.35, 4), (nfet_unit, 0.15, 2)],
+                         ids=["bd_pair", "nfet_unit"])
+def test_lengths_on_grid_draw_on_grid(function, least, fingers):
+    lengths = lengths_on_grid(least)
+    print(f"{function.__name__}: {len(lengths)} lengths from {least} um on the 5 nm grid, "
+          f"finger widths 0.42, 0.425 and 1.005 um")
+    faults = []
+    for width in (0.42, 0.425, 1.005):
+        for length in lengths:
+            layout, cell = draw(function, FetSize(width, fingers, length))
+            faults += [f"W {width} L {length}: {fault}" for fault in grid_faults(layout, cell)[:2]]
+    assert faults == [], "\n".join(faults[:20])
+
+
+def test_grid_test_sees_an_off_grid_cut():
+    print("a licon 2.5 nm off grid is caught")
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = Canvas(layout, "off")
+    canvas.rect("licon", 0.0025, 0, 0.1725, 0.17)
+    canvas.rect("mcon", 0, 0, 0.17, 0.175)
+    faults = grid_faults(layout, canvas.cell)
+    assert any("licon vertex off grid" in fault for fault in faults)
+    assert any("mcon cut" in fault for fault in faults)
+
+
+def tap_reach_gaps(layout, cell, diff_implant, tap_implant):
+    """Diffusion farther than the latch-up reach from every contact on a tap.
+
+    Magic grows the tap contacts by 15 um in square steps, so the reach is taken
+    as a square around each contact, a little short of 15 um for the steps.
+    """
+    contacts = region(layout, cell, "licon") & region(layout, cell, "tap") & region(layout, cell, tap_implant)
+    reach = contacts.sized(nm(RULES["tap_reach"] - 0.1), nm(RULES["tap_reach"] - 0.1), 5)
+    diffusion = region(layout, cell, "diff") & region(layout, cell, diff_implant)
+    return diffusion - reach
+
+
+@pytest.mark.parametrize("function,diff_implant,tap_implant", [
+    (bd_pair, "psdm", "nsdm"), (nfet_unit, "nsdm", "psdm")], ids=["bd_pair", "nfet_unit"])
+def test_widest_finger_within_tap_reach(function, diff_implant, tap_implant):
+    widest = RULES["fet_width_max"]
+    print(f"{function.__name__}: finger width {widest} um, 8 fingers, L 4 um inside the tap's reach")
+    layout, cell = draw(function, FetSize(widest, 8, 4.0))
+    assert tap_reach_gaps(layout, cell, diff_implant, tap_implant).is_empty()
+
+
+def test_reach_test_sees_a_wide_finger(monkeypatch):
+    print("bd_pair at 32 um fingers, drawn past the limit, leaves diffusion out of reach")
+    monkeypatch.setitem(RULES, "fet_width_max", 40.0)
+    layout, cell = draw(bd_pair, FetSize(32.0, 8, 4.0))
+    assert not tap_reach_gaps(layout, cell, "psdm", "nsdm").is_empty()
+
+
+@pytest.mark.parametrize("function", [bd_pair, nfet_unit], ids=["bd_pair", "nfet_unit"])
+def test_finger_past_latchup_reach_refused(function):
+    print(f"{function.__name__} at 32 um fingers, 8 fingers, L 4 um is refused")
+    with pytest.raises(ValueError, match="latch-up"):
+        draw(function, FetSize(32.0, 8, 4.0))
+
+
+@pytest.mark.parametrize("width", [0.425, 1.005, 2.995])
+def test_ring_cuts_keep_their_space(width):
+    print(f"nfet_unit at finger width {width} um: licon and mcon spacing on the tap ring")
+    layout, cell = draw(nfet_unit, FetSize(width, 4, 2.995))
+    for name, space in (("licon", RULES["licon_space"]), ("mcon", RULES["mcon_space"])):
+        cuts = region(layout, cell, name)
+        assert cuts.space_check(nm(space)).is_empty(), f"{name} closer than {space} um"

@@ -100,8 +100,8 @@ def island(canvas, kind, size, active, x_left, plan, drain, bulk_y):
     # gates up to the gate bus
     low, high = row.gate_bar
     gate_y = (low + high) / 2
-    for gx1, gx2 in row.active:
-        via1(canvas, (gx1 + gx2) / 2, gate_y)
+    for centre in row.active_centres:
+        via1(canvas, centre, gate_y)
 
     # ring up to its bulk bus
     ring_x1 = inner[0] - TAP_WIDTH

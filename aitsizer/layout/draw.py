@@ -55,8 +55,12 @@ def cut_positions(start, stop, size, space):
         return []
     count = int((span - size + 1e-9) // (size + space)) + 1
     used = count * size + (count - 1) * space
-    first = start + (span - used) / 2 + size / 2
-    return [snap(first + index * (size + space)) for index in range(count)]
+    pitch = size + space
+
+    # Snap only the first centre and step from it on the pitch: snapping each
+    # centre rounds half-grid centres alternately up and down, which closes the space
+    first = snap(start + (span - used) / 2 + size / 2)
+    return [round(first + index * pitch, 6) for index in range(count)]
 
 
 def cut_row(canvas, layer, size, space, x1, x2, y1, y2):

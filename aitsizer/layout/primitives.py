@@ -33,6 +33,20 @@ class MosRow:
     def active(self):
         return [gate for gate, role in zip(self.gates, self.roles) if role == "active"]
 
+    @property
+    def active_centres(self):
+        return [gate_centre(gate) for gate in self.active]
+
+
+def gate_centre(gate):
+    """Centre of a gate on the drawing grid.
+
+    A length that is an odd multiple of 5 nm puts the true centre 2.5 nm off grid,
+    and contacts centred there would round to uneven sizes, so the contact column
+    of such a gate sits 2.5 nm to one side.
+    """
+    return snap((gate[0] + gate[1]) / 2)
+
 
 def check_device(kind, finger_width, length):
     r = RULES
@@ -40,9 +54,15 @@ def check_device(kind, finger_width, length):
         raise ValueError(f"unknown device kind {kind}")
     if finger_width < r["fet_width_min"] - 1e-9:
         raise ValueError(f"finger width {finger_width} um is below {r['fet_width_min']} um")
+    if finger_width > r["fet_width_max"] + 1e-9:
+        raise ValueError(f"finger width {finger_width} um is above {r['fet_width_max']} um, "
+                         f"where the middle of the row is out of the tap ring's latch-up reach; "
+                         f"use more fingers")
     least = r["pfet_l_min"] if kind == "pfet" else r["nfet_l_min"]
     if length < least - 1e-9:
         raise ValueError(f"{kind} L {length} um is below {least} um")
+    if length > r["fet_l_max"] + 1e-9:
+        raise ValueError(f"{kind} L {length} um is above {r['fet_l_max']} um")
     for value in (finger_width, length):
         if abs(snap(value) - value) > 1e-9:
             raise ValueError(f"{value} um is off the {r['grid']} um grid")
@@ -108,12 +128,13 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
     endcap = r["poly_endcap"]
     pad = max(length, r["npc_width"])
     for (gx1, gx2), role in zip(row.gates, roles):
-        centre = (gx1 + gx2) / 2
+        centre = gate_centre((gx1, gx2))
         if role == "active":
             canvas.rect("poly", gx1, y0 - endcap, gx2, head_high)
         else:
             canvas.rect("poly", gx1, foot_low, gx2, y0 + width + endcap)
-            canvas.rect("poly", centre - pad / 2, foot_low, centre + pad / 2, foot_high)
+            pad_x1, pad_x2 = (gx1, gx2) if length >= pad else (centre - pad / 2, centre + pad / 2)
+            canvas.rect("poly", pad_x1, foot_low, pad_x2, foot_high)
             _poly_contact(canvas, centre, (foot_low + foot_high) / 2)
 
     # dummy ties on li1 to the columns beside the gate
@@ -130,7 +151,7 @@ def mos_row(canvas, kind, finger_width, length, roles, x0=0.0, y0=0.0):
     if len(runs) > 1:
         raise ValueError("active gates must form one run between the dummies")
     for first, last in runs:
-        centres = [(row.gates[i][0] + row.gates[i][1]) / 2 for i in range(first, last + 1)]
+        centres = [gate_centre(row.gates[i]) for i in range(first, last + 1)]
         # widen the bar past the end contacts when the gates are narrower than a licon
         reach = licon / 2 + r["poly_licon"]
         bar_x1 = min(row.gates[first][0], centres[0] - reach)
