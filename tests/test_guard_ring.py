@@ -7,6 +7,9 @@ import pytest
 
 from aitsizer.checks import guard_ring
 from aitsizer.kit import LAYERS
+from aitsizer.layout.cells import FetSize, bd_pair
+from aitsizer.layout.draw import Canvas
+from aitsizer.layout.primitives import tap_ring
 
 TAP_WIDTH = 0.41
 STRAP_WIDTH = 0.33
@@ -35,6 +38,15 @@ def frame(outer, start, stop):
     x1, y1, x2, y2 = outer
     return (db.Region(box(x1 + start, y1 + start, x2 - start, y2 - start))
             - db.Region(box(x1 + stop, y1 + stop, x2 - stop, y2 - stop)))
+
+
+def corner_frame(outer, start, stop):
+    """The same ring as four strips whose left and top strips meet only at a point"""
+    x1, y1, x2, y2 = outer
+    return [box(x1 + start, y1 + start, x1 + stop, y2 - stop),
+            box(x1 + stop, y1 + start, x2 - stop, y1 + stop),
+            box(x2 - stop, y1 + start, x2 - start, y2 - stop),
+            box(x1 + stop, y2 - stop, x2 - start, y2 - start)]
 
 
 def name_of(well):
@@ -86,43 +98,77 @@ def draw_cuts(layout, cell, name, outer, pitch, skip_side, keep_out):
                 insert(layout, cell, name, cut)
 
 
-def draw_well(layout, cell, devices, ring=None, gaps=(), bare_side=None):
+def moved_left(outer, distance):
+    x1, y1, x2, y2 = outer
+    return (x1 - distance, y1, x2, y2)
+
+
+def draw_well(layout, cell, devices, ring=None, gaps=(), bare=None, implant="nsdm",
+              corners=(), licon_pitch=LICON_PITCH, moved=None, mcon_on="li1"):
     """N-well with pfet_01v8_lvt devices and an optional n-tap ring, returning the well box
 
-    ring is the tap's outer box, gaps names the layers cut across the left side
-    and bare_side is a side left with no licon.
+    ring is the tap's outer box. gaps names the layers cut across the left side,
+    corners the layers drawn as strips that meet at the top left only at a point,
+    and bare maps licon or mcon to a side left without that cut. moved maps li1 or
+    met1 to how far that loop's left side is drawn out past the tap, and mcon_on
+    names the loop the mcons follow.
     """
     extents = [draw_device(layout, cell, x, y) for x, y in devices]
     spans = [(x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3) for x1, y1, x2, y2 in extents]
+    bare = bare or {}
+    moved = moved or {}
 
     if ring is not None:
         x1, y1, x2, y2 = ring
         middle = (y1 + y2) / 2
         gap = db.Region(box(x1 - 0.1, middle - GAP / 2, x1 + TAP_WIDTH + 0.1, middle + GAP / 2))
         strap_in = (TAP_WIDTH - STRAP_WIDTH) / 2
+        outers = {name: moved_left(ring, moved.get(name, 0.0)) for name in ("li1", "met1")}
 
         # Ring layers, each with an optional gap on the left side
-        layers = {
-            "tap": frame(ring, 0, TAP_WIDTH),
-            "nsdm": frame(ring, -0.125, TAP_WIDTH + 0.125),
-            "li1": frame(ring, strap_in, strap_in + STRAP_WIDTH),
-            "met1": frame(ring, strap_in, strap_in + STRAP_WIDTH),
+        bands = {
+            "tap": (ring, 0, TAP_WIDTH),
+            implant: (ring, -0.125, TAP_WIDTH + 0.125),
+            "li1": (outers["li1"], strap_in, strap_in + STRAP_WIDTH),
+            "met1": (outers["met1"], strap_in, strap_in + STRAP_WIDTH),
         }
-        for name, region in layers.items():
+        for name, (outer, start, stop) in bands.items():
+            if name in corners:
+                for strip in corner_frame(outer, start, stop):
+                    insert(layout, cell, name, strip)
+                continue
+            region = frame(outer, start, stop)
             if name in gaps:
                 region -= gap
             insert(layout, cell, name, region)
 
         # Contacts, none where the tap is cut away
         tap_gap = gap if "tap" in gaps else db.Region()
-        draw_cuts(layout, cell, "licon", ring, LICON_PITCH, bare_side, tap_gap)
-        draw_cuts(layout, cell, "mcon", ring, MCON_PITCH, None, tap_gap)
-        spans.append((x1 - WELL_PAST_TAP, y1 - WELL_PAST_TAP, x2 + WELL_PAST_TAP, y2 + WELL_PAST_TAP))
+        draw_cuts(layout, cell, "licon", ring, licon_pitch, bare.get("licon"), tap_gap)
+        draw_cuts(layout, cell, "mcon", outers[mcon_on], MCON_PITCH, bare.get("mcon"), tap_gap)
+        reach = max(moved.values(), default=0.0) + WELL_PAST_TAP
+        spans.append((x1 - reach, y1 - WELL_PAST_TAP, x2 + WELL_PAST_TAP, y2 + WELL_PAST_TAP))
 
     well = (min(span[0] for span in spans), min(span[1] for span in spans),
             max(span[2] for span in spans), max(span[3] for span in spans))
     insert(layout, cell, "nwell", box(*well))
     return well
+
+
+def draw_column(layout, cell, ring, x, layers, cut=None, pitch=LICON_PITCH):
+    """Strips centred at x along the left side's straight run, with an optional row of cuts"""
+    _, y1, _, y2 = ring
+    centres = cut_centres(y1 + TAP_WIDTH, y2 - TAP_WIDTH, pitch)
+    bottom = centres[0] - CUT / 2 - 0.08
+    top = centres[-1] + CUT / 2 + 0.08
+    widths = {"tap": TAP_WIDTH, "nsdm": TAP_WIDTH + 0.25, "li1": STRAP_WIDTH}
+    for name in layers:
+        half = widths[name] / 2
+        grow = 0.125 if name == "nsdm" else 0.0
+        insert(layout, cell, name, box(x - half, bottom - grow, x + half, top + grow))
+    if cut is not None:
+        for y in centres:
+            insert(layout, cell, cut, box(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
 
 
 def new_layout():
@@ -212,9 +258,135 @@ def test_second_well_without_ring_named(tmp_path):
 def test_missing_licon_side_fails(tmp_path):
     print("no licon on the left side")
     layout, top = new_layout()
-    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), bare_side="left")
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), bare={"licon": "left"})
     failures = checked(write(layout, tmp_path / "bare_side.gds"))
     assert failures == [f"{name_of(well)}: no licon on the left side of the tap ring"]
+
+
+def test_too_few_licons_per_um_fail(tmp_path):
+    print("licons at 1.5 um pitch, enough for the 3.38 um sides but not the 5.70 um ones")
+    layout, top = new_layout()
+    devices = [(0, 0), (4.0, 0), (0, 2.0), (4.0, 2.0)]
+    well = draw_well(layout, top, devices, ring=ring_around(devices), licon_pitch=1.5)
+    failures = checked(write(layout, tmp_path / "sparse.gds"))
+    assert failures == [
+        f"{name_of(well)}: too few licons on the {side} side of the tap ring: 4, at least 5 for 5.70 um"
+        for side in ("bottom", "top")]
+
+
+def test_one_licon_per_side_fails(tmp_path):
+    print("a single licon centred on each side")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), licon_pitch=10.0)
+    failures = checked(write(layout, tmp_path / "one_licon.gds"))
+    lengths = {"left": "1.38", "bottom": "1.70", "right": "1.38", "top": "1.70"}
+    assert failures == [
+        f"{name_of(well)}: too few licons on the {side} side of the tap ring: 1, at least 2 for {length} um"
+        for side, length in lengths.items()]
+
+
+def test_licons_on_own_li1_fail(tmp_path):
+    print("left licons on an li1 strip of their own, ring li1 and met1 drawn outside the tap")
+    layout, top = new_layout()
+    ring = ring_around([(0, 0)])
+    well = draw_well(layout, top, [(0, 0)], ring=ring, moved={"li1": 0.8, "met1": 0.8})
+    draw_column(layout, top, ring, ring[0] + TAP_WIDTH / 2, ["li1"])
+    failures = checked(write(layout, tmp_path / "own_li1.gds"))
+    assert failures == [f"{name_of(well)}: no licon on the left side of the tap ring"]
+
+
+def test_licons_off_tap_ring_fail(tmp_path):
+    print("left licons on a tap strip of their own under the ring li1, none on the ring")
+    layout, top = new_layout()
+    ring = ring_around([(0, 0)])
+    well = draw_well(layout, top, [(0, 0)], ring=ring, bare={"licon": "left"},
+                     moved={"li1": 0.8, "met1": 0.8})
+    draw_column(layout, top, ring, ring[0] - 0.8 + TAP_WIDTH / 2, ["tap", "nsdm"], cut="licon")
+    failures = checked(write(layout, tmp_path / "off_tap.gds"))
+    assert failures == [f"{name_of(well)}: no licon on the left side of the tap ring"]
+
+
+def test_mcons_off_met1_fail(tmp_path):
+    print("left mcons on the li1 ring, met1 ring drawn outside them")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), moved={"met1": 0.8})
+    failures = checked(write(layout, tmp_path / "off_met1.gds"))
+    assert failures == [f"{name_of(well)}: no mcon on the left side of the li1 ring"]
+
+
+def test_mcons_off_li1_fail(tmp_path):
+    print("left mcons under the met1 ring on an li1 strip of their own")
+    layout, top = new_layout()
+    ring = ring_around([(0, 0)])
+    well = draw_well(layout, top, [(0, 0)], ring=ring, moved={"met1": 0.8}, mcon_on="met1")
+    draw_column(layout, top, ring, ring[0] - 0.8 + TAP_WIDTH / 2, ["li1"], pitch=MCON_PITCH)
+    failures = checked(write(layout, tmp_path / "off_li1.gds"))
+    assert failures == [f"{name_of(well)}: no mcon on the left side of the li1 ring"]
+
+
+def test_missing_mcon_side_fails(tmp_path):
+    print("no mcon on the left side")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), bare={"mcon": "left"})
+    failures = checked(write(layout, tmp_path / "bare_mcon.gds"))
+    assert failures == [f"{name_of(well)}: no mcon on the left side of the li1 ring"]
+
+
+@pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
+def test_ring_closed_at_a_point_fails(tmp_path, layer):
+    print(f"{layer} ring whose left and top sides meet only at a corner point")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), corners=(layer,))
+    failures = checked(write(layout, tmp_path / f"{layer}_corner.gds"))
+    assert failures == [f"{name_of(well)}: {layer} ring open"]
+
+
+def test_li1_gap_fails(tmp_path):
+    print("gap across li1 only")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), gaps=("li1",))
+    failures = checked(write(layout, tmp_path / "li1_gap.gds"))
+    assert failures == [f"{name_of(well)}: li1 ring open"]
+
+
+def test_psdm_ring_fails(tmp_path):
+    print("tap ring under psdm instead of nsdm")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), implant="psdm")
+    failures = checked(write(layout, tmp_path / "psdm_ring.gds"))
+    assert failures == [f"{name_of(well)}: no tap ring (tap with nsdm) in the well"]
+
+
+def test_project_ring_passes_around_one_device(tmp_path):
+    print("tap_ring primitive at the smallest box that holds one device")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas = Canvas(layout, "RING")
+    draw_device(layout, canvas.cell, 0, 0)
+    x1, y1, x2, y2 = ring_around([(0, 0)])
+    outer = tap_ring(canvas, "n", (x1 + TAP_WIDTH, y1 + TAP_WIDTH, x2 - TAP_WIDTH, y2 - TAP_WIDTH))
+    grow = WELL_PAST_TAP
+    canvas.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    path = write(layout, tmp_path / "primitive_ring.gds")
+    problems, wells = guard_ring.inspect(path)
+    assert problems == []
+    assert [failures for _, failures in wells] == [[]]
+
+
+@pytest.mark.parametrize("size", [FetSize(0.42, 4, 0.35), FetSize(0.42, 8, 0.35), FetSize(4.0, 4, 1.0),
+                                  FetSize(2.5, 4, 4.0), FetSize(1.0, 12, 0.5)])
+def test_bd_pair_wells_pass(tmp_path, size):
+    print(f"bd_pair at {size}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bd_pair(layout, size)
+    path = write(layout, tmp_path / "bd_pair.gds")
+    problems, wells = guard_ring.inspect(path)
+    for name, failures in wells:
+        print(f"  {name}: {failures or 'ok'}")
+    assert problems == []
+    assert len(wells) == 3
+    assert all(failures == [] for _, failures in wells)
 
 
 def test_no_input_well_passes_with_note(tmp_path, capsys):
