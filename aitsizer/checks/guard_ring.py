@@ -48,11 +48,18 @@ def read_layout(gds_path):
     return layout
 
 
+def merged(region):
+    # Keep shapes that meet only at a corner point apart, because the default
+    # merge joins them and a ring closed through a single point is open.
+    region.min_coherence = True
+    return region.merged()
+
+
 def shapes(layout, top, name):
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+    return merged(db.Region(top.begin_shapes_rec(index)))
 
 
 def um(value, dbu):
@@ -119,7 +126,7 @@ def check_well(well, gates, layers, dbu):
     well_region = db.Region(well)
 
     # Tap ring
-    tap = (layers["tap"] & layers["nsdm"] & well_region).merged()
+    tap = merged(layers["tap"] & layers["nsdm"] & well_region)
     if tap.is_empty():
         return ["no tap ring (tap with nsdm) in the well"]
     tap_loop, reason = find_loop(tap, gates)
@@ -181,8 +188,8 @@ def inspect(gds_path):
                            "nsdm", "psdm", "lvtn")}
 
     # Gates of pfet_01v8_lvt devices
-    gates = (layers["poly"] & layers["diff"] & layers["nwell"]
-             & layers["psdm"] & layers["lvtn"]).merged()
+    gates = merged(layers["poly"] & layers["diff"] & layers["nwell"]
+                   & layers["psdm"] & layers["lvtn"])
 
     wells = []
     for well in sorted(layers["nwell"].each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
