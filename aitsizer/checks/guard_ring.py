@@ -12,6 +12,16 @@ from aitsizer.kit import LAYERS
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
 SIDES = ("left", "bottom", "right", "top")
+
+# Licons and mcons per um of each ring side, at least two on a side. A licon on
+# n-tap is about 185 ohm, so at nanoampere leakage one would hold the well. The
+# density keeps a side at one potential along its length when the well takes
+# injected current (latch-up). With cuts spread at one per um, no point of the tap
+# (120 ohm/sq, 0.41 um wide) is more than 150 ohm from a licon, and no point of the
+# li1 strap (12.8 ohm/sq) more than 20 ohm from an mcon. The drawn ring has about
+# three per um.
+CUTS_PER_UM = 1
+LEAST_CUTS = 2
 USAGE = "usage: python -m aitsizer.checks.guard_ring GDS [GDS ...]"
 
 
@@ -102,22 +112,43 @@ def describe(layer, reason, dbu):
         f" (and {len(boxes) - 1} more)" if len(boxes) > 1 else "")
 
 
-def cut_sides(cuts, inner):
-    """Sides of the ring that hold at least one cut"""
-    found = set()
+def side_counts(cuts, inner):
+    """Cuts on each straight side of a ring, judged by centre against its inner box"""
+    counts = dict.fromkeys(SIDES, 0)
     for cut in cuts.each():
         centre = cut.bbox().center()
         beside_x = inner.left <= centre.x <= inner.right
         beside_y = inner.bottom <= centre.y <= inner.top
         if centre.x < inner.left and beside_y:
-            found.add("left")
+            counts["left"] += 1
         if centre.x > inner.right and beside_y:
-            found.add("right")
+            counts["right"] += 1
         if centre.y < inner.bottom and beside_x:
-            found.add("bottom")
+            counts["bottom"] += 1
         if centre.y > inner.top and beside_x:
-            found.add("top")
-    return found
+            counts["top"] += 1
+    return counts
+
+
+def least_cuts(length, dbu):
+    return max(LEAST_CUTS, int(Decimal(length) * Decimal(str(dbu)) * CUTS_PER_UM))
+
+
+def cut_failures(cuts, lower, upper, inner, dbu, cut_name, ring_name):
+    """Sides short of cuts that lie inside both loops they join"""
+    failures = []
+    counts = side_counts(cuts.inside(db.Region(lower)).inside(db.Region(upper)), inner)
+    lengths = {"left": inner.height(), "bottom": inner.width(),
+               "right": inner.height(), "top": inner.width()}
+    for side in SIDES:
+        count = counts[side]
+        least = least_cuts(lengths[side], dbu)
+        if count == 0:
+            failures.append(f"no {cut_name} on the {side} side of the {ring_name} ring")
+        elif count < least:
+            failures.append(f"too few {cut_name}s on the {side} side of the {ring_name} ring: "
+                            f"{count}, at least {least} for {um(lengths[side], dbu)} um")
+    return failures
 
 
 def check_well(well, gates, layers, dbu):
@@ -152,6 +183,7 @@ def check_well(well, gates, layers, dbu):
 
     # Met1 over the li1 ring
     met1 = layers["met1"].overlapping(li1_over) if not li1_over.is_empty() else db.Region()
+    met1_loop = None
     if met1.is_empty():
         failures.append("no met1 over the li1 ring")
     else:
@@ -159,18 +191,12 @@ def check_well(well, gates, layers, dbu):
         if met1_loop is None:
             failures.append(describe("met1", reason, dbu))
 
-    # Cuts on each side, judged against the space inside the tap ring
-    if tap_loop is not None:
+    # Cuts on each side, counted where they join two closed loops
+    if tap_loop is not None and li1_loop is not None:
         inner = (filled(tap_loop) - db.Region(tap_loop)).bbox()
-        licon_sides = cut_sides(layers["licon"].overlapping(db.Region(tap_loop)), inner)
-        for side in SIDES:
-            if side not in licon_sides:
-                failures.append(f"no licon on the {side} side of the tap ring")
-        if li1_loop is not None:
-            mcon_sides = cut_sides(layers["mcon"].overlapping(db.Region(li1_loop)), inner)
-            for side in SIDES:
-                if side not in mcon_sides:
-                    failures.append(f"no mcon on the {side} side of the li1 ring")
+        failures += cut_failures(layers["licon"], tap_loop, li1_loop, inner, dbu, "licon", "tap")
+        if met1_loop is not None:
+            failures += cut_failures(layers["mcon"], li1_loop, met1_loop, inner, dbu, "mcon", "li1")
     return failures
 
 
