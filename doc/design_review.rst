@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan and of the second
-review of the plan, with the fix that the project took and the test or run that
-covers each. "Not yet" names the part that will cover a finding once it is built;
+This table keeps the findings of the design review of the plan, of the second
+review of the plan and of the review of the landed cells (rows C), with the fix that
+the project took and the test or run that covers each. "Not yet" names the part that will cover a finding once it is built;
 each such part has its ``unbuilt:`` row in ``signoff/pending``.
 
 .. list-table::
@@ -120,3 +120,59 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
        to 1608 fF (ll, -11.6 %) and 2040 fF (hh, +12.2 %) in the kit's model
        (run: ``pytest -s tests/test_mim_model.py``), so high Cc alone takes 11 %
        off GBW. Not yet: ``unbuilt:corner_crossing_study`` carries the rule.
+   * - C.1
+     - A gate length that is an odd multiple of 5 nm (pfet 0.355 um, nfet 0.155 um)
+       draws contacts 2.5 nm off the grid, and DRC fails (ct.1_b, via.1a_b and
+       off-grid licon, mcon, via1, npc and met1 in the size sweep at these lengths).
+     - high
+     - The gate contacts of such a gate are placed 2.5 nm to one side of its middle,
+       so every length on the 5 nm grid draws on the grid with exact cut sizes.
+     - ``test_lengths_on_grid_draw_on_grid`` draws both devices at every 5 nm length
+       for 0.5 um above the least and at long odd lengths, at three finger widths,
+       and finds every vertex on the grid and every cut at its size. The size sweep
+       rows ``odd_length`` and ``odd_long`` pass DRC, LVS and extraction.
+   * - C.2
+     - The guard-ring check passed a ring whose left side had its licons on an li1
+       strip of its own, and a ring with one licon a side.
+     - high
+     - Only cuts that lie inside both layers they join are counted, and each side
+       needs one licon and one mcon per um of its inner length, two at least.
+     - ``test_licons_on_own_li1_fail``, ``test_mcons_off_met1_fail``,
+       ``test_one_licon_per_side_fails`` and ``test_too_few_licons_per_um_fail`` in
+       ``tests/test_guard_ring.py``.
+   * - C.3
+     - A tap ring open at one corner, its sides meeting at a point, passed the
+       guard-ring check as closed, because the merge joined shapes that touch at a
+       corner.
+     - high
+     - The check merges with minimum coherence, so shapes that meet at a point stay
+       apart, on tap, li1 and met1.
+     - ``test_ring_closed_at_a_point_fails`` on each of the three layers.
+   * - C.4
+     - Four rules of the guard-ring check could be deleted without a failing test:
+       nsdm on the ring, a side with no mcon, an open li1 ring and licons taken from
+       off the ring.
+     - medium
+     - One case for each rule. Each was deleted from the check in turn, and only its
+       own case failed.
+     - ``test_psdm_ring_fails``, ``test_missing_mcon_side_fails``,
+       ``test_li1_gap_fails`` and ``test_licons_off_tap_ring_fail``.
+   * - C.5
+     - bd_pair at a finger width of 32 um, 8 fingers and L 4 um is clean in KLayout's
+       deck, but Magic's full rules report LU.3 in the middle of an island (LU.2 on
+       nfet_unit at the same size).
+     - high
+     - The finger width is held to 25 um, where the ring's contacts above and below
+       the row still reach its middle within 15 um (up to about 26.7 um).
+     - ``test_finger_past_latchup_reach_refused`` refuses 32 um, and
+       ``test_widest_finger_within_tap_reach`` finds every diffusion of the widest
+       size within reach of a tap contact. The size sweep row ``widest`` (25 um,
+       8 fingers, L 4 um and 10 um) passes Magic's rules.
+   * - C.7
+     - Found by the extended size sweep: nfet_unit at a finger width of 0.425 um
+       fails mcon.2 on its tap ring, because each cut of a row was snapped on its own
+       and half-grid positions rounded alternately up and down (spaces of 0.185 um).
+     - high
+     - A row of cuts is stepped on its pitch from one snapped first cut.
+     - ``test_ring_cuts_keep_their_space`` at finger widths 0.425, 1.005 and
+       2.995 um, and the size sweep row ``odd_long``.

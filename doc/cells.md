@@ -68,17 +68,46 @@ hold because neither deck checks every implant enclosure:
 | nsdm or psdm past diffusion and tap | 0.125 um |
 | lvtn past the gate | 0.18 um |
 | npc past a poly contact | 0.1 um |
-| finger width | 0.42 um or more |
-| L | 0.35 um or more (pfet), 0.15 um or more (nfet) |
+| finger width | 0.42 um to 25 um, on the 5 nm grid |
+| L | 0.35 um (pfet) or 0.15 um (nfet) to 10 um, on the 5 nm grid |
 | gate to gate, across a contact column | 0.30 um |
 | diffusion edge to a gate contact pad | 0.27 um |
 
 A pfet_01v8_lvt or nfet_01v8_lvt needs the lvtn layer, or LVS reads the plain
 device. A gate contact narrower than a licon is widened on the poly bar.
 
-`make sweep` draws both devices at four more sizes (finger widths from 0.42 um to
-5 um, L from 0.15 um to 8 um, listed in `tests/cases/size_sweep.txt`) and runs
-each through DRC, LVS and extraction. It is part of `make test`.
+Every length on the 5 nm grid is drawn. When L is an odd multiple of 5 nm (0.355 um,
+say), the middle of the gate falls 2.5 nm off the grid, so its contacts are placed
+2.5 nm to one side of it. Every edge then stays on the grid and every cut keeps its
+exact size. Rows of cuts are stepped on their pitch from one snapped first cut,
+because snapping each cut on its own rounds half-grid positions alternately up and
+down and closes the space between neighbours.
+
+The finger width is held to 25 um because of latch-up. Magic's LU.2 and LU.3 rules
+need every diffusion within 15 um of a tap contact, and in an island only the ring's
+contacts above and below the row reach its middle. With the buses under the row,
+that reach covers rows up to about 26.7 um wide. A wider device takes more fingers.
+
+`make sweep` draws both devices at seven more sizes, listed in
+`tests/cases/size_sweep.txt`, and runs each through DRC, LVS and extraction. The
+list spans finger widths from 0.42 um to the widest allowed, 25 um, and L from the
+least of each device to 10 um, with lengths and widths that are odd multiples of
+5 nm. It is part of `make test`.
+
+## Guard-ring check
+
+RC extraction can't see a missing tap ring, so `make guard-ring` checks every
+n-well that holds a pfet_01v8_lvt gate on the GDS. The well must be closed by a tap
+ring with nsdm, an li1 loop over it and a met1 loop over that. Shapes that meet only
+at a corner point are not joined, so a ring closed through a point counts as open.
+Only cuts that lie inside both layers they join are counted, and each side needs
+one licon and one mcon per um of its inner length, and two at least.
+
+A single licon on n-tap (about 185 ohm) would hold the well at nanoampere leakage,
+so the density is for injected current during latch-up, which must not lift one
+part of a side. At one cut per um no point of the tap (120 ohm/sq, 0.41 um wide)
+is more than about 150 ohm from a licon, and no point of the li1 strap (12.8 ohm/sq)
+more than about 20 ohm from an mcon. The drawn ring has about three cuts per um.
 
 ## Sign-off figures
 
