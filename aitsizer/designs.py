@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from aitsizer.layout.cells import FetSize, MimSize
+from aitsizer.layout.primitives import SD_GAP
 
 DESIGNS = Path("designs")
 
@@ -28,14 +29,25 @@ def load_sizes(cell, root=Path(".")):
 
 
 def _fet(name, model, nets, size, fingers):
+    """One kit device a finger, as Magic extracts them.
+
+    A single instance with nf fingers bins by W/nf under wnflag, but the kit's corner
+    shift of Vth (delvto) reads its total W, so at ss, ff, sf and fs it carries a few
+    per cent more or less than its fingers extracted apart. Each finger gets half of the
+    diffusion on each side, which the next gate or a dummy shares.
+    """
     drain, gate, source, bulk = nets
-    return {
+    width = size.finger_width
+    area = round(width * SD_GAP / 2, 6)
+    perimeter = round(width + SD_GAP, 6)
+    return [{
         "symbol": f"sky130_fd_pr/{model}.sym",
-        "name": name,
+        "name": f"{name}{index}",
         "pins": {"D": drain, "G": gate, "S": source, "B": bulk},
-        "params": {"L": size.length, "W": round(size.finger_width * fingers, 6), "nf": fingers,
-                   "mult": 1, "model": model, "spiceprefix": "X"},
-    }
+        "params": {"L": size.length, "W": width, "nf": 1, "mult": 1,
+                   "ad": area, "as": area, "pd": perimeter, "ps": perimeter,
+                   "model": model, "spiceprefix": "X"},
+    } for index in range(1, fingers + 1)]
 
 
 def instances(cell, size):
@@ -44,17 +56,17 @@ def instances(cell, size):
         size.check_fingers(4, cell)
         model = "pfet_01v8_lvt"
         return [
-            _fet("MA", model, ("DA", "G", "S", "BA"), size, size.fingers),
-            _fet("MB", model, ("DB", "G", "S", "BB"), size, size.fingers),
-            _fet("MDUMA", model, ("S", "S", "S", "BA"), size, 4),
-            _fet("MDUMB", model, ("S", "S", "S", "BB"), size, 2),
+            *_fet("MA", model, ("DA", "G", "S", "BA"), size, size.fingers),
+            *_fet("MB", model, ("DB", "G", "S", "BB"), size, size.fingers),
+            *_fet("MDUMA", model, ("S", "S", "S", "BA"), size, 4),
+            *_fet("MDUMB", model, ("S", "S", "S", "BB"), size, 2),
         ]
     if cell == "nfet_unit":
         size.check_fingers(2, cell)
         model = "nfet_01v8_lvt"
         return [
-            _fet("MN", model, ("D", "G", "S", "B"), size, size.fingers),
-            _fet("MDUM", model, ("S", "S", "S", "B"), size, 2),
+            *_fet("MN", model, ("D", "G", "S", "B"), size, size.fingers),
+            *_fet("MDUM", model, ("S", "S", "S", "B"), size, 2),
         ]
     if cell == "cmim":
         return [{

@@ -106,10 +106,13 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - openloop, predict and the sizer take the DC point in unity-gain feedback
        with OUT at VCM, and break the loop for AC only.
      - The case holds, and is larger than estimated. A lone pfet_01v8_lvt (W 10 um
-       in 2 fingers, L 4 um, tt, 70 C) set to 450 nA at VSD 0.25 V has gds/ID of
-       0.20 /V there and 3.54 /V at VSD 0.10 V (run:
-       ``python tests/cases/review_case2_output_pfet.py``). Not yet: the bench,
-       ``unbuilt:bench_openloop`` carries the rule.
+       in 2 fingers, L 4 um, tt, 70 C, binned by finger width since fault C.6) set
+       to 450 nA at VSD 0.25 V (VSG 0.436 V) has gds/ID of 0.20 /V there and
+       3.62 /V at VSD 0.10 V; at L 1 um, 0.61 /V and 3.44 /V (run:
+       ``python tests/cases/review_case2_output_pfet.py``, 2026-12-24). Before C.6
+       the deck binned at W 10 um and gave 3.54 /V at L 4 um and 0.51 /V and
+       3.02 /V at L 1 um. Not yet: the bench, ``unbuilt:bench_openloop`` carries
+       the rule.
    * - R2.3
      - The MIM corner study ran only the shortest bench, while high Cc threatens
        GBW (openloop) and low Cc threatens phase margin (loop).
@@ -168,6 +171,31 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
        ``test_widest_finger_within_tap_reach`` finds every diffusion of the widest
        size within reach of a tap contact. The size sweep row ``widest`` (25 um,
        8 fingers, L 4 um and 10 um) passes Magic's rules.
+   * - C.6
+     - Netlists give W as the total width of nf fingers, and ngspice bins the kit's
+       models by W as written unless ``wnflag`` is set: pfet_01v8_lvt W 10 um, nf 2,
+       L 1 um at tt, VSG 0.3 V, VSD 0.25 V carried 41.24 nA against two fingers of
+       W 5 um at 25.69 nA each (-19.7 %), and nfet_01v8_lvt W 4 um, nf 4, L 1 um
+       did not simulate (BSIM4 parameter check in the W 4 um bin). The extracted
+       netlists hold one device a finger, so schematic and extraction binned apart.
+     - high
+     - Every deck that the project writes starts with one header that sets
+       ``.option wnflag=1``, and signoff's ``[spice] options`` sets it too (signoff's
+       own ``ngbehavior=hsa`` already bins by W/nf: at tt_0c the binning rows gave
+       the same figures with and without the option there). The kit's corner shift of Vth
+       (delvto) still reads the total W, so a kit device with nf fingers is 1.1 % to
+       12.6 % off its fingers at ss, ff, sf and fs; the cells' schematics therefore
+       draw one kit device a finger, as Magic extracts them, with each finger's
+       share of the shared diffusion.
+     - ``test_fingers_carry_finger_current`` (nfet W 4 nf 4 and pfet W 10 nf 2,
+       L 1 um, tt: -0.01 % and 0.00 %), and the bench ``binning`` under signoff:
+       ``binning_unit`` (nfet_unit's 4 fingers against one finger) holds within
+       0.007 % at every corner on the extraction (signoff run of ``make test``,
+       2026-12-24) and within 0.002 % at ss_0c and sf_0c on the schematic
+       (``signoff sim --schematic``). Still failing, listed as ``miss:`` rows: the
+       kit devices with nf fingers at ss, ff, sf and fs (``binning_nfet`` up to
+       12.6 % at fs_0c, ``binning_pfet`` up to 3.8 % at sf_0c, same run), and the ss
+       cases of ``test_fingers_carry_finger_current``.
    * - C.7
      - Found by the extended size sweep: nfet_unit at a finger width of 0.425 um
        fails mcon.2 on its tap ring, because each cut of a row was snapped on its own

@@ -94,6 +94,25 @@ list spans finger widths from 0.42 um to the widest allowed, 25 um, and L from t
 least of each device to 10 um, with lengths and widths that are odd multiples of
 5 nm. It is part of `make test`.
 
+## Fingers in the schematics and decks
+
+The schematics draw one kit device a finger (W is the finger width, nf 1), with the
+dummies as devices of their own, just as Magic extracts the layout. A single device
+with nf fingers would bin by its finger width only under `.option wnflag=1`, and
+even then the kit's corner shift of the threshold voltage reads the device's total
+W, so at ss, ff, sf and fs it carries up to 12.6 % more or less than its fingers
+(design review, row C.6). Each finger's drain and source get half of the
+diffusion between two gates (area W x 0.15 um, perimeter W + 0.30 um), as in the
+extracted netlist.
+
+Every deck that the project writes starts with the header of `aitsizer/spice.py`:
+the combined library at a corner, `.option wnflag=1` and the temperature. Its run
+helper fails on a non-zero exit and on any error line of the log. Signoff's
+`[spice] options` sets the option too. The bench `binning` holds nfet_unit's four
+fingers to one finger within 1 % at every corner, on the schematic and on the
+extraction; its two rows for kit devices with nf fingers miss at the non-typical
+corners and stay listed in `signoff/pending`.
+
 ## Guard-ring check
 
 RC extraction can't see a missing tap ring, so `make guard-ring` checks every
