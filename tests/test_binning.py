@@ -119,18 +119,21 @@ print i(vd)
     print(str(caught.value).splitlines()[0])
 
 
-def test_missing_figure_raises(tmp_path):
-    deck = header("no figure") + """\
+def resistor_deck(title, printed):
+    return header(title) + f"""\
 vd d 0 0.25
 rd d 0 1k
 .control
 set num_threads=1
 op
-print i(vd)
+print {printed}
 .endc
 .end
 """
-    log = run(tmp_path, deck)
+
+
+def test_missing_figure_raises(tmp_path):
+    log = run(tmp_path, resistor_deck("no figure", "i(vd)"))
     print(f"current printed: {figure(log, 'i(vd)'):.3e} A")
     with pytest.raises(SpiceError, match="expected one figure"):
         figure(log, "multi")
@@ -138,16 +141,6 @@ print i(vd)
 
 def test_missing_vector_raises(tmp_path):
     # ngspice exits 0 here, so only the log tells
-    deck = header("missing vector") + """\
-vd d 0 0.25
-rd d 0 1k
-.control
-set num_threads=1
-op
-print v(nowhere)
-.endc
-.end
-"""
     with pytest.raises(SpiceError, match="exit 0") as caught:
-        run(tmp_path, deck)
+        run(tmp_path, resistor_deck("missing vector", "v(nowhere)"))
     print(str(caught.value).splitlines()[0])
