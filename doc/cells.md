@@ -130,7 +130,11 @@ more than about 20 ohm from an mcon. The drawn ring has about three cuts per um.
 
 ## Sign-off figures
 
-From `make test` at the commit that added this page (signoff 1.6c, 8 cores):
+From the signoff run of a clean clone's `.ci/run` on 2026-12-24 (signoff 1.6c,
+8 cores), after the repairs of design review rows C.1 to C.7. The verdict is OPEN:
+the binding rows of ota_mmzcc have no bench or layout yet, and the two binning rows
+of kit devices with nf fingers miss at the non-typical corners; all stand in
+`signoff/pending`.
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
@@ -140,11 +144,11 @@ From `make test` at the commit that added this page (signoff 1.6c, 8 cores):
 
 | check | time (s) |
 |---|---|
-| drc | 3.2 |
-| lvs | 0.6 |
-| pex | 1.3 |
-| faults (2 planted) | 4.4 |
+| drc | 3 |
+| lvs | 1 |
+| pex | 1 |
+| spec (binning bench, 10 corners) | 2 |
+| faults (2 planted) | 5 |
 
-On two cores (`taskset -c 0,1`), a whole `make signoff` took 11.4 s and a clean
-clone's `.ci/run` took 69 s, of which pytest took 28 s, mostly in the ngspice runs
-of the MIM model test.
+The whole `.ci/run` took 125 s, of which pytest took 72 s, mostly in the ngspice
+runs of the MIM model and binning tests, and the size sweep most of the rest.
