@@ -151,4 +151,4 @@ of kit devices with nf fingers miss at the non-typical corners; all stand in
 | faults (2 planted) | 5 |
 
 The whole `.ci/run` took 125 s, of which pytest took 72 s, mostly in the ngspice
-runs of the MIM model and binning tests, and the size sweep most of the rest.
+runs of the MIM model and binning tests.
