@@ -54,6 +54,12 @@ def step_guard_ring(args):
     return guard_ring.main(files)
 
 
+def step_tables(args):
+    from aitsizer.gmid.sweep import GRID, build_all
+    return build_all(args.grid or GRID, args.out, workers=args.jobs, force=args.force,
+                     devices=args.cells or None)
+
+
 def step_pending(args):
     from aitsizer.checks import pending
     return pending.main(args.cells)
@@ -65,6 +71,7 @@ STEPS = {
     "netlist": (step_netlist, "build/netlist", "netlist each schematic with xschem"),
     "guard-ring": (step_guard_ring, "", "check the n-tap ring of every input well"),
     "pending": (step_pending, "", "fail when a pending row covers a met row"),
+    "tables": (step_tables, "build/tables", "sweep the gm/ID tables of every device and corner"),
 }
 
 
@@ -74,6 +81,9 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells or files; all when none is given")
     parser.add_argument("--out", help="output folder")
     parser.add_argument("--kit", help="process kit (default: the specification's)")
+    parser.add_argument("--grid", help="sweep grid of the tables (default: aitsizer/gmid/grid.toml)")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    parser.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
     args = parser.parse_args(argv)
     function, default_out, _ = STEPS[args.step]
     args.out = args.out or default_out

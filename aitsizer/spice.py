@@ -50,7 +50,7 @@ def run(folder, deck, name="deck.sp", timeout=600):
     errors = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed on {path} (exit {result.returncode}): "
-                         f"{'; '.join(errors) or 'no error line'}\n{log}")
+                         f"{'; '.join(errors[:3]) or 'no error line'}\n{log}")
     return log
 
 
@@ -66,3 +66,55 @@ def figure(log, name):
         return float(values[0])
     except ValueError as error:
         raise SpiceError(f"figure '{name}' is not a number: {values[0]}\n{log}") from error
+
+
+def read_raw(path):
+    """Plots of an ngspice binary raw file, each a dict of name to array"""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: missing raw file")
+    data = path.read_bytes()
+    plots = []
+    offset = 0
+    while offset < len(data):
+        # header lines up to the binary marker
+        marker = data.find(b"Binary:\n", offset)
+        if marker < 0:
+            raise SpiceError(f"{path}: no binary section after byte {offset}")
+        header = data[offset:marker].decode("ascii", "replace").splitlines()
+        fields = {}
+        names = []
+        in_variables = False
+        for line in header:
+            if in_variables:
+                parts = line.split()
+                if len(parts) < 3:
+                    raise SpiceError(f"{path}: cannot read variable line '{line}'")
+                names.append(parts[1])
+            elif line.startswith("Variables:"):
+                in_variables = True
+            elif ":" in line:
+                key, value = line.split(":", 1)
+                fields[key.strip()] = value.strip()
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError) as error:
+            raise SpiceError(f"{path}: header without variable or point count") from error
+        if "complex" in fields.get("Flags", "") or len(names) != count:
+            raise SpiceError(f"{path}: expected {count} real variables, read {len(names)}")
+
+        # real values, point by point
+        start = marker + len(b"Binary:\n")
+        size = count * points * 8
+        if start + size > len(data):
+            raise SpiceError(f"{path}: {points} points announced, file ends early")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start)
+        values = values.reshape(points, count)
+        plots.append({name: values[:, index] for index, name in enumerate(names)})
+        offset = start + size
+    if not plots:
+        raise SpiceError(f"{path}: no plot")
+    return plots
