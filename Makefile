@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ota_mmzcc.toml
 
-.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff clean
+.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff charts clean
 
 ota: layout netlist rebuilt-views signoff
 
@@ -36,6 +36,10 @@ pytest:
 # primitives at the sizes that the sizer may pick, through drc, lvs and pex
 sweep:
 	bash tests/sweep_sizes.sh
+
+# gm/ID charts into doc/tables/ from the tables in build/tables/
+charts:
+	$(PYTHON) -m aitsizer charts
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

@@ -60,6 +60,18 @@ def step_tables(args):
                      devices=args.cells or None)
 
 
+def step_charts(args):
+    from aitsizer.gmid.charts import write_charts
+    from aitsizer.gmid.sweep import TABLES, TableError
+    from aitsizer.gmid.table import OutsideTable
+    try:
+        write_charts(args.tables or TABLES, args.out, devices=args.cells or None)
+    except (TableError, OutsideTable) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def step_pending(args):
     from aitsizer.checks import pending
     return pending.main(args.cells)
@@ -72,6 +84,7 @@ STEPS = {
     "guard-ring": (step_guard_ring, "", "check the n-tap ring of every input well"),
     "pending": (step_pending, "", "fail when a pending row covers a met row"),
     "tables": (step_tables, "build/tables", "sweep the gm/ID tables of every device and corner"),
+    "charts": (step_charts, "doc/tables", "draw each device's gm/ID charts from its tables"),
 }
 
 
@@ -83,6 +96,7 @@ def main(argv=None):
     parser.add_argument("--kit", help="process kit (default: the specification's)")
     parser.add_argument("--grid", help="sweep grid of the tables (default: aitsizer/gmid/grid.toml)")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    parser.add_argument("--tables", help="table folder of the charts (default: build/tables)")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
     args = parser.parse_args(argv)
     function, default_out, _ = STEPS[args.step]

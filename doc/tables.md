@@ -1,0 +1,171 @@
+# gm/ID tables
+
+The sizer never runs ngspice inside its search. It reads each device's small-signal
+behaviour from tables that ngspice sweeps once per device and process corner, and
+interpolates in them. A table holds one finger of nfet_01v8_lvt or pfet_01v8_lvt
+over temperature, length, finger width and the three terminal voltages, so the
+sizer can scale any size in the grid by its number of fingers. You build every
+table with:
+
+```
+make tables
+```
+
+which runs `python -m aitsizer tables` and writes one file per device and corner
+into `build/tables/`. A table whose inputs have not changed is skipped, and
+`--force` rebuilds it anyway. `--out DIR` writes elsewhere, `--jobs N` sets the
+number of ngspice runs at once (one per core by default) and `--grid FILE` takes
+another grid.
+
+## Grid
+
+The grid is `aitsizer/gmid/grid.toml`. Every voltage is in the device's own sense,
+so a pfet's axes are VSG, VSD and VBS, and a bulk voltage below 0 is forward bias.
+
+| axis | values |
+|---|---|
+| corner | tt, ss, ff, sf, fs |
+| temperature | 0, 27 and 70 C |
+| VGS | 0 to 0.5 V in steps of 10 mV (51 points) |
+| VDS | 0.01 to 0.5 V in steps of 10 mV (50 points) |
+| VSB | -0.4 to 0.5 V in steps of 0.1 V (10 points) |
+| L of nfet_01v8_lvt | 0.5, 1, 2, 4 and 8 um |
+| finger width of nfet_01v8_lvt | 0.42, 1, 3 and 5 um |
+| L of pfet_01v8_lvt | 0.5, 1, 1.5, 2, 4 and 8 um |
+| finger width of pfet_01v8_lvt | 0.55, 1, 3 and 5 um |
+
+The lengths and finger widths sit on the edges of the kit's model bins. The model
+parameters step at a bin edge, so an interval between two neighbouring grid points
+never spans an edge, and interpolation stays within one bin. pfet_01v8_lvt has an
+extra length edge at 1.5 um and a width edge at 0.55 um, where its widths start.
+
+Capacitances and Vth change slowly with the drain voltage, so they are saved on
+every fifth drain point only (0.05 to 0.5 V in steps of 50 mV). Noise is taken at
+1 kHz on a coarser grid still, at VDS 0.05, 0.1, 0.25 and 0.5 V and VSB -0.4, -0.2,
+0, 0.2 and 0.5 V, with the full gate axis.
+
+Each device and corner is one ngspice run with one model load. The deck holds one
+single-finger instance per length and finger width, all on shared gate, drain and
+bulk sources, and it steps through the temperatures and bulk voltages in turn.
+The deck sets `wnflag=1`, as every deck of the project does, so the bin follows
+the finger width.
+
+## File format
+
+Each table is a compressed NumPy archive named after its device and corner (for
+example `pfet_01v8_lvt_tt.npz`). Every quantity is per finger, and currents are
+magnitudes in the device's own sense.
+
+| array | axes | unit | stored as |
+|---|---|---|---|
+| id | temp, length, width, vsb, vds, vgs | A | float32 |
+| gm_id, gmb_id, gds_id | temp, length, width, vsb, vds, vgs | 1/V | float16 |
+| cgg, cgs, cgd, cdd | temp, length, width, vsb, vds_coarse, vgs | fF | float16 |
+| vth | temp, length, width, vsb, vds_coarse, vgs | V (magnitude) | float16 |
+| sid_thermal, sid_flicker | temp, length, width, noise_vsb, noise_vds, vgs | A^2/Hz at 1 kHz | float32 |
+
+The axis values are stored beside the arrays under their own names (temp, length,
+width, vsb, vds, vgs, vds_coarse, noise_vds and noise_vsb), in C, um and V. The
+array `meta` holds a JSON text with the device, the corner, the axis order of each
+group, the units and the generator. cgs and cgd are stored with the sign that
+makes them positive.
+
+The array `key` is a SHA-256 digest of the ngspice deck and of every model file
+that the corner's section of the kit's combined library includes. A build skips a
+table whose stored key matches, so a change of grid or of kit rebuilds exactly the
+tables that it touches.
+
+## Lookup
+
+`load_table(device, corner, folder)` opens one table, and `look` interpolates a
+quantity at a bias. The arguments broadcast like NumPy arrays.
+
+```python
+from aitsizer.gmid.table import load_table
+
+table = load_table("pfet_01v8_lvt", "tt", "build/tables")
+table.look("gm_id", 27, 1.0, 1.0, vgs=0.3, vds=0.25)            # 18.9 /V
+table.look("id_w", 27, 1.0, 1.0, vgs=[0.2, 0.3], vds=0.25, vsb=-0.2)
+table.at_gm_id(20, 27, length=1.0, width=1.0, vds=0.25)         # VSG 0.260 V
+```
+
+The positional arguments are temperature (C), L (um) and finger width (um), and
+VSB defaults to 0. Besides the stored arrays you can ask for gm, gmb, gds, gm_gds,
+id_w (A/um of finger width) and ft (Hz, from gm and cgg). `at_gm_id` returns VGS,
+ID/W, gm/gds, gmb/ID and fT where gm/ID equals the target. Interpolation is linear,
+on a log scale for L, for the drain current and for the noise.
+
+A bias outside the grid raises `OutsideTable` with the axis, the value and the
+range, because the tables never extrapolate. A missing or unreadable file raises
+`TableError`.
+
+## Build time
+
+These figures come from one build of all ten tables on two cores,
+`taskset -c 0,1 python -m aitsizer tables --jobs 2`, on 2026-12-24. Each sweep
+ran on one core.
+
+| corner | nfet_01v8_lvt | pfet_01v8_lvt |
+|---|---|---|
+| tt | 44.1 s, 11.1 MB | 42.9 s, 14.4 MB |
+| ss | 43.3 s, 10.9 MB | 45.7 s, 13.2 MB |
+| ff | 40.0 s, 11.4 MB | failed |
+| sf | 36.4 s, 11.5 MB | 42.8 s, 12.4 MB |
+| fs | 41.8 s, 10.7 MB | 45.4 s, 16.1 MB |
+
+The whole build took 214.5 s of wall time and 361 s of CPU time, and no process
+exceeded 205 MB of resident memory. The nine tables take 111.6 MB together.
+
+The pfet_01v8_lvt table at ff is missing from this build. At L 8 um and W 0.55 um
+the ff corner gives model bin 37 a negative Pclm, and ngspice's BSIM4 parameter
+check stops the sweep.
+
+## Charts
+
+You draw the charts from the tables in `build/tables/` with:
+
+```
+make charts
+```
+
+which runs `python -m aitsizer charts` and writes one PNG per device into
+`doc/tables/`. `--tables DIR` reads the tables from another folder and `--out DIR`
+writes the charts elsewhere. The step fails when a table that it needs is missing.
+
+Each chart shows one finger of W 1 um at L 0.5, 1, 2, 4 and 8 um, at VDS 0.25 V
+and VSB 0 V. The corners are tt at 27 C and the device's slow-cold and fast-hot
+extremes. In weak inversion sf makes nfet_01v8_lvt faster and pfet_01v8_lvt much
+slower than tt, and fs does the reverse.
+
+| device | slow-cold | fast-hot |
+|---|---|---|
+| nfet_01v8_lvt | fs at 0 C | sf at 70 C |
+| pfet_01v8_lvt | sf at 0 C | fs at 70 C |
+
+The four panels give gm/ID against ID/W, gm/gds against gm/ID, fT against gm/ID,
+and gmb/ID against VSB. The gate curves start at the gate voltage of the largest
+gm/ID, so leakage near VGS 0 cannot fold a curve back. The bulk panel holds VGS at
+0.25 V rather than gm/ID, because below VGS 0.5 V the two extremes share no gm/ID
+over the whole VSB axis. The range that each corner reaches at L 1 um is:
+
+| device | corner | VSB -0.4 V | VSB 0 V | VSB 0.5 V |
+|---|---|---|---|---|
+| nfet_01v8_lvt | tt 27 C | 14.7 to 27.0 /V | 21.1 to 29.6 /V | 25.6 to 31.2 /V |
+| nfet_01v8_lvt | fs 0 C | 19.2 to 29.8 /V | 25.3 to 32.5 /V | 30.3 to 34.2 /V |
+| nfet_01v8_lvt | sf 70 C | 10.8 to 23.4 /V | 15.8 to 25.8 /V | 20.8 to 27.2 /V |
+| pfet_01v8_lvt | tt 27 C | 7.0 to 22.1 /V | 11.6 to 26.8 /V | 17.4 to 29.2 /V |
+| pfet_01v8_lvt | sf 0 C | 15.1 to 26.8 /V | 20.2 to 30.2 /V | 27.1 to 32.2 /V |
+| pfet_01v8_lvt | fs 70 C | 3.6 to 14.4 /V | 4.8 to 18.7 /V | 7.2 to 23.1 /V |
+
+Both charts below were made by `python -m aitsizer charts --tables /work/scratch/full`
+from the tables of the build under Build time. Each PNG names its generator and
+its tables in its bottom line.
+
+![gm/ID charts of nfet_01v8_lvt](tables/nfet_01v8_lvt.png)
+
+![gm/ID charts of pfet_01v8_lvt](tables/pfet_01v8_lvt.png)
+
+## Comparison with ngspice
+
+The tests named in this section compare table lookups with direct ngspice runs,
+and the results given here follow from those tests.
