@@ -4,11 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ota_mmzcc.toml
 
-.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff charts clean
+.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff charts clean
 
-ota: layout netlist rebuilt-views signoff
+ota: tables layout netlist rebuilt-views signoff
 
-test: pytest layout netlist rebuilt-views guard-ring pending sweep signoff
+test: tables pytest layout netlist rebuilt-views guard-ring pending sweep signoff
+
+# gm/ID tables into build/tables/; an unchanged table is kept
+tables:
+	$(PYTHON) -m aitsizer tables
 
 # schematics from sizes; the committed copies live under designs/
 cells:
@@ -30,7 +34,7 @@ guard-ring: layout
 pending:
 	$(PYTHON) -m aitsizer pending
 
-pytest:
+pytest: tables
 	$(PYTHON) -m pytest -q
 
 # primitives at the sizes that the sizer may pick, through drc, lvs and pex

@@ -164,7 +164,8 @@ def model_files(corner):
 
 
 def table_key(text, corner):
-    digest = hashlib.sha256(text.encode())
+    # the kit's contents count, not where it is installed
+    digest = hashlib.sha256(text.replace(str(combined_library()), "LIBRARY").encode())
     for path in model_files(corner):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())

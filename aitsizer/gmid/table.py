@@ -58,8 +58,10 @@ class Table:
         if name not in self._interpolators:
             axes = [self.axes[axis] for axis in self._axes_for(name)]
 
-            # L on a log scale; currents and noise on a log scale
+            # L and finger width on a log scale, so a current that scales with W/L
+            # interpolates exactly; currents and noise on a log scale too
             axes[1] = np.log(axes[1])
+            axes[2] = np.log(axes[2])
             values = self.arrays[name]
             if name in ("id", "sid_thermal", "sid_flicker"):
                 values = np.log(values)
@@ -86,6 +88,7 @@ class Table:
         shape = point[0].shape
         columns = [column.ravel() for column in point]
         columns[1] = np.log(columns[1])
+        columns[2] = np.log(columns[2])
         values = self._interpolator(name)(np.stack(columns, axis=-1))
         if name in ("id", "sid_thermal", "sid_flicker"):
             values = np.exp(values)

@@ -15,10 +15,12 @@ with multipath Miller zero-cancellation compensation. Its specification is
 
 | command | what it does |
 |---|---|
-| `make ota` | the main job on the built-in ota_mmzcc specification. For now it draws the central cells, netlists their schematics and runs sign-off. |
-| `make test` | the tests: pytest, every layout and netlist built from source, the guard-ring check, the pending-list check and the whole sign-off run. It fails when sign-off fails. |
+| `make ota` | the main job on the built-in ota_mmzcc specification. For now it builds the gm/ID tables, draws the central cells, netlists their schematics and runs sign-off. |
+| `make test` | the tests: the gm/ID tables, pytest, every layout and netlist built from source, the guard-ring check, the pending-list check and the whole sign-off run. It fails when sign-off fails. |
 
-Smaller steps are make targets too: `make layout` (GDS into `build/gds/`),
+Smaller steps are make targets too: `make tables` (gm/ID tables into
+`build/tables/`, described in `doc/tables.md`), `make charts` (the tables' charts
+into `doc/tables/`), `make layout` (GDS into `build/gds/`),
 `make netlist` (xschem netlists into `build/netlist/`), `make cells` (rewrites the
 committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
 (the primitives at more sizes through DRC, LVS and extraction) and
@@ -50,7 +52,7 @@ sky130A:
 | OpenVAF | the Verilog-A model (not built yet) |
 | signoff | the sign-off command |
 
-Python 3.11 with numpy, scipy, sympy, klayout and pytest. `.ci/run` installs the
+Python 3.11 with numpy, scipy, sympy, klayout, matplotlib and pytest. `.ci/run` installs the
 Python packages and runs `make test`.
 
 ## Layout of the repository
