@@ -30,14 +30,18 @@ so a pfet's axes are VSG, VSD and VBS, and a bulk voltage below 0 is forward bia
 | VDS | 0.01 to 0.5 V in steps of 10 mV (50 points) |
 | VSB | -0.4 to 0.5 V in steps of 0.1 V (10 points) |
 | L of nfet_01v8_lvt | 0.5, 1, 2, 4 and 8 um |
-| finger width of nfet_01v8_lvt | 0.42, 1, 3 and 5 um |
+| finger width of nfet_01v8_lvt | 0.5, 1, 3 and 5 um |
 | L of pfet_01v8_lvt | 0.5, 1, 1.5, 2, 4 and 8 um |
-| finger width of pfet_01v8_lvt | 0.55, 1, 3 and 5 um |
+| finger width of pfet_01v8_lvt | 0.5, 1, 3 and 5 um |
 
 The lengths and finger widths sit on the edges of the kit's model bins. The model
 parameters step at a bin edge, so an interval between two neighbouring grid points
 never spans an edge, and interpolation stays within one bin. pfet_01v8_lvt has an
-extra length edge at 1.5 um and a width edge at 0.55 um, where its widths start.
+extra length edge at 1.5 um. The narrowest finger is 0.5 um for both devices,
+inside the lowest width bin, because pfet_01v8_lvt at exactly 0.55 um (its next
+width edge) stops at ff with a negative Pclm in BSIM4's parameter check for L of
+4 um and more. A size is a finger width of the set, a finger count and L, so a device's width
+scales exactly with its finger count.
 
 Capacitances and Vth change slowly with the drain voltage, so they are saved on
 every fifth drain point only (0.05 to 0.5 V in steps of 50 mV). Noise is taken at
@@ -102,23 +106,22 @@ range, because the tables never extrapolate. A missing or unreadable file raises
 ## Build time
 
 These figures come from one build of all ten tables on two cores,
-`taskset -c 0,1 python -m aitsizer tables --jobs 2`, on 2026-12-24. Each sweep
-ran on one core.
+`taskset -c 0,1 python3 -m aitsizer tables --jobs 2` under `/usr/bin/time -v`, on
+2026-12-24. Each sweep ran on one core.
 
 | corner | nfet_01v8_lvt | pfet_01v8_lvt |
 |---|---|---|
-| tt | 44.1 s, 11.1 MB | 42.9 s, 14.4 MB |
-| ss | 43.3 s, 10.9 MB | 45.7 s, 13.2 MB |
-| ff | 40.0 s, 11.4 MB | failed |
-| sf | 36.4 s, 11.5 MB | 42.8 s, 12.4 MB |
-| fs | 41.8 s, 10.7 MB | 45.4 s, 16.1 MB |
+| tt | 32.6 s, 11.1 MB | 37.0 s, 14.4 MB |
+| ss | 33.2 s, 10.8 MB | 36.3 s, 13.2 MB |
+| ff | 34.8 s, 11.3 MB | 40.6 s, 15.5 MB |
+| sf | 33.6 s, 11.5 MB | 33.3 s, 12.4 MB |
+| fs | 29.0 s, 10.7 MB | 35.8 s, 16.1 MB |
 
-The whole build took 214.5 s of wall time and 361 s of CPU time, and no process
-exceeded 205 MB of resident memory. The nine tables take 111.6 MB together.
-
-The pfet_01v8_lvt table at ff is missing from this build. At L 8 um and W 0.55 um
-the ff corner gives model bin 37 a negative Pclm, and ngspice's BSIM4 parameter
-check stops the sweep.
+The whole build took 183 s of wall time and 342 s of CPU time, and no process
+exceeded 205 MB of resident memory. The ten tables take 122 MB together. The raw
+files of a running sweep (about 80 MB each) go to the system's temporary folder and
+are deleted once the table is written, and a failed sweep keeps them and names
+their folder.
 
 ## Charts
 
@@ -157,8 +160,8 @@ over the whole VSB axis. The range that each corner reaches at L 1 um is:
 | pfet_01v8_lvt | sf 0 C | 15.1 to 26.8 /V | 20.2 to 30.2 /V | 27.1 to 32.2 /V |
 | pfet_01v8_lvt | fs 70 C | 3.6 to 14.4 /V | 4.8 to 18.7 /V | 7.2 to 23.1 /V |
 
-Both charts below were made by `python -m aitsizer charts --tables /work/scratch/full`
-from the tables of the build under Build time. Each PNG names its generator and
+Both charts below were made by `make charts` from the tables of the build under
+Build time. Each PNG names its generator and
 its tables in its bottom line.
 
 ![gm/ID charts of nfet_01v8_lvt](tables/nfet_01v8_lvt.png)
@@ -167,5 +170,34 @@ its tables in its bottom line.
 
 ## Comparison with ngspice
 
-The tests named in this section compare table lookups with direct ngspice runs,
-and the results given here follow from those tests.
+The figures of this section come from `python -m pytest -s tests/test_tables.py`
+on the tables of the build above, 2026-12-24.
+
+At every length of both sets, a table point at ss and 0 C (VGS 0.3 V, VDS 0.25 V,
+VSB 0.1 V, finger width 1 um) matches a fresh deck of the device alone. The worst
+errors are 0.000 % on ID, 0.042 % on gm, 0.033 % on gmb, 0.047 % on gds and 0.024 %
+on cgg, against a limit of 1 %. Each length lies in another model bin than its
+neighbours, so the sweep never kept an old bin.
+
+Between grid lines in L and in every bias, at finger widths of the set, the table
+holds the lookup limits of the specification:
+
+| point | gm/ID | ID/W | gm/gds | gmb/ID |
+|---|---|---|---|---|
+| nfet tt 27 C, L 1.5, W 1, VGS 0.315, VDS 0.137, VSB 0.05 | 0.57 % | 4.18 % | 2.33 % | 0.54 % |
+| nfet ss 0 C, L 6, W 5, VGS 0.405, VDS 0.213, VSB 0.33 | 0.04 % | 1.25 % | 0.02 % | 0.02 % |
+| pfet tt 27 C, L 3, W 3, VSG 0.285, VSD 0.163, VBS -0.15 | 0.12 % | 1.28 % | 5.44 % | 0.11 % |
+| pfet fs 70 C, L 0.7, W 1, VSG 0.245, VSD 0.092, VBS -0.27 | 2.48 % | 3.36 % | 3.60 % | 4.58 % |
+| limit | 5 % | 10 % | 15 % | 5 % |
+
+A finger width between two of the set is less accurate. A pfet of W 0.7 um and
+L 0.7 um at tt 27 C reads ID/W 14.2 % high, because the interval from 0.5 to 1 um
+spans the bin edge at 0.55 um. This case is listed in `signoff/pending`.
+
+By hand, in weak inversion (tt 27 C, L 1 um, W 1 um, VGS 0.15 V, VDS 0.25 V), the
+slope of ln ID over two gate points gives n = 1.314 for the nfet and 1.619 for the
+pfet, and gm/ID from the table equals 1/(n UT) within 0.1 % (29.42 and 23.89 /V).
+gmb/gm is 0.229 and 0.301, against n - 1 of 0.314 and 0.619, so the simple relation
+misses by 27 % and 51 %. BSIM4's interface-trap and DIBL terms raise n above
+1 + Cdep/Cox, while gmb follows Cdep alone. This case is listed in
+`signoff/pending` too.
