@@ -60,6 +60,14 @@ def step_tables(args):
                      devices=args.cells or None)
 
 
+def step_lookups(args):
+    from aitsizer.gmid.lookups import main
+    if not args.devices or not args.bench:
+        print("error: lookups needs --devices and --bench", file=sys.stderr)
+        return 2
+    return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out)
+
+
 def step_pending(args):
     from aitsizer.checks import pending
     return pending.main(args.cells)
@@ -72,6 +80,7 @@ STEPS = {
     "guard-ring": (step_guard_ring, "", "check the n-tap ring of every input well"),
     "pending": (step_pending, "", "fail when a pending row covers a met row"),
     "tables": (step_tables, "build/tables", "sweep the gm/ID tables of every device and corner"),
+    "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
 }
 
 
@@ -84,6 +93,11 @@ def main(argv=None):
     parser.add_argument("--grid", help="sweep grid of the tables (default: aitsizer/gmid/grid.toml)")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
+    parser.add_argument("--devices", help="lookups: JSON list of the devices that the sizing looked up")
+    parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
+    parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")
+    parser.add_argument("--netlist", help="lookups: the cell's netlist (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--tables", help="lookups: folder of the gm/ID tables (default: build/tables)")
     args = parser.parse_args(argv)
     function, default_out, _ = STEPS[args.step]
     args.out = args.out or default_out

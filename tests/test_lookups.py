@@ -1,0 +1,240 @@
+"""Table lookups against a direct .op"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from aitsizer.gmid.lookups import (LookupsError, flatten, match, own_sense, parse_netlist,
+                                   read_devices, worst)
+from aitsizer.gmid.table import OutsideTable, load_table
+from aitsizer.spice import header
+
+CASES = Path("tests/cases")
+DEVICES = CASES / "lookups_devices.json"
+BENCH = CASES / "lookups_bench.spice"
+NETLIST = CASES / "lookups_stage.spice"
+TABLES = CASES / "tables"
+LIMITS = {"gmid": 5, "idw": 10, "gmgds": 15, "gmbid": 5}
+
+
+def lookups(tmp_path, devices=DEVICES, bench=BENCH, netlist=NETLIST, tables=TABLES,
+            corner="tt_0c", environment=None):
+    command = [sys.executable, "-m", "aitsizer", "lookups", "--devices", str(devices),
+               "--bench", str(bench), "--tables", str(tables), "--out", str(tmp_path / "runs")]
+    if corner:
+        command += ["--corner", corner]
+    if netlist:
+        command += ["--netlist", str(netlist)]
+    result = subprocess.run(command, capture_output=True, text=True,
+                            env={**os.environ, **(environment or {})})
+    print(result.stdout + result.stderr)
+    return result
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.endswith("_err_pct"):
+            values[name.removesuffix("_err_pct")] = float(value)
+    return values
+
+
+def write_devices(tmp_path, change):
+    devices = json.loads(DEVICES.read_text())
+    change(devices)
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(devices))
+    return path
+
+
+def row(device, count, gmid, idw, gmgds, gmbid):
+    return {"device": device, "count": count, "gmid": gmid, "idw": idw, "gmgds": gmgds, "gmbid": gmbid}
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_worst_picks_each_figure(order):
+    print(f"worst error of each figure, the larger row {order}")
+    rows = [row("pair", 1, 3.0, 0.5, 2.0, 0.1), row("load", 4, 1.0, 7.0, 9.0, 0.2)]
+    if order == "second":
+        rows.reverse()
+    chosen = worst(rows)
+    assert chosen["gmid"][0] == 3.0 and chosen["gmid"][1]["device"] == "pair"
+    assert chosen["idw"][0] == 7.0 and chosen["idw"][1]["device"] == "load"
+    assert chosen["gmgds"][0] == 9.0 and chosen["gmgds"][1]["count"] == 4
+    assert chosen["gmbid"][0] == 0.2 and chosen["gmbid"][1]["device"] == "load"
+
+
+def test_worst_takes_a_missing_number():
+    print("an error that is not a number counts as the worst")
+    chosen = worst([row("pair", 1, 3.0, 0.5, 2.0, 0.1), row("load", 2, float("nan"), 0.1, 0.1, 0.1)])
+    assert chosen["gmid"][1]["device"] == "load"
+
+
+def test_worst_of_nothing_fails():
+    print("no compared device is an error, not a pass")
+    with pytest.raises(LookupsError, match="no device"):
+        worst([])
+
+
+def test_own_sense_turns_a_swapped_finger():
+    print("a finger written source first is turned round")
+    assert own_sense(0.3, 0.4, 0.1) == (0.3, 0.4, -0.1)
+    vgs, vds, vsb = own_sense(-0.1, -0.4, -0.3)
+    assert (round(vgs, 9), round(vds, 9), round(vsb, 9)) == (0.3, 0.4, -0.1)
+
+
+@pytest.mark.parametrize("axis, point", [
+    ("vgs", {"vgs": 0.47}),
+    ("vds", {"vds": 0.04}),
+    ("vsb", {"vsb": 0.11}),
+    ("vsb", {"vsb": -0.21}),
+    ("length", {"length": 2.05}),
+    ("width", {"width": 0.9}),
+    ("temp", {"temp": 28}),
+])
+def test_point_outside_the_grid_names_its_axis(axis, point):
+    print(f"a point just outside the {axis} axis raises an error that names it: {point}")
+    table = load_table("pfet_01v8_lvt", "tt", TABLES)
+    bias = {"temp": 27, "length": 2, "width": 3, "vgs": 0.3, "vds": 0.1, "vsb": 0.0} | point
+    with pytest.raises(OutsideTable, match=rf"\b{axis} = "):
+        table.look("gm_id", **bias)
+
+
+def test_missing_table_fails(tmp_path):
+    print("a missing table stops the run before any simulation")
+    (tmp_path / "empty").mkdir()
+    result = lookups(tmp_path, tables=tmp_path / "empty")
+    assert result.returncode != 0
+    assert "no table" in result.stderr
+    assert "_err_pct" not in result.stdout
+
+
+GARBLED = {
+    "three nets": ("xt1 TAIL VBP VDD VDD sky130", "xt1 TAIL VBP VDD sky130"),
+    "no .ends": (".ends\n\n.subckt bd_stage", ".subckt bd_stage"),
+    "width not a number": ("xt1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 ",
+                           "xt1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3,5 "),
+    "unknown subcircuit": ("xload X OUT VSS nmirror", "xload X OUT VSS nmiror"),
+    "port count": ("xload X OUT VSS nmirror", "xload X OUT nmirror"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_netlist_fails(tmp_path, case):
+    print(f"a garbled netlist fails: {case}")
+    old, new = GARBLED[case]
+    text = NETLIST.read_text()
+    assert old in text
+    path = tmp_path / "stage.spice"
+    path.write_text(text.replace(old, new, 1))
+    result = lookups(tmp_path, netlist=path)
+    assert result.returncode != 0
+    assert "lookups: failed:" in result.stderr
+    assert "_err_pct" not in result.stdout
+
+
+def test_netlist_with_a_dummy_passes(tmp_path):
+    print("the stage and its dummy finger: the dummy is left out, and the run passes")
+    result = lookups(tmp_path)
+    assert result.returncode == 0
+    assert "dummy fingers left out: 1" in result.stdout
+    values = figures(result.stdout)
+    assert sorted(values) == sorted(LIMITS)
+    for name, limit in LIMITS.items():
+        assert values[name] <= limit, f"{name} {values[name]} % above {limit} %"
+
+    # the dummy is neither read in the bench nor simulated alone
+    bench = (tmp_path / "runs" / "tt_0c" / "bench.sp").read_text()
+    assert "xdut.xp1." in bench and "xdut.xpd." not in bench
+    direct = (tmp_path / "runs" / "tt_0c" / "direct.sp").read_text()
+    assert direct.count("sky130_fd_pr__pfet_01v8_lvt W=3 L=2") == 2 * 2 * (1 + 2 + 4)
+
+
+def test_dummy_is_left_out_of_the_match():
+    print("the dummy shares gate, bulk and source with pair_n but is not one of its fingers")
+    fingers = flatten(parse_netlist(NETLIST.read_text()), "bd_stage")
+    assert len(fingers) == 17
+    found = match(read_devices(DEVICES), fingers)
+    assert [finger.path for finger in found["pair_n"]] == ["xdut.xp1", "xdut.xp2"]
+    assert [finger.path for finger in found["pair_p"]] == ["xdut.xq1", "xdut.xq2"]
+    assert len(found["load_out"]) == 4 and found["load_out"][0].path == "xdut.xload.xb1"
+
+
+def test_extracted_names_and_a_dummy_device(tmp_path):
+    print("nets with extraction suffixes match, and a listed dummy is left out")
+    netlist = """* extracted
+.subckt unit D G S B
+X0 S__label2xt0 G__label1xt2 D__label0xt0 B__label3xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=1
+X1 S__label2xt6 S__label2xt4 S__label2xt5 B__label3xt4 sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=4.6 as=0 ps=0 w=2 l=1
+X3 D__label0xt2 G__label1xt3 S__label2xt2 B__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=1
+Rw0 D D__label0xn1 1.42133
+.ends
+"""
+    fingers = flatten(parse_netlist(netlist), "unit")
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps([
+        {"name": "unit", "device": "nfet_01v8_lvt", "nets": {"D": "D", "G": "G", "S": "S", "B": "B"},
+         "finger_width": 2, "fingers": 2, "length": 1},
+        {"name": "edge", "device": "nfet_01v8_lvt", "nets": {"D": "S", "G": "S", "S": "S", "B": "B"},
+         "finger_width": 2, "fingers": 1, "length": 1}]))
+    found = match(read_devices(path), fingers)
+    assert sorted(found) == ["unit"]
+    assert [finger.path for finger in found["unit"]] == ["xdut.x0", "xdut.x3"]
+
+
+@pytest.mark.parametrize("case", ["width", "net", "finger count"])
+def test_device_not_found_fails(tmp_path, case):
+    print(f"a device that the netlist does not hold fails: {case}")
+
+    def change(devices):
+        if case == "width":
+            devices[1]["finger_width"] = 1
+        elif case == "net":
+            devices[1]["nets"]["B"] = "INP"
+        else:
+            devices[3]["fingers"] = 3
+
+    result = lookups(tmp_path, devices=write_devices(tmp_path, change))
+    assert result.returncode != 0
+    expected = "the sizes give 3" if case == "finger count" else "not in the netlist"
+    assert expected in result.stderr
+    assert "_err_pct" not in result.stdout
+
+
+def test_failed_simulation_exits_nonzero(tmp_path):
+    print("a bench whose operating point fails stops the run")
+    path = tmp_path / "bench.spice"
+    path.write_text(BENCH.read_text() + "vshort VDD 0 0.4\n")
+    result = lookups(tmp_path, bench=path)
+    assert result.returncode != 0
+    assert "ngspice failed on" in result.stderr
+    assert "_err_pct" not in result.stdout
+
+
+def test_no_corner_outside_signoff_fails(tmp_path):
+    print("without --corner and outside signoff the command fails")
+    environment = {name: "" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS",
+                                         "SIGNOFF_TEMP", "SIGNOFF_DIR")}
+    result = lookups(tmp_path, corner=None, environment=environment)
+    assert result.returncode != 0
+    assert "run under signoff" in result.stderr
+
+
+def test_runs_under_signoff_variables(tmp_path):
+    print("with signoff's header, netlist, process, temperature and folder")
+    path = tmp_path / "header.spice"
+    path.write_text(header("signoff-style header", "tt", 0) + ".param vdd=0.5\n")
+    environment = {"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(NETLIST.resolve()),
+                   "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "0", "SIGNOFF_CORNER": "tt_0c",
+                   "SIGNOFF_DIR": str(tmp_path / "signoff")}
+    result = lookups(tmp_path, netlist=None, corner=None, environment=environment)
+    assert result.returncode == 0
+    assert "lookups: tt_0c," in result.stdout
+    assert sorted(figures(result.stdout)) == sorted(LIMITS)
+    deck = (tmp_path / "signoff" / "bench.sp").read_text()
+    assert f'.include "{path.resolve()}"' in deck and ".option wnflag=1" in deck

@@ -24,6 +24,29 @@ committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make swee
 (the primitives at more sizes through DRC, LVS and extraction) and
 `make signoff`. The cells are described in `doc/cells.md`.
 
+## Table lookups
+
+`python -m aitsizer lookups` checks the gm/ID tables against ngspice for the devices
+that a sizing looked up. You give it a JSON list of those devices (name, device, nets
+D, G, S and B, finger_width, fingers and length) and a bench, which is a deck body
+with the sources and the cell as instance `xdut`, but no models. The command finds
+each device in the cell's netlist by its nets, model, finger width and length, and
+simulates the bench's operating point. It then looks every finger up in the table and
+simulates the device alone at the same bias, at one, two and four times its finger
+count. The worst relative errors are printed as `gmid_err_pct`, `idw_err_pct`,
+`gmgds_err_pct` and `gmbid_err_pct` (gm/ID, ID/W, gm/gds and gmb/ID, in %). Devices
+whose drain and source share a net, such as dummies, are left out.
+
+Under signoff the command takes the netlist, the model header, the process, the
+temperature and its run folder from the `SIGNOFF_` variables. Outside signoff you
+give `--corner tt_0c` and `--netlist FILE`, and it runs in `build/lookups/tt_0c`.
+The tables are read from `build/tables` unless you give `--tables DIR`.
+
+`make lookups-check` runs the command on a bulk-driven test stage
+(`tests/cases/lookups_*`) at the ten corners, prints the four figures of each, and
+fails when a run fails or a figure is above the limit of its specification row.
+`TABLES=DIR` and `LOOKUP_CORNERS="tt_0c ss_70c"` select other tables or fewer corners.
+
 ## Sign-off
 
 The project signs off with the `signoff` command, which runs DRC (KLayout's SKY130
