@@ -3,8 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ota_mmzcc.toml
+TABLES ?= build/tables
+LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff clean
+.PHONY: ota test layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check signoff clean
 
 ota: layout netlist rebuilt-views signoff
 
@@ -36,6 +38,10 @@ pytest:
 # primitives at the sizes that the sizer may pick, through drc, lvs and pex
 sweep:
 	bash tests/sweep_sizes.sh
+
+# table lookups of the test stage against a direct .op, at every corner
+lookups-check:
+	$(PYTHON) tests/lookups_check.py --tables $(TABLES) $(LOOKUP_CORNERS)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
