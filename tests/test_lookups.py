@@ -105,6 +105,14 @@ def test_point_outside_the_grid_names_its_axis(axis, point):
         table.look("gm_id", **bias)
 
 
+def test_point_outside_the_table_exits_nonzero(tmp_path):
+    print("a corner at 70 C against tables that end at 27 C fails and names the axis")
+    result = lookups(tmp_path, corner="tt_70c")
+    assert result.returncode != 0
+    assert "temp = 70 is outside the table" in result.stderr
+    assert "_err_pct" not in result.stdout
+
+
 def test_missing_table_fails(tmp_path):
     print("a missing table stops the run before any simulation")
     (tmp_path / "empty").mkdir()
