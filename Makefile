@@ -3,16 +3,18 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/ota_mmzcc.toml
+TABLES ?= build/tables
+LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep signoff charts clean
+.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check signoff charts clean
 
 ota: tables layout netlist rebuilt-views signoff
 
-test: tables pytest layout netlist rebuilt-views guard-ring pending sweep signoff
+test: tables pytest lookups-check layout netlist rebuilt-views guard-ring pending sweep signoff
 
-# gm/ID tables into build/tables/; an unchanged table is kept
+# gm/ID tables; an unchanged table is kept
 tables:
-	$(PYTHON) -m aitsizer tables
+	$(PYTHON) -m aitsizer tables --out $(TABLES)
 
 # schematics from sizes; the committed copies live under designs/
 cells:
@@ -44,6 +46,10 @@ sweep:
 # gm/ID charts into doc/tables/ from the tables in build/tables/
 charts:
 	$(PYTHON) -m aitsizer charts
+
+# table lookups of the test stage against a direct .op, at every corner
+lookups-check: tables
+	$(PYTHON) tests/lookups_check.py --tables $(TABLES) $(LOOKUP_CORNERS)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
