@@ -21,8 +21,11 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - One instance per (L, finger width), or ``alterparam`` with ``reset``, in one
        model load per corner.
-     - Not yet: the table tests compare a point at each L, one across a bin edge,
-       with a fresh single-device deck (``unbuilt:tables_pfet_01v8_lvt``).
+     - ``test_grid_point_against_fresh_deck``: at ss, 0 C, every length of both
+       sets, each in another bin than its neighbours, matches a fresh single-device
+       deck within 0.05 % on ID, gm, gmb, gds and cgg (run:
+       ``python -m pytest -s tests/test_tables.py``, 2026-12-24). The sweep holds
+       one instance per (L, finger width) in one model load per corner.
    * - 2
      - A fixed gate bias leaves the bulk-driven pair no headroom (source node spread
        of 0.29 V between sf and fs; DC gain 38.9 dB).
@@ -49,10 +52,13 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - Tables without a finger-width axis, and lookups at half width, fail for narrow
        devices.
      - high
-     - Finger width is a table axis, none below 0.42 um. Sizes are (finger width,
+     - Finger width is a table axis (0.5, 1, 3 and 5 um). Sizes are (finger width,
        count, L), and the layout primitives refuse a finger under 0.42 um.
-     - Partly: ``tests/test_primitives.py`` refuses a 0.41 um finger. Not yet: the
-       four lookup rows (``unbuilt:bench_lookups``).
+     - ``tests/test_primitives.py`` refuses a 0.41 um finger. The lookups command
+       compares each device at 1x, 2x and 4x its finger count, and passes on the
+       test stage at every corner (nfet at 5 um, pfet at 3 um fingers; worst
+       gm/gds 1.26 % at fs_0c, run: ``make lookups-check``, 2026-12-24). Not yet:
+       the four lookup rows on ota_mmzcc (``unbuilt:bench_lookups``).
    * - 6
      - The area budget did not hold the offset stretch row (3.53 mV from the pair
        alone at 250 um2 a device).
@@ -80,8 +86,9 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - medium
      - Only devices that the sizer looked up are checked, and devices whose source
        and drain share a net are dropped.
-     - Not yet: a lookups test on a netlist with a dummy (``unbuilt:bench_lookups``).
-       The bd_pair dummies already have source and drain on one net.
+     - ``test_netlist_with_a_dummy_passes`` and ``test_dummy_is_left_out_of_the_match``
+       in ``tests/test_lookups.py``: the test stage holds a dummy on the pair's nets,
+       and the check leaves it out.
    * - 10
      - The LEF was built after the sign-off run that checks it.
      - medium

@@ -201,3 +201,39 @@ gmb/gm is 0.229 and 0.301, against n - 1 of 0.314 and 0.619, so the simple relat
 misses by 27 % and 51 %. BSIM4's interface-trap and DIBL terms raise n above
 1 + Cdep/Cox, while gmb follows Cdep alone. This case is listed in
 `signoff/pending` too.
+
+## Lookup check
+
+`python -m aitsizer lookups` checks the lookups of a sized circuit. It finds each
+device that the sizing looked up in the netlist by its terminal nets, takes each
+finger's operating point from an .op of the bench, looks the device up in its
+table, and compares with an .op of the device alone at its finger count, twice it
+and four times it. It prints the worst error of gm/ID, ID/W, gm/gds and gmb/ID as
+`gmid_err_pct`, `idw_err_pct`, `gmgds_err_pct` and `gmbid_err_pct`. Devices whose
+source and drain share a net, such as dummies, are left out.
+
+Until ota_mmzcc exists, `make lookups-check` runs it at all ten corners on a test
+stage of the project's own: a bulk-driven pfet pair (2 fingers of 3 um, L 2 um a
+side) on a pfet tail (4 fingers of 3 um, L 1 um) with an nfet mirror load (4
+fingers of 5 um, L 0.5 um a side), at VDD 0.5 V, 40 nA in the tail and the pair's
+bulk junctions 0.15 V forward. The worst errors, in %, from `make lookups-check` on
+the tables above, 2026-12-24:
+
+| corner | gm/ID | ID/W | gm/gds | gmb/ID |
+|---|---|---|---|---|
+| tt_0c | 0.086 | 0.158 | 0.505 | 0.154 |
+| tt_70c | 0.019 | 0.098 | 0.092 | 0.058 |
+| ss_0c | 0.091 | 0.084 | 0.930 | 0.166 |
+| ss_70c | 0.042 | 0.072 | 0.253 | 0.063 |
+| ff_0c | 0.079 | 0.158 | 0.456 | 0.145 |
+| ff_70c | 0.006 | 0.091 | 0.125 | 0.064 |
+| sf_0c | 0.132 | 0.140 | 0.268 | 0.197 |
+| sf_70c | 0.041 | 0.086 | 0.100 | 0.076 |
+| fs_0c | 0.024 | 0.052 | 1.256 | 0.036 |
+| fs_70c | 0.016 | 0.080 | 0.425 | 0.037 |
+| limit | 5 | 10 | 15 | 5 |
+
+Every device of the stage sits on the table's L and finger-width grid, so the
+errors come from interpolation in the three voltages alone. The planted fault
+`table_vsb_reversed` reads the tables with the VSB axis reversed, and the check
+fails at every corner (at tt_0c, gm/ID 26.9 %, ID/W 92.0 % and gm/gds 27.3 %).
