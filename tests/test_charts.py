@@ -6,17 +6,14 @@ import pytest
 
 from aitsizer.cli import main
 from aitsizer.gmid.charts import DEVICES
+from conftest import small_tables as tables_of
 
-GRID = "tests/cases/charts_grid.toml"
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
 @pytest.fixture(scope="module")
-def small_tables(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tables")
-    print(f"building the tables of {GRID} into {folder}")
-    assert main(["tables", "--grid", GRID, "--out", str(folder), "--jobs", "2"]) == 0
-    return folder
+def small_tables():
+    return tables_of("charts_grid")
 
 
 def test_charts_written(small_tables, tmp_path):

@@ -12,12 +12,13 @@ from aitsizer.gmid.lookups import (LookupsError, flatten, match, own_sense, pars
                                    read_devices, worst)
 from aitsizer.gmid.table import OutsideTable, load_table
 from aitsizer.spice import header
+from conftest import small_tables
 
 CASES = Path("tests/cases")
 DEVICES = CASES / "lookups_devices.json"
 BENCH = CASES / "lookups_bench.spice"
 NETLIST = CASES / "lookups_stage.spice"
-TABLES = CASES / "tables"
+TABLES = small_tables("lookups_grid")
 LIMITS = {"gmid": 5, "idw": 10, "gmgds": 15, "gmbid": 5}
 
 

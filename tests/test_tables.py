@@ -12,9 +12,11 @@ from aitsizer.gmid.sweep import (TABLES, TableError, build_one, collect, deck, l
 from aitsizer.gmid.table import OutsideTable, Table, load_table
 from aitsizer.layout.primitives import SD_GAP
 from aitsizer.spice import SpiceError, header, run
+from conftest import small_tables
 
 ROOT = Path(__file__).resolve().parents[1]
-TINY = ROOT / "tests/cases/gmid_tiny"
+TINY_GRID = ROOT / "tests/cases/gmid_tiny_grid.toml"
+TINY = small_tables("gmid_tiny_grid")
 FULL = ROOT / TABLES
 GRID = load_grid()
 
@@ -211,19 +213,10 @@ def test_garbled_table_fails(tmp_path):
         load_table("nfet_01v8_lvt", "tt", tmp_path)
 
 
-def test_tiny_tables_are_current():
-    # a kit or deck change leaves the committed tables stale; rebuild them with the
-    # command in the grid file
-    grid = load_grid(TINY / "grid.toml")
-    for device in grid["devices"]:
-        with np.load(TINY / f"{device}_tt.npz") as data:
-            assert str(data["key"]) == table_key(deck(grid, device, "tt"), "tt"), device
-
-
 @pytest.fixture(scope="module")
 def tiny_run(tmp_path_factory):
     # one tiny sweep whose raw files are kept for damage
-    grid = load_grid(TINY / "grid.toml")
+    grid = load_grid(TINY_GRID)
     folder = tmp_path_factory.mktemp("run") / "nfet"
     run(folder, deck(grid, "nfet_01v8_lvt", "tt"), name="sweep.sp")
     return grid, folder
@@ -266,7 +259,7 @@ def test_short_noise_file_fails(tiny_run, tmp_path):
 
 def test_failed_sweep_fails(tmp_path):
     # a finger below the kit's narrowest bin has no model
-    grid = load_grid(TINY / "grid.toml")
+    grid = load_grid(TINY_GRID)
     grid["devices"] = {"nfet_01v8_lvt": {"lengths": [1.0], "widths": [0.3]}}
     with pytest.raises(TableError, match="valid modelname"):
         build_one(grid, "nfet_01v8_lvt", "tt", out=tmp_path, run_root=tmp_path / "run")
@@ -274,13 +267,13 @@ def test_failed_sweep_fails(tmp_path):
 
 
 def test_unknown_section_fails(tmp_path):
-    grid = load_grid(TINY / "grid.toml")
+    grid = load_grid(TINY_GRID)
     with pytest.raises(TableError, match="no section"):
         build_one(grid, "nfet_01v8_lvt", "no_such_corner", out=tmp_path)
 
 
 def test_up_to_date_table_is_kept(tmp_path):
-    grid = load_grid(TINY / "grid.toml")
+    grid = load_grid(TINY_GRID)
     shutil.copy(TINY / "nfet_01v8_lvt_tt.npz", tmp_path)
     _, _, state = build_one(grid, "nfet_01v8_lvt", "tt", out=tmp_path)
     assert state == "up to date"
@@ -288,4 +281,4 @@ def test_up_to_date_table_is_kept(tmp_path):
     # another grid is another key
     grid["temperatures"] = [70.0]
     assert table_key(deck(grid, "nfet_01v8_lvt", "tt"), "tt") != table_key(
-        deck(load_grid(TINY / "grid.toml"), "nfet_01v8_lvt", "tt"), "tt")
+        deck(load_grid(TINY_GRID), "nfet_01v8_lvt", "tt"), "tt")

@@ -1,5 +1,5 @@
-# Small gm/ID tables for the lookups tests, at tt only, made by
-#   python -m aitsizer tables --grid tests/cases/lookups_grid.toml --out tests/cases/tables
+# Small sweep grid of the lookups tests, at tt only, swept into build/test_tables/
+# by the tests
 
 corners = ["tt"]
 temperatures = [0, 27]

@@ -1,6 +1,4 @@
-# Tiny grid of the committed test tables in this folder, which
-# python -m aitsizer tables --grid tests/cases/gmid_tiny/grid.toml --out tests/cases/gmid_tiny
-# generates
+# Tiny sweep grid of the table tests, swept into build/test_tables/ by the tests
 
 corners = ["tt"]
 temperatures = [27]
