@@ -194,7 +194,7 @@ A finger width between two of the set is less accurate. A pfet of W 0.7 um and
 L 0.7 um at tt 27 C reads ID/W 14.2 % high, because the interval from 0.5 to 1 um
 spans the bin edge at 0.55 um. This case is listed in `signoff/pending`.
 
-By hand, in weak inversion (tt 27 C, L 1 um, W 1 um, VGS 0.15 V, VDS 0.25 V), the
+As a hand calculation in weak inversion (tt 27 C, L 1 um, W 1 um, VGS 0.15 V, VDS 0.25 V), the
 slope of ln ID over two gate points gives n = 1.314 for the nfet and 1.619 for the
 pfet, and gm/ID from the table equals 1/(n UT) within 0.1 % (29.42 and 23.89 /V).
 gmb/gm is 0.229 and 0.301, against n - 1 of 0.314 and 0.619, so the simple relation
