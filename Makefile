@@ -6,11 +6,11 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check signoff charts clean
+.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts clean
 
 ota: tables layout netlist rebuilt-views signoff
 
-test: tables pytest lookups-check layout netlist rebuilt-views guard-ring pending sweep signoff
+test: tables pytest lookups-check model-check layout netlist rebuilt-views guard-ring pending sweep signoff
 
 # gm/ID tables; an unchanged table is kept
 tables:
@@ -50,6 +50,10 @@ charts:
 # table lookups of the test stage against a direct .op, at every corner
 lookups-check: tables
 	$(PYTHON) tests/lookups_check.py --tables $(TABLES) $(LOOKUP_CORNERS)
+
+# small-signal models against ngspice .ac and .pz on the netlists in tests/cases/model
+model-check:
+	$(PYTHON) -m aitsizer model-check
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

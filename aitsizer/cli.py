@@ -80,6 +80,11 @@ def step_lookups(args):
     return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out)
 
 
+def step_model_check(args):
+    from aitsizer.model.check import main
+    return main([args.out] + (["--write"] if args.write else []))
+
+
 def step_pending(args):
     from aitsizer.checks import pending
     return pending.main(args.cells)
@@ -93,6 +98,7 @@ STEPS = {
     "pending": (step_pending, "", "fail when a pending row covers a met row"),
     "tables": (step_tables, "build/tables", "sweep the gm/ID tables of every device and corner"),
     "charts": (step_charts, "doc/tables", "draw each device's gm/ID charts from its tables"),
+    "model-check": (step_model_check, "build/model", "check the small-signal models against ngspice .ac and .pz"),
     "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
 }
 
@@ -106,6 +112,7 @@ def main(argv=None):
     parser.add_argument("--grid", help="sweep grid of the tables (default: aitsizer/gmid/grid.toml)")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
+    parser.add_argument("--write", action="store_true", help="model-check: rewrite the test netlists in tests/cases/model")
     parser.add_argument("--devices", help="lookups: JSON list of the devices that the sizing looked up")
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")

@@ -103,16 +103,18 @@ def read_raw(path):
             points = int(fields["No. Points"])
         except (KeyError, ValueError) as error:
             raise SpiceError(f"{path}: header without variable or point count") from error
-        if "complex" in fields.get("Flags", "") or len(names) != count:
-            raise SpiceError(f"{path}: expected {count} real variables, read {len(names)}")
+        if len(names) != count:
+            raise SpiceError(f"{path}: expected {count} variables, read {len(names)}")
 
-        # real values, point by point
+        # values point by point, each real or a real and imaginary pair
+        width = 2 if "complex" in fields.get("Flags", "") else 1
         start = marker + len(b"Binary:\n")
-        size = count * points * 8
+        size = count * points * 8 * width
         if start + size > len(data):
             raise SpiceError(f"{path}: {points} points announced, file ends early")
-        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start)
-        values = values.reshape(points, count)
+        values = np.frombuffer(data, dtype="<f8", count=count * points * width, offset=start)
+        values = values.reshape(points, count, width)
+        values = values[..., 0] + 1j * values[..., 1] if width == 2 else values[..., 0]
         plots.append({name: values[:, index] for index, name in enumerate(names)})
         offset = start + size
     if not plots:

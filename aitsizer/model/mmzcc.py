@@ -1,0 +1,248 @@
+"""Small-signal model of ota_mmzcc"""
+
+import math
+
+import sympy
+from scipy.optimize import brentq
+
+from aitsizer.model.circuit import Circuit, ModelError, Response
+
+# Per-device small-signal values, in S and F. Each gate-to-drain capacitance is an
+# element of its own, and cgg - cgd and cdd - cgd go to ground, so every
+# capacitance that the tables give is kept once.
+PARAMETERS = {
+    # bulk-driven pfet pair, each side: gmb from its n-well (the input)
+    "gmb1": "pair transconductance from the bulk", "gds1": "pair output conductance",
+    "cdb1": "pair drain capacitance to ground", "cbd1": "pair drain to its own well",
+    "cwell": "n-well of each input device to the substrate",
+    # nfet mirror load: diode on Y, output on X
+    "gmm": "mirror transconductance", "gdsm": "mirror output conductance",
+    "cggm": "mirror gate capacitance", "cgdm": "mirror gate-drain capacitance",
+    "cddm": "mirror drain capacitance",
+    # output stage: nfet common source, gate on X, with a pfet current-source load
+    "gm2": "output transconductance", "gds2": "output nfet conductance",
+    "cgg2": "output gate capacitance", "cgd2": "output gate-drain capacitance",
+    "cdd2": "output drain capacitance", "gdsl": "output load conductance",
+    "cddl": "output load drain capacitance",
+    # current-reuse auxiliary branch: nfet gate on Y into a pfet diode Z, mirrored to OUT
+    "gmf": "auxiliary nfet transconductance", "gdsf": "auxiliary nfet conductance",
+    "cggf": "auxiliary gate capacitance", "cgdf": "auxiliary gate-drain capacitance",
+    "cddf": "auxiliary drain capacitance",
+    "gmz": "pfet diode transconductance", "gdsz": "pfet diode conductance",
+    "cggz": "pfet diode gate capacitance", "cgdz": "pfet diode gate-drain capacitance",
+    "cddz": "pfet diode drain capacitance",
+    "gmo": "pfet mirror output transconductance", "gdso": "pfet mirror output conductance",
+    "cggo": "pfet mirror output gate capacitance", "cgdo": "pfet mirror output gate-drain capacitance",
+    "cddo": "pfet mirror output drain capacitance",
+    # compensation, load and wiring
+    "cc": "Miller capacitor from OUT to X", "cbot": "Cc's bottom plate to the substrate, at X",
+    "cl": "load capacitance", "cwx": "wiring at X", "cwy": "wiring at Y", "cwo": "wiring at OUT",
+}
+
+SYMBOLS = {name: sympy.Symbol(name, positive=True) for name in PARAMETERS}
+
+FEEDFORWARD = ("gmf", "gdsf", "cggf", "cgdf", "cddf", "gmz", "gdsz", "cggz", "cgdz", "cddz",
+               "gmo", "gdso", "cggo", "cgdo", "cddo")
+
+
+def build(feedforward=True, follower=False, name="ota_mmzcc"):
+    """The circuit's elements; follower breaks the unity-gain loop at the
+    transconductance that INN controls, with INN's passive loads on OUT"""
+    p = SYMBOLS
+    circuit = Circuit(name)
+    inn = "OUT" if follower else "INN"
+    control_inn = "T" if follower else "INN"
+    if follower:
+        circuit.inputs = {"T": 1, "INP": 0}
+        circuit.scale = -1
+
+    # input pair: INP into X, INN into the diode side Y
+    circuit.vccs("pa", "X", "0", "INP", "0", p["gmb1"])
+    circuit.g("dsa", "X", "0", p["gds1"])
+    circuit.c("dba", "X", "0", p["cdb1"])
+    circuit.c("bda", "INP", "X", p["cbd1"])
+    circuit.c("wella", "INP", "0", p["cwell"])
+    circuit.vccs("pb", "Y", "0", control_inn, "0", p["gmb1"])
+    circuit.g("dsb", "Y", "0", p["gds1"])
+    circuit.c("dbb", "Y", "0", p["cdb1"])
+    circuit.c("bdb", inn, "Y", p["cbd1"])
+    circuit.c("wellb", inn, "0", p["cwell"])
+
+    # nfet mirror: diode on Y, output on X
+    circuit.vccs("md", "Y", "0", "Y", "0", p["gmm"])
+    circuit.g("dsmd", "Y", "0", p["gdsm"])
+    circuit.c("mdy", "Y", "0", p["cggm"] - p["cgdm"] + p["cddm"] - p["cgdm"])
+    circuit.vccs("mo", "X", "0", "Y", "0", p["gmm"])
+    circuit.g("dsmo", "X", "0", p["gdsm"])
+    circuit.c("mgo", "Y", "0", p["cggm"] - p["cgdm"])
+    circuit.c("mgdo", "Y", "X", p["cgdm"])
+    circuit.c("mdo", "X", "0", p["cddm"] - p["cgdm"])
+
+    # output stage and its load
+    circuit.vccs("o", "OUT", "0", "X", "0", p["gm2"])
+    circuit.g("dso", "OUT", "0", p["gds2"])
+    circuit.c("og", "X", "0", p["cgg2"] - p["cgd2"])
+    circuit.c("ogd", "X", "OUT", p["cgd2"])
+    circuit.c("od", "OUT", "0", p["cdd2"] - p["cgd2"])
+    circuit.g("dsl", "OUT", "0", p["gdsl"])
+    circuit.c("ld", "OUT", "0", p["cddl"])
+
+    # auxiliary branch: Y drives Z, whose pfet mirror drives OUT in phase with X's path
+    if feedforward:
+        circuit.vccs("f", "Z", "0", "Y", "0", p["gmf"])
+        circuit.g("dsf", "Z", "0", p["gdsf"])
+        circuit.c("fg", "Y", "0", p["cggf"] - p["cgdf"])
+        circuit.c("fgd", "Y", "Z", p["cgdf"])
+        circuit.c("fd", "Z", "0", p["cddf"] - p["cgdf"])
+        circuit.vccs("z", "Z", "0", "Z", "0", p["gmz"])
+        circuit.g("dsz", "Z", "0", p["gdsz"])
+        circuit.c("zd", "Z", "0", p["cggz"] - p["cgdz"] + p["cddz"] - p["cgdz"])
+        circuit.vccs("m", "OUT", "0", "Z", "0", p["gmo"])
+        circuit.g("dsm", "OUT", "0", p["gdso"])
+        circuit.c("mg", "Z", "0", p["cggo"] - p["cgdo"])
+        circuit.c("mgd", "Z", "OUT", p["cgdo"])
+        circuit.c("md", "OUT", "0", p["cddo"] - p["cgdo"])
+
+    # compensation, load and wiring
+    circuit.c("c", "OUT", "X", p["cc"])
+    circuit.c("bot", "X", "0", p["cbot"])
+    circuit.c("l", "OUT", "0", p["cl"])
+    circuit.c("wx", "X", "0", p["cwx"])
+    circuit.c("wy", "Y", "0", p["cwy"])
+    circuit.c("wo", "OUT", "0", p["cwo"])
+    return circuit
+
+
+def check_values(values, feedforward=True):
+    needed = [name for name in PARAMETERS if feedforward or name not in FEEDFORWARD]
+    missing = [name for name in needed if name not in values]
+    unknown = [name for name in values if name not in PARAMETERS]
+    if missing or unknown:
+        raise ModelError(f"missing values: {', '.join(missing) or 'none'}; "
+                         f"unknown names: {', '.join(unknown) or 'none'}")
+    for name in needed:
+        value = values[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"{name} = {value!r} is not a finite value of 0 or more")
+    return {SYMBOLS[name]: float(values[name]) for name in needed}
+
+
+def exact(values, feedforward=True):
+    """Gain, poles and zeros from the exact roots of the transfer function"""
+    return build(feedforward).numeric(check_values(values, feedforward))
+
+
+def loop(values, feedforward=True):
+    """Loop gain of the unity-gain follower, OUT fed back to INN"""
+    return build(feedforward, follower=True).numeric(check_values(values, feedforward))
+
+
+def node_capacitances(v, feedforward=True):
+    """Total capacitance to ground of each node, the couplings counted whole"""
+    x = v["cdb1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cbot"] + v["cwx"]
+    y = (v["cdb1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cwy"]
+         + (v["cggf"] if feedforward else 0))
+    out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + (v["cddo"] if feedforward else 0)
+    z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] if feedforward else 0.0
+    return {"X": x, "Y": y, "OUT": out, "Z": z}
+
+
+def feedforward_gm(v):
+    """The auxiliary path's transconductance from the differential input to OUT"""
+    return v["gmo"] / v["gmz"] * v["gmf"] * v["gmb1"] / (2 * v["gmm"])
+
+
+def closed_form(values, feedforward=True):
+    """Widely spaced poles: the Miller pole, the output pole, the mirror and
+    auxiliary poles, the compensation zero and the mirror's doublet zero"""
+    v = {name: float(values[name]) for name in values}
+    if not feedforward:
+        v.update({name: 0.0 for name in FEEDFORWARD})
+    caps = node_capacitances(v, feedforward)
+    gm1 = v["gmb1"]
+    gx = v["gds1"] + v["gdsm"]
+    gout = v["gds2"] + v["gdsl"] + (v["gdso"] if feedforward else 0)
+    gff = feedforward_gm(v) if feedforward else 0.0
+    cc = v["cc"] + v["cgd2"]
+
+    gain = (gm1 * v["gm2"] + gff * gx) / (gx * gout)
+    dominant = gx * gout / (v["gm2"] * cc)
+    output = v["gm2"] * cc / (cc * (caps["X"] + caps["OUT"]) + caps["X"] * caps["OUT"])
+    mirror = (v["gmm"] + v["gds1"] + v["gdsm"]) / caps["Y"]
+    poles = [-dominant, -output, -mirror]
+    zeros = [-2 * mirror]
+
+    if feedforward:
+        auxiliary = (v["gmz"] + v["gdsz"] + v["gdsf"]) / caps["Z"]
+        poles.append(-auxiliary)
+    else:
+        auxiliary = math.inf
+
+    # N(s) = (gm1 gm2 - s gm1 cc)(1 + s / pz) + gff (gx + s cc), to first order in s,
+    # with the mirror taken as ideal
+    slope = cc * (gff - gm1) + gm1 * v["gm2"] / auxiliary
+    if slope == 0:
+        raise ModelError("the compensation zero is at infinity at these values")
+    zeros.append(-(gm1 * v["gm2"] + gff * gx) / slope)
+    return Response(gain, poles, zeros)
+
+
+def compensation_zero(response, values, feedforward=True):
+    """The zero of the response that the compensation places, nearest its closed form"""
+    estimate = closed_form(values, feedforward).zeros[-1]
+    return min(response.zeros, key=lambda zero: abs(zero - estimate) / abs(estimate))
+
+
+def textbook(values):
+    """The hand figures: GBW near gm1 / (2 pi Cc), the output pole near gm2 / (2 pi CL)
+    and, without the feed-forward path, the Miller zero at gm2 / (2 pi Cc), in Hz"""
+    return {"gbw_hz": values["gmb1"] / (2 * math.pi * values["cc"]),
+            "output_pole_hz": values["gm2"] / (2 * math.pi * values["cl"]),
+            "miller_zero_hz": values["gm2"] / (2 * math.pi * values["cc"])}
+
+
+# Nominal values near the operating points of the schematic trial: 20 nA in each
+# pair device, 450 nA in the output stage, Cc 0.9 pF and CL 15 pF
+NOMINAL = {
+    "gmb1": 80e-9, "gds1": 2e-9, "cdb1": 4e-15, "cbd1": 6e-15, "cwell": 12.4e-15,
+    "gmm": 0.5e-6, "gdsm": 1e-9, "cggm": 40e-15, "cgdm": 2e-15, "cddm": 6e-15,
+    "gm2": 11e-6, "gds2": 30e-9, "cgg2": 120e-15, "cgd2": 6e-15, "cdd2": 20e-15,
+    "gdsl": 20e-9, "cddl": 25e-15,
+    "gmf": 0.6e-6, "gdsf": 1.5e-9, "cggf": 30e-15, "cgdf": 1.5e-15, "cddf": 5e-15,
+    "gmz": 0.6e-6, "gdsz": 1.5e-9, "cggz": 40e-15, "cgdz": 2e-15, "cddz": 5e-15,
+    "gmo": 4.8e-6, "gdso": 12e-9, "cggo": 320e-15, "cgdo": 8e-15, "cddo": 30e-15,
+    "cc": 0.9e-12, "cbot": 0.039e-12, "cl": 15e-12, "cwx": 5e-15, "cwy": 5e-15, "cwo": 10e-15,
+}
+
+
+def zero_on_second_pole(values):
+    """Values with the pfet mirror's gain scaled so that the compensation zero sits
+    on the second pole, both from the exact roots"""
+    def apart(log_scale):
+        v = scaled(values, 10 ** log_scale)
+        response = exact(v)
+        second = sorted(response.poles, key=abs)[1]
+        return math.log(abs(compensation_zero(response, v)) / abs(second))
+
+    return scaled(values, 10 ** brentq(apart, -0.5, 1.0, xtol=1e-6))
+
+
+def scaled(values, scale):
+    v = dict(values)
+    for name in ("gmo", "gdso", "cggo", "cgdo", "cddo"):
+        v[name] = values[name] * scale
+    return v
+
+
+# the pfet mirror 1.5716 times wider than nominal, from zero_on_second_pole(NOMINAL)
+ZERO_ON_SECOND_POLE_SCALE = 1.5716
+
+
+def cases():
+    return {
+        "nominal": (NOMINAL, True),
+        "zero_on_second_pole": (scaled(NOMINAL, ZERO_ON_SECOND_POLE_SCALE), True),
+        "no_feedforward": (NOMINAL, False),
+        # a small Cc and a slow mirror crowd the poles, where the closed forms fail
+        "crowded": ({**NOMINAL, "cc": 0.15e-12, "gmm": 0.08e-6, "cggm": 150e-15}, True),
+    }

@@ -20,7 +20,8 @@ with multipath Miller zero-cancellation compensation. Its specification is
 
 Smaller steps are make targets too: `make tables` (gm/ID tables into
 `build/tables/`, described in `doc/tables.md`), `make charts` (the tables' charts
-into `doc/tables/`), `make layout` (GDS into `build/gds/`),
+into `doc/tables/`), `make model-check` (the small-signal models against ngspice,
+described in `doc/model.md`), `make layout` (GDS into `build/gds/`),
 `make netlist` (xschem netlists into `build/netlist/`), `make cells` (rewrites the
 committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
 (the primitives at more sizes through DRC, LVS and extraction) and
