@@ -1,4 +1,4 @@
-"""Small-signal models against ngspice and by hand"""
+"""Small-signal models against ngspice and a hand calculation"""
 
 import math
 
