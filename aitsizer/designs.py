@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from aitsizer.layout.cells import FetSize, MimSize
-from aitsizer.layout.primitives import SD_GAP
+from aitsizer.layout.primitives import finger_diffusion
 
 DESIGNS = Path("designs")
 
@@ -33,13 +33,11 @@ def _fet(name, model, nets, size, fingers):
 
     A single instance with nf fingers bins by W/nf under wnflag, but the kit's corner
     shift of Vth (delvto) reads its total W, so at ss, ff, sf and fs it carries a few
-    per cent more or less than its fingers extracted apart. Each finger gets half of the
-    diffusion on each side, which the next gate or a dummy shares.
+    per cent more or less than its fingers extracted apart.
     """
     drain, gate, source, bulk = nets
     width = size.finger_width
-    area = round(width * SD_GAP / 2, 6)
-    perimeter = round(width + SD_GAP, 6)
+    area, perimeter = finger_diffusion(width)
     return [{
         "symbol": f"sky130_fd_pr/{model}.sym",
         "name": f"{name}{index}",

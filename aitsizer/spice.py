@@ -120,3 +120,17 @@ def read_raw(path):
     if not plots:
         raise SpiceError(f"{path}: no plot")
     return plots
+
+
+def kit_instance(path, device):
+    """The BSIM4 instance inside a kit subcircuit at an instance path, such as x3 or xdut.x3"""
+    return f"m.{path}.msky130_fd_pr__{device}"
+
+
+def device_vector(plot, name, quantity):
+    """An operating-point value of a device over a plot; ngspice wraps currents in i()
+    and voltages in v()"""
+    for key in (f"@{name}[{quantity}]", f"i(@{name}[{quantity}])", f"v(@{name}[{quantity}])"):
+        if key in plot:
+            return plot[key]
+    raise SpiceError(f"the plot has no {quantity} of {name}")

@@ -10,7 +10,7 @@ import pytest
 from aitsizer.gmid.sweep import (TABLES, TableError, build_one, collect, deck, load_grid,
                                  table_key)
 from aitsizer.gmid.table import OutsideTable, Table, load_table
-from aitsizer.layout.primitives import SD_GAP
+from aitsizer.layout.primitives import finger_diffusion
 from aitsizer.spice import SpiceError, header, run
 from conftest import small_tables
 
@@ -30,8 +30,7 @@ LIMITS = {"gm_id": 5, "id_w": 10, "gm_gds": 15, "gmb_id": 5}
 def direct(tmp_path, device, section, temp, length, width, vgs, vds, vsb):
     """One finger alone in a fresh deck, with its quantities per finger"""
     sign = 1 if device.startswith("nfet") else -1
-    area = round(width * SD_GAP / 2, 6)
-    perimeter = round(width + SD_GAP, 6)
+    area, perimeter = finger_diffusion(width)
     name = f"@m.x1.msky130_fd_pr__{device}"
     quantities = ("id", "gm", "gmbs", "gds", "cgg")
     text = header(f"{device} alone", section, temp) + f"""\

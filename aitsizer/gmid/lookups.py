@@ -12,7 +12,7 @@ import numpy as np
 
 from aitsizer.gmid.sweep import TABLES, TableError
 from aitsizer.gmid.table import OutsideTable, load_table
-from aitsizer.spice import OPTIONS, SpiceError, header, read_raw, run
+from aitsizer.spice import OPTIONS, SpiceError, device_vector, header, kit_instance, read_raw, run
 
 KIT_PREFIX = "sky130_fd_pr__"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -239,15 +239,14 @@ def own_sense(vgs, vds, vbs):
     return vgs, vds, -vbs
 
 
-def instance_name(path, device):
-    return f"m.{path}.m{KIT_PREFIX}{device}"
-
-
 def vector(plot, name, quantity):
-    for key in (f"@{name}[{quantity}]", f"i(@{name}[{quantity}])", f"v(@{name}[{quantity}])"):
-        if key in plot and len(plot[key]) == 1:
-            return float(plot[key][0])
-    raise LookupsError(f"the operating point has no {quantity} of {name}")
+    try:
+        values = device_vector(plot, name, quantity)
+    except SpiceError as error:
+        raise LookupsError(str(error)) from error
+    if len(values) != 1:
+        raise LookupsError(f"{quantity} of {name} has {len(values)} values, not one operating point")
+    return float(values[0])
 
 
 def _control(saves, raw):
@@ -261,7 +260,7 @@ def bench_deck(header_path, netlist, bench, fingers):
     body = [line for line in bench.splitlines() if line.strip().lower() != ".end"]
     if any(line.strip().lower().startswith(".control") for line in body):
         raise LookupsError("the bench must hold no .control block")
-    saves = [[f"@{instance_name(finger.path, finger.device)}[{quantity}]"
+    saves = [[f"@{kit_instance(finger.path, finger.device)}[{quantity}]"
               for quantity in ("id", "vgs", "vds", "vbs")] for finger in fingers]
     lines = ["* lookups: operating point of the bench",
              f'.include "{header_path}"',
@@ -275,7 +274,7 @@ def bench_deck(header_path, netlist, bench, fingers):
 def operating_points(plot, fingers):
     points = {}
     for finger in fingers:
-        name = instance_name(finger.path, finger.device)
+        name = kit_instance(finger.path, finger.device)
         raw = [vector(plot, name, quantity) for quantity in ("vgs", "vds", "vbs")]
         points[finger.path] = (*own_sense(*raw), raw[1] < 0)
     return points
@@ -313,7 +312,7 @@ def direct_deck(header_path, devices, found, points):
                     name = f"x{index}_{count}_{number}_{copy}"
                     lines.append(f"{name} d{node} g{node} 0 b{node} {KIT_PREFIX}{device.device} "
                                  f"W={finger.width:g} L={finger.length:g} nf=1 {geometry}".rstrip())
-                    saves.append([f"@{instance_name(name, device.device)}[{quantity}]"
+                    saves.append([f"@{kit_instance(name, device.device)}[{quantity}]"
                                   for quantity in ("id", "gm", "gmbs", "gds")])
     lines += _control(saves, "direct.raw")
     return "\n".join(lines) + "\n"
@@ -329,7 +328,7 @@ def direct_sums(plot, devices, found):
             total = dict.fromkeys(("id", "gm", "gmb", "gds"), 0.0)
             for number in range(1, len(found[device.name]) + 1):
                 for copy in range(count):
-                    name = instance_name(f"x{index}_{count}_{number}_{copy}", device.device)
+                    name = kit_instance(f"x{index}_{count}_{number}_{copy}", device.device)
                     total["id"] += abs(vector(plot, name, "id"))
                     total["gm"] += vector(plot, name, "gm")
                     total["gmb"] += vector(plot, name, "gmbs")

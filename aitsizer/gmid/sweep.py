@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from aitsizer.kit import combined_library
-from aitsizer.layout.primitives import SD_GAP
-from aitsizer.spice import SpiceError, header, read_raw, run
+from aitsizer.layout.primitives import finger_diffusion
+from aitsizer.spice import SpiceError, device_vector, header, kit_instance, read_raw, run
 
 GRID = Path(__file__).with_name("grid.toml")
 TABLES = Path("build/tables")
@@ -74,10 +74,6 @@ def instances(grid, device):
     return [(length, width) for length in shape["lengths"] for width in shape["widths"]]
 
 
-def _instance_name(device, index):
-    return f"m.x{index}.msky130_fd_pr__{device}"
-
-
 def deck(grid, device, corner):
     """One model load for every temperature, bias and (L, finger width)"""
     sign = 1 if device.startswith("nfet") else -1
@@ -91,14 +87,13 @@ def deck(grid, device, corner):
     names = []
     previous = "0"
     for index, (length, width) in enumerate(instances(grid, device), 1):
-        area = round(width * SD_GAP / 2, 6)
-        perimeter = round(width + SD_GAP, 6)
+        area, perimeter = finger_diffusion(width)
         lines.append(f"vm{index} d{index} dd 0")
         lines.append(f"x{index} d{index} g 0 b sky130_fd_pr__{device} W={width} L={length} nf=1 "
                      f"ad={area} as={area} pd={perimeter} ps={perimeter}")
         lines.append(f"hn{index} n{index} {previous} vm{index} 1")
         previous = f"n{index}"
-        names.append(_instance_name(device, index))
+        names.append(kit_instance(f"x{index}", device))
     output = previous
 
     vgs, vds, vsb = grid["vgs"], grid["vds"], grid["vsb"]
@@ -176,7 +171,7 @@ def table_path(device, corner, folder=TABLES):
     return Path(folder) / f"{device}_{corner}.npz"
 
 
-def _check_sweep(plot, path, names, vgs, vds, sign):
+def _check_sweep(plot, path, vgs, vds, sign):
     points = len(vgs) * len(vds)
     sweep = plot.get("v(v-sweep)")
     if sweep is None or len(sweep) != points:
@@ -185,23 +180,13 @@ def _check_sweep(plot, path, names, vgs, vds, sign):
     expected = np.tile(sign * vgs, len(vds))
     if np.max(np.abs(sweep - expected)) > 1e-6:
         raise TableError(f"{path}: gate sweep out of the expected order")
-    for name in names:
-        if name not in plot:
-            raise TableError(f"{path}: no vector {name}")
-
-
-def _vector(plot, name, quantity):
-    for key in (f"@{name}[{quantity}]", f"i(@{name}[{quantity}])", f"v(@{name}[{quantity}])"):
-        if key in plot:
-            return plot[key]
-    raise TableError(f"no vector of {quantity} for {name}")
 
 
 def collect(grid, device, folder):
     """Arrays of the table from the raw files of one run"""
     sign = 1 if device.startswith("nfet") else -1
     shapes = instances(grid, device)
-    names = [_instance_name(device, index) for index in range(1, len(shapes) + 1)]
+    names = [kit_instance(f"x{index}", device) for index in range(1, len(shapes) + 1)]
     lengths = grid["devices"][device]["lengths"]
     widths = grid["devices"][device]["widths"]
     vgs, vds, vsb, coarse = grid["vgs"], grid["vds"], grid["vsb"], grid["vds_coarse"]
@@ -223,11 +208,11 @@ def collect(grid, device, folder):
                 if len(plots) != 1:
                     raise TableError(f"{path}: {len(plots)} plots, expected 1")
                 plot = plots[0]
-                _check_sweep(plot, path, [], vgs, drains, sign)
+                _check_sweep(plot, path, vgs, drains, sign)
                 for index, name in enumerate(names):
                     length_index, width_index = divmod(index, len(widths))
                     for quantity in quantities:
-                        values = _vector(plot, name, quantity).reshape(len(drains), len(vgs))
+                        values = device_vector(plot, name, quantity).reshape(len(drains), len(vgs))
                         arrays[quantity][temp_index, length_index, width_index, vsb_index] = values
 
         # noise plots in loop order: bulk, drain, gate

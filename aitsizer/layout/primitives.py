@@ -9,6 +9,14 @@ from aitsizer.layout.draw import cut_positions, cut_row, snap
 SD_GAP = 0.30
 # Diffusion past the outer gate: licon to gate, licon, diffusion enclosure
 SD_END = 0.30
+
+
+def finger_diffusion(width):
+    """Drain and source area (um2) and perimeter (um) of one finger in a row with
+    dummies at its ends: half of the diffusion between two gates on each side, as
+    Magic extracts it"""
+    return round(width * SD_GAP / 2, 6), round(width + SD_GAP, 6)
+
 # Diffusion edge to the gate contact pad above or below it
 HEAD_GAP = 0.27
 HEAD = 0.33

@@ -1,6 +1,5 @@
 """Small-signal models against ngspice .ac and .pz"""
 
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -116,10 +115,7 @@ def relative(model, simulated):
 def compare(name, values, feedforward, module, folder, model_name="mmzcc", write=False):
     """Every figure of one case, model against ngspice"""
     rows = []
-    if module is mmzcc:
-        circuit, symbols = module.build(feedforward), module.check_values(values, feedforward)
-    else:
-        circuit, symbols = module.build(), module.check_values(values)
+    circuit, symbols = module.build(feedforward), module.check_values(values, feedforward)
     response = circuit.numeric(symbols)
     frequency, values_ac, roots = simulate(
         circuit, symbols, f"{model_name} {name}: open loop", folder / "open", f"{model_name}_{name}_open", write)
@@ -142,17 +138,16 @@ def compare(name, values, feedforward, module, folder, model_name="mmzcc", write
                  relative(zero, other), "%"))
 
     # the unity-gain follower's loop, broken at the transconductance that INN controls
-    if module is mmzcc:
-        follower = mmzcc.build(feedforward, follower=True)
-        looped = follower.numeric(symbols)
-        frequency, values_ac, _ = simulate(
-            follower, symbols, f"{model_name} {name}: follower loop", folder / "loop",
-            f"{model_name}_{name}_loop", write)
-        measured = read_ac(frequency, values_ac, follower.scale)
-        rows.append(("loop_pm_deg", looped.phase_margin_deg(), measured["pm_deg"],
-                     abs(looped.phase_margin_deg() - measured["pm_deg"]), "deg"))
-        rows.append(("loop_gbw_hz", looped.gbw_hz(), measured["gbw_hz"],
-                     relative(looped.gbw_hz(), measured["gbw_hz"]), "%"))
+    follower = module.build(feedforward, follower=True)
+    looped = follower.numeric(symbols)
+    frequency, values_ac, _ = simulate(
+        follower, symbols, f"{model_name} {name}: follower loop", folder / "loop",
+        f"{model_name}_{name}_loop", write)
+    measured = read_ac(frequency, values_ac, follower.scale)
+    rows.append(("loop_pm_deg", looped.phase_margin_deg(), measured["pm_deg"],
+                 abs(looped.phase_margin_deg() - measured["pm_deg"]), "deg"))
+    rows.append(("loop_gbw_hz", looped.gbw_hz(), measured["gbw_hz"],
+                 relative(looped.gbw_hz(), measured["gbw_hz"]), "%"))
     return rows
 
 
@@ -162,10 +157,7 @@ def failures(rows):
 
 def closed_form_rows(module, values, feedforward):
     """Closed forms against the exact roots: gain, every pole, the zero, GBW and PM"""
-    if module is mmzcc:
-        response, form = mmzcc.exact(values, feedforward), mmzcc.closed_form(values, feedforward)
-    else:
-        response, form = module.exact(values), module.closed_form(values)
+    response, form = module.exact(values, feedforward), module.closed_form(values, feedforward)
     rows = [("gain", form.gain, response.gain, relative(form.gain, response.gain), "%")]
     exact_poles = sorted(response.poles, key=abs)
     for index, pole in enumerate(sorted(form.poles, key=abs), 1):

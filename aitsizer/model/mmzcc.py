@@ -156,8 +156,6 @@ def closed_form(values, feedforward=True):
     """Widely spaced poles: the Miller pole, the output pole, the mirror and
     auxiliary poles, the compensation zero and the mirror's doublet zero"""
     v = {name: float(values[name]) for name in values}
-    if not feedforward:
-        v.update({name: 0.0 for name in FEEDFORWARD})
     caps = node_capacitances(v, feedforward)
     gm1 = v["gmb1"]
     gx = v["gds1"] + v["gdsm"]
