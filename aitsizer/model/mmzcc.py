@@ -19,6 +19,10 @@ PARAMETERS = {
     "gmm": "mirror transconductance", "gdsm": "mirror output conductance",
     "cggm": "mirror gate capacitance", "cgdm": "mirror gate-drain capacitance",
     "cddm": "mirror drain capacitance",
+    # cross-coupled nfet, gate on X and drain on Y: partial positive feedback on X
+    "gmc": "cross-coupled transconductance", "gdsc": "cross-coupled output conductance",
+    "cggc": "cross-coupled gate capacitance", "cgdc": "cross-coupled gate-drain capacitance",
+    "cddc": "cross-coupled drain capacitance",
     # output stage: nfet common source, gate on X, with a pfet current-source load
     "gm2": "output transconductance", "gds2": "output nfet conductance",
     "cgg2": "output gate capacitance", "cgd2": "output gate-drain capacitance",
@@ -35,7 +39,7 @@ PARAMETERS = {
     "cggo": "pfet mirror output gate capacitance", "cgdo": "pfet mirror output gate-drain capacitance",
     "cddo": "pfet mirror output drain capacitance",
     # compensation, load and wiring
-    "cc": "Miller capacitor from OUT to X", "cbot": "Cc's bottom plate to the substrate, at X",
+    "cc": "Miller capacitor from OUT to X", "cbot": "Cc's plate on X to the substrate",
     "cl": "load capacitance", "cwx": "wiring at X", "cwy": "wiring at Y", "cwo": "wiring at OUT",
 }
 
@@ -77,6 +81,13 @@ def build(feedforward=True, follower=False, name="ota_mmzcc"):
     circuit.c("mgo", "Y", "0", p["cggm"] - p["cgdm"])
     circuit.c("mgdo", "Y", "X", p["cgdm"])
     circuit.c("mdo", "X", "0", p["cddm"] - p["cgdm"])
+
+    # cross-coupled nfet: X pulls Y down, which turns the mirror output off X
+    circuit.vccs("pf", "Y", "0", "X", "0", p["gmc"])
+    circuit.g("dspf", "Y", "0", p["gdsc"])
+    circuit.c("pfg", "X", "0", p["cggc"] - p["cgdc"])
+    circuit.c("pfgd", "X", "Y", p["cgdc"])
+    circuit.c("pfd", "Y", "0", p["cddc"] - p["cgdc"])
 
     # output stage and its load
     circuit.vccs("o", "OUT", "0", "X", "0", p["gm2"])
@@ -139,8 +150,8 @@ def loop(values, feedforward=True):
 
 def node_capacitances(v, feedforward=True):
     """Total capacitance to ground of each node, the couplings counted whole"""
-    x = v["cdb1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cbot"] + v["cwx"]
-    y = (v["cdb1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cwy"]
+    x = v["cdb1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
+    y = (v["cdb1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cddc"] + v["cwy"]
          + (v["cggf"] if feedforward else 0))
     out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + (v["cddo"] if feedforward else 0)
     z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] if feedforward else 0.0
@@ -152,13 +163,25 @@ def feedforward_gm(v):
     return v["gmo"] / v["gmz"] * v["gmf"] * v["gmb1"] / (2 * v["gmm"])
 
 
+def x_conductance(v):
+    """Conductance at X, less the negative conductance that the cross-coupled nfet
+    returns through the mirror"""
+    mirror = v["gmm"] / (v["gmm"] + v["gds1"] + v["gdsm"] + v["gdsc"])
+    return v["gds1"] + v["gdsm"] - v["gmc"] * mirror
+
+
+def feedback_factor(v):
+    """Loop factor of the positive feedback on X; the stage latches at 1"""
+    return 1 - x_conductance(v) / (v["gds1"] + v["gdsm"])
+
+
 def closed_form(values, feedforward=True):
     """Widely spaced poles: the Miller pole, the output pole, the mirror and
     auxiliary poles, the compensation zero and the mirror's doublet zero"""
     v = {name: float(values[name]) for name in values}
     caps = node_capacitances(v, feedforward)
     gm1 = v["gmb1"]
-    gx = v["gds1"] + v["gdsm"]
+    gx = x_conductance(v)
     gout = v["gds2"] + v["gdsl"] + (v["gdso"] if feedforward else 0)
     gff = feedforward_gm(v) if feedforward else 0.0
     cc = v["cc"] + v["cgd2"]
@@ -204,6 +227,7 @@ def textbook(values):
 NOMINAL = {
     "gmb1": 80e-9, "gds1": 2e-9, "cdb1": 4e-15, "cbd1": 6e-15, "cwell": 12.4e-15,
     "gmm": 0.5e-6, "gdsm": 1e-9, "cggm": 40e-15, "cgdm": 2e-15, "cddm": 6e-15,
+    "gmc": 1.2e-9, "gdsc": 0.05e-9, "cggc": 1.5e-15, "cgdc": 0.1e-15, "cddc": 0.6e-15,
     "gm2": 11e-6, "gds2": 30e-9, "cgg2": 120e-15, "cgd2": 6e-15, "cdd2": 20e-15,
     "gdsl": 20e-9, "cddl": 25e-15,
     "gmf": 0.6e-6, "gdsf": 1.5e-9, "cggf": 30e-15, "cgdf": 1.5e-15, "cddf": 5e-15,
@@ -232,8 +256,8 @@ def scaled(values, scale):
     return v
 
 
-# the pfet mirror 1.5716 times wider than nominal, from zero_on_second_pole(NOMINAL)
-ZERO_ON_SECOND_POLE_SCALE = 1.5716
+# the pfet mirror 1.5708 times wider than nominal, from zero_on_second_pole(NOMINAL)
+ZERO_ON_SECOND_POLE_SCALE = 1.5708
 
 
 def cases():

@@ -1,0 +1,173 @@
+"""Operating point of ota_mmzcc from the gm/ID tables"""
+
+import numpy as np
+
+from aitsizer.size.topology import DEVICES, NFET, PFET
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# fixed-point passes over the bias chain and the first stage, and the change in V
+# below which a pass counts as settled
+PASSES = 40
+SETTLED = 1e-5
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
+class Sizes:
+    """Finger width, finger count and L of every device, each an array over a
+    population of candidates (or a scalar for one)"""
+
+    def __init__(self, devices, cc_side):
+        self.devices = devices
+        self.cc_side = np.asarray(cc_side, dtype=float)
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+    @classmethod
+    def from_json(cls, data):
+        devices = {name: {key: np.asarray(float(value)) for key, value in entry.items()}
+                   for name, entry in data["devices"].items()}
+        return cls(devices, float(data["cc"]["width"]))
+
+
+class Point:
+    """Bias of every device at one corner, over candidates and common modes.
+
+    Voltages are each device's own sense (a pfet's VSG, VSD and VBS), and currents
+    are per device, all fingers together.
+    """
+
+    def __init__(self):
+        self.nodes = {}
+        self.bias = {}
+        self.settled = None
+
+    def device(self, name):
+        return self.bias[name]
+
+
+def _device(point, name, current, vgs, vds, vsb):
+    point.bias[name] = {"id": current, "vgs": vgs, "vds": vds, "vsb": vsb}
+
+
+def solve(corner, temp, vdd, iref, vcm, sizes):
+    """Node voltages and device biases with OUT held at VCM, as in the unity-gain
+    follower; vcm broadcasts against the candidates' arrays"""
+    nfet, pfet = corner[NFET], corner[PFET]
+    it_n = nfet.index("temp", temp)
+    it_p = pfet.index("temp", temp)
+
+    def grid(name):
+        size = sizes[name]
+        table = nfet if size_model(name) == NFET else pfet
+        return (table, it_n if table is nfet else it_p, table.index("length", size["length"]),
+                table.index("width", size["finger_width"]), size["fingers"])
+
+    looked = {device.name: grid(device.name) for device in DEVICES}
+
+    def current(name, vgs, vds, vsb=0.0):
+        table, it, il, iw, fingers = looked[name]
+        return fingers * table.look("id", it, il, iw, vgs, vds, vsb)
+
+    def gate(name, total, vds, vsb=0.0):
+        table, it, il, iw, fingers = looked[name]
+        return table.vgs_at(total / fingers, it, il, iw, vds, vsb)
+
+    vcm = np.asarray(vcm, dtype=float)
+    shape = np.broadcast_shapes(np.shape(vcm), np.shape(sizes.cc_side),
+                                *(np.shape(sizes[name]["fingers"]) for name in looked))
+    ones = np.ones(shape)
+    vcm = vcm * ones
+
+    # reference diode, then the pfet bias diode that MNB feeds
+    v_ref = 0.3 * ones
+    for _ in range(8):
+        v_ref = gate("MNR", iref, v_ref)
+    vsg_pb = 0.3 * ones
+    i_pb = iref * sizes["MNB"]["fingers"] / sizes["MNR"]["fingers"] * ones
+    for _ in range(8):
+        vsg_pb = gate("MPB", i_pb, vsg_pb)
+        i_pb = current("MNB", v_ref, vdd - vsg_pb)
+
+    # tail, servo, pair, mirror and output stage, passed over until settled
+    v_s, v_g, v_y, v_x, vsg_z = 0.3 * ones, 0.15 * ones, 0.2 * ones, 0.2 * ones, 0.25 * ones
+    share = 0.5 * ones
+    for _ in range(PASSES):
+        before = np.stack([v_s, v_g, v_y, v_x, vsg_z])
+        i_t = current("MT", vsg_pb, vdd - v_s)
+        i_g = current("MPG", vsg_pb, vdd - v_g)
+        v_s = gate("MG", i_g, np.clip(v_g, 0.01, 0.5))
+
+        # the mirror splits the tail less MC's current; share is the diode's part
+        i_c = current("MC", v_x, v_y)
+        v_y = gate("M3", (i_t - i_c) * share, v_y)
+        i_3 = current("M3", v_y, v_y)
+        i_4 = current("M4", v_y, v_x)
+        share = i_3 / (i_3 + i_4)
+        i_b = i_3 + i_c
+        vsg_1 = gate("M1B", i_b, v_s - v_y, vcm - v_s)
+        v_g = v_s - vsg_1
+
+        i_f = current("MF", v_y, vdd - vsg_z)
+        vsg_z = gate("MZ", i_f, vsg_z)
+        i_o = current("MO", vsg_z, vdd - vcm)
+        v_x = gate("M2", i_o, vcm)
+        with np.errstate(invalid="ignore"):
+            change = np.max(np.abs(np.stack([v_s, v_g, v_y, v_x, vsg_z]) - before), axis=0)
+        if not np.any(change >= SETTLED):
+            break
+
+    point = Point()
+    point.settled = change < SETTLED
+    i_a = i_4
+    vsg_1a = gate("M1A", i_a, v_s - v_x, vcm - v_s)
+    point.nodes = {"IREF": v_ref, "PB": vdd - vsg_pb, "S": v_s, "G": v_g, "X": v_x, "Y": v_y,
+                   "Z": vdd - vsg_z, "OUT": vcm, "INP": vcm, "INN": vcm}
+
+    _device(point, "MNR", iref * ones, v_ref, v_ref, 0 * ones)
+    _device(point, "MNB", i_pb, v_ref, vdd - vsg_pb, 0 * ones)
+    _device(point, "MPB", i_pb, vsg_pb, vsg_pb, 0 * ones)
+    _device(point, "MT", i_t, vsg_pb, vdd - v_s, 0 * ones)
+    _device(point, "MPG", i_g, vsg_pb, vdd - v_g, 0 * ones)
+    _device(point, "MG", i_g, v_s, v_g, 0 * ones)
+    _device(point, "M1A", i_a, vsg_1a, v_s - v_x, vcm - v_s)
+    _device(point, "M1B", i_b, vsg_1, v_s - v_y, vcm - v_s)
+    _device(point, "M3", i_3, v_y, v_y, 0 * ones)
+    _device(point, "M4", i_4, v_y, v_x, 0 * ones)
+    _device(point, "MF", i_f, v_y, vdd - vsg_z, 0 * ones)
+    _device(point, "MC", i_c, v_x, v_y, 0 * ones)
+    _device(point, "MZ", i_f, vsg_z, vsg_z, 0 * ones)
+    _device(point, "MO", i_o, vsg_z, vdd - vcm, 0 * ones)
+    _device(point, "M2", i_o, v_x, vcm, 0 * ones)
+
+    # the supply carries the reference and every branch that a pfet feeds
+    point.supply = iref + i_pb + i_t + i_g + i_f + i_o
+    point.looked = looked
+    return point
+
+
+def size_model(name):
+    return next(device.model for device in DEVICES if device.name == name)
+
+
+def small_signal(point, name, quantities=("gm", "gmb", "gds", "cgg", "cgd", "cdd")):
+    """Small-signal values of a device at its bias, all fingers together, in S and F"""
+    table, it, il, iw, fingers = point.looked[name]
+    bias = point.bias[name]
+    args = (it, il, iw, bias["vgs"], bias["vds"], bias["vsb"])
+    per_finger = {}
+    per_current = {"gm": "gm_id", "gmb": "gmb_id", "gds": "gds_id"}
+    for quantity in quantities:
+        if quantity in per_current:
+            per_finger[quantity] = table.look(per_current[quantity], *args) * bias["id"]
+        elif quantity in ("cgg", "cgd", "cdd", "cgs"):
+            per_finger[quantity] = table.look(quantity, *args) * fingers * 1e-15
+        elif quantity in ("sid_thermal", "sid_flicker"):
+            per_finger[quantity] = table.look(quantity, *args) * fingers
+        else:
+            per_finger[quantity] = table.look(quantity, *args)
+    return per_finger
