@@ -5,8 +5,16 @@ from pathlib import Path
 
 from aitsizer.layout.cells import FetSize, MimSize
 from aitsizer.layout.primitives import finger_diffusion
+from aitsizer.size import topology
+from aitsizer.views.xschem import write_schematic, write_symbol
 
 DESIGNS = Path("designs")
+OTA = "ota_mmzcc"
+
+# Dummies of each device's row. The pair is drawn as bd_pair, A B B A over three
+# islands, so A takes the dummies of two islands.
+ROW_DUMMIES = 2
+PAIR_DUMMIES = {"M1A": 4, "M1B": 2}
 
 PORTS = {
     "bd_pair": [("S", "inout"), ("DA", "inout"), ("DB", "inout"), ("G", "in"),
@@ -25,6 +33,8 @@ def load_sizes(cell, root=Path(".")):
         return FetSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     if cell == "cmim":
         return MimSize(float(data["width"]), float(data["length"]))
+    if cell == OTA:
+        return data
     raise ValueError(f"no cell named {cell}")
 
 
@@ -78,3 +88,79 @@ def instances(cell, size):
 
 
 CELL_NAMES = tuple(PORTS)
+
+
+def _positive(value, integer=False):
+    number = float(value)
+    if number <= 0 or (integer and number != int(number)):
+        raise ValueError(f"{value!r} is not a positive {'whole number' if integer else 'number'}")
+    return int(number) if integer else number
+
+
+def ota_sizes(sizes):
+    """Size of every device of ota_mmzcc by name, and the size of Cc"""
+    if sizes.get("cell", OTA) != OTA:
+        raise ValueError(f"sizes of {sizes.get('cell')} are not the sizes of {OTA}")
+
+    # Check the device list against the topology
+    devices = sizes.get("devices") or {}
+    missing = [device.name for device in topology.DEVICES if device.name not in devices]
+    if missing:
+        raise ValueError(f"sizes of {OTA} lack device {', '.join(missing)}")
+    unknown = sorted(set(devices) - set(topology.BY_NAME))
+    if unknown:
+        raise ValueError(f"sizes of {OTA} name device {', '.join(unknown)}, which {OTA} does not have")
+
+    # Read each device
+    fets = {}
+    for device in topology.DEVICES:
+        entry = devices[device.name]
+        try:
+            fets[device.name] = FetSize(_positive(entry["finger_width"]),
+                                        _positive(entry["fingers"], integer=True),
+                                        _positive(entry["length"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"size of {device.name} needs a positive finger_width, a whole "
+                             f"number of fingers and a positive length: {error}") from error
+
+    # Check the pair against bd_pair, which draws both devices at one size
+    if fets["M1A"] != fets["M1B"]:
+        raise ValueError(f"M1A and M1B are drawn as one bd_pair, so their sizes must be equal, "
+                         f"not {fets['M1A']} and {fets['M1B']}")
+    fets["M1A"].check_fingers(4, "the pair M1A and M1B")
+
+    # Read Cc
+    try:
+        cc = MimSize(_positive(sizes["cc"]["width"]), _positive(sizes["cc"]["length"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"sizes of {OTA} need cc with a positive width and length: {error}") from error
+    return fets, cc
+
+
+def ota_instances(sizes):
+    """Kit devices of ota_mmzcc, one a finger, with the dummies of every row and Cc"""
+    fets, cc = ota_sizes(sizes)
+    devices = []
+    for device in topology.DEVICES:
+        size = fets[device.name]
+        nets = (device.drain, device.gate, device.source, device.bulk)
+        dummy = (device.source, device.source, device.source, device.bulk)
+        devices += _fet(device.name, device.model, nets, size, size.fingers)
+        devices += _fet("MDUM" + device.name[1:], device.model, dummy, size,
+                        PAIR_DUMMIES.get(device.name, ROW_DUMMIES))
+    devices.append({
+        "symbol": "sky130_fd_pr/cap_mim_m3_1.sym",
+        "name": "CC",
+        "pins": {"c0": topology.CC_TOP, "c1": topology.CC_BOTTOM},
+        "params": {"W": cc.width, "L": cc.length, "MF": 1,
+                   "model": "cap_mim_m3_1", "spiceprefix": "X"},
+    })
+    return devices
+
+
+def write_views(sizes, out_dir, command):
+    """Write the schematic and the symbol of ota_mmzcc into out_dir"""
+    folder = Path(out_dir)
+    schematic = write_schematic(folder / f"{OTA}.sch", OTA, topology.PORTS, ota_instances(sizes), command)
+    symbol = write_symbol(folder / f"{OTA}.sym", OTA, topology.PORTS, command)
+    return schematic, symbol

@@ -58,6 +58,35 @@ proves the nfet primitive and the p-tap ring through sign-off, and it is the uni
 from which the first-stage load will be built. Ports D, G, S and B are met2
 buses. The provisional size is a finger width of 2 um, 4 fingers and L of 1 um.
 
+## ota_mmzcc
+
+The amplifier's schematic `ota_mmzcc.sch` and symbol `ota_mmzcc.sym` are written
+by `write_views` in `aitsizer/designs.py` from the sizes in
+`designs/ota_mmzcc/sizes.json`, which the sizer writes. The schematic holds only kit
+devices. Every device of `aitsizer/size/topology.py` is drawn one kit device a
+finger, with a dummy at each end of its row that ties gate, source and drain to the
+device's source and keeps its bulk. The pair M1A and M1B is drawn as bd_pair, so it
+takes that cell's dummies instead: four on INP for the two islands of M1A and two on
+INN for M1B, all on S. Cc is one cap_mim_m3_1 with its top plate (c0) on X and its
+bottom plate (c1) on OUT.
+
+The sizes must give every device a finger width, a whole number of fingers and a
+length, and Cc a width and a length. M1A and M1B must have equal sizes with a finger
+count that is a multiple of 4, as bd_pair needs.
+
+| port | direction | function |
+|---|---|---|
+| VDD | inout | supply |
+| VSS | inout | ground |
+| INP | in | input, the bulk of M1A |
+| INN | in | input, the bulk of M1B |
+| OUT | out | output |
+| IREF | in | reference current, into the diode MNR |
+
+The symbol netlists as `x1 VDD VSS INP INN OUT IREF ota_mmzcc`. To place it in
+another schematic, you add its folder to `XSCHEM_USER_LIBRARY_PATH`, which the
+kit's xschemrc appends to the symbol search path.
+
 ## Primitives and rules
 
 The primitives keep these distances, which the tests in `tests/test_primitives.py`
