@@ -6,7 +6,7 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts clean
+.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size clean
 
 ota: tables layout netlist rebuilt-views signoff
 
@@ -54,6 +54,10 @@ lookups-check: tables
 # small-signal models against ngspice .ac and .pz on the netlists in tests/cases/model
 model-check:
 	$(PYTHON) -m aitsizer model-check
+
+# area-minimal sizing of ota_mmzcc; not in make test until a sizing meets every row
+size: tables
+	$(PYTHON) -m aitsizer size
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

@@ -90,6 +90,11 @@ def step_pending(args):
     return pending.main(args.cells)
 
 
+def step_size(args):
+    from aitsizer.size.command import main
+    return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch)
+
+
 STEPS = {
     "cells": (step_cells, "designs", "write each cell's xschem schematic from its sizes"),
     "layout": (step_layout, "build/gds", "draw each cell's GDS"),
@@ -99,6 +104,7 @@ STEPS = {
     "tables": (step_tables, "build/tables", "sweep the gm/ID tables of every device and corner"),
     "charts": (step_charts, "doc/tables", "draw each device's gm/ID charts from its tables"),
     "model-check": (step_model_check, "build/model", "check the small-signal models against ngspice .ac and .pz"),
+    "size": (step_size, "designs/ota_mmzcc", "size ota_mmzcc for the least area under the specification"),
     "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
 }
 
@@ -113,6 +119,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     parser.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
     parser.add_argument("--write", action="store_true", help="model-check: rewrite the test netlists in tests/cases/model")
+    parser.add_argument("--limits", help="size: limits file (default: signoff/ota_mmzcc.limits.toml)")
+    parser.add_argument("--stretch", action="store_true", help="size: hold the stretch rows as constraints")
     parser.add_argument("--devices", help="lookups: JSON list of the devices that the sizing looked up")
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")

@@ -69,13 +69,28 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
 
     looked = {device.name: grid(device.name) for device in DEVICES}
 
+    # A bias past the table's edge is held at the edge and marked, so that a candidate
+    # far from working still gets finite figures that the search can improve on
+    outside = [np.zeros((), dtype=bool)]
+
+    def held(value, low, high):
+        value = np.asarray(value, dtype=float)
+        outside[0] = outside[0] | (value < low) | (value > high) | ~np.isfinite(value)
+        return np.clip(np.nan_to_num(value, nan=low), low, high)
+
     def current(name, vgs, vds, vsb=0.0):
         table, it, il, iw, fingers = looked[name]
-        return fingers * table.look("id", it, il, iw, vgs, vds, vsb)
+        return fingers * table.look("id", it, il, iw, held(vgs, 0.0, 0.5), held(vds, 0.01, 0.5),
+                                    held(vsb, -0.4, 0.5))
 
     def gate(name, total, vds, vsb=0.0):
         table, it, il, iw, fingers = looked[name]
-        return table.vgs_at(total / fingers, it, il, iw, vds, vsb)
+        per_finger = np.asarray(total, dtype=float) / fingers
+        vds, vsb = held(vds, 0.01, 0.5), held(vsb, -0.4, 0.5)
+        vgs = table.vgs_at(np.maximum(per_finger, 1e-18), it, il, iw, vds, vsb)
+        edge = np.where(per_finger > table.look("id", it, il, iw, 0.25, vds, vsb), 0.5, 0.0)
+        outside[0] = outside[0] | np.isnan(vgs)
+        return np.where(np.isnan(vgs), edge, vgs)
 
     vcm = np.asarray(vcm, dtype=float)
     shape = np.broadcast_shapes(np.shape(vcm), np.shape(sizes.cc_side),
@@ -100,7 +115,7 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         before = np.stack([v_s, v_g, v_y, v_x, vsg_z])
         i_t = current("MT", vsg_pb, vdd - v_s)
         i_g = current("MPG", vsg_pb, vdd - v_g)
-        v_s = gate("MG", i_g, np.clip(v_g, 0.01, 0.5))
+        v_s = gate("MG", i_g, v_g)
 
         # the mirror splits the tail less MC's current; share is the diode's part
         i_c = current("MC", v_x, v_y)
@@ -122,7 +137,7 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
             break
 
     point = Point()
-    point.settled = change < SETTLED
+    point.settled = (change < SETTLED) & ~outside[0]
     i_a = i_4
     vsg_1a = gate("M1A", i_a, v_s - v_x, vcm - v_s)
     point.nodes = {"IREF": v_ref, "PB": vdd - vsg_pb, "S": v_s, "G": v_g, "X": v_x, "Y": v_y,

@@ -96,7 +96,7 @@ class Responses:
         """The highest frequency at which the gain is 1, by bisection on log omega"""
         low = np.full(np.shape(self.gain), -3.0)
         high = np.full(np.shape(self.gain), 13.0)
-        for _ in range(60):
+        for _ in range(48):
             middle = (low + high) / 2
             above = np.abs(self.at(10 ** middle)) > 1
             low = np.where(above, middle, low)
@@ -112,23 +112,35 @@ class Responses:
         return 180 + self.phase_deg(self.unity_omega())
 
 
-def respond(values, follower=False):
-    """Responses at arrays of model values, keyed by the model's parameter names"""
+def _prepare(values, follower):
     arguments = [np.asarray(values[name], dtype=float) for name in mmzcc.PARAMETERS]
     shape = np.broadcast_shapes(*(argument.shape for argument in arguments))
     arguments = [np.broadcast_to(argument, shape) for argument in arguments]
-    circuit, index, conductance, capacitance, drive, drive_s, zeros = _matrices(follower, arguments, shape)
-    size = len(index)
-    out = index[circuit.output]
+    return shape, _matrices(follower, arguments, shape)
 
-    # DC gain from the conductances alone
+
+def _gain(circuit, index, conductance, drive):
+    size = len(index)
     with np.errstate(all="ignore"):
         bad = ~np.all(np.isfinite(conductance), axis=(-2, -1)) | ~np.all(np.isfinite(drive), axis=-1)
         safe = np.where(bad[..., None, None], np.eye(size), conductance)
         bad |= np.abs(np.linalg.det(safe)) == 0
         safe = np.where(bad[..., None, None], np.eye(size), safe)
-        gain = circuit.scale * np.linalg.solve(safe, np.where(bad[..., None], 0.0, drive)[..., None])[..., out, 0]
-    gain = np.where(bad, np.nan, gain)
+        gain = np.linalg.solve(safe, np.where(bad[..., None], 0.0, drive)[..., None])[..., index[circuit.output], 0]
+    return np.where(bad, np.nan, circuit.scale * gain)
+
+
+def dc_gain(values, follower=False):
+    """DC gain alone at arrays of model values"""
+    _, (circuit, index, conductance, _, drive, _, _) = _prepare(values, follower)
+    return _gain(circuit, index, conductance, drive)
+
+
+def respond(values, follower=False):
+    """Responses at arrays of model values, keyed by the model's parameter names"""
+    shape, (circuit, index, conductance, capacitance, drive, drive_s, zeros) = _prepare(values, follower)
+    size = len(index)
+    gain = _gain(circuit, index, conductance, drive)
 
     # zeros from the system matrix bordered by the drive and the output row
     bordered = np.zeros(shape + (size + 1, size + 1))
@@ -137,6 +149,6 @@ def respond(values, follower=False):
     bordered_s[..., :size, :size] = capacitance
     bordered[..., :size, size] = -drive
     bordered_s[..., :size, size] = -drive_s
-    bordered[..., size, out] = 1.0
+    bordered[..., size, index[circuit.output]] = 1.0
     poles = _inverse_roots(conductance, capacitance, size)
     return Responses(gain, poles, _inverse_roots(bordered, bordered_s, zeros))

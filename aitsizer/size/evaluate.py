@@ -1,0 +1,295 @@
+"""Figures and constraints of sized candidates at every corner"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+
+import numpy as np
+
+from aitsizer.kit import mim_capacitance_ff, pdk_root
+from aitsizer.model import mmzcc
+from aitsizer.size import area
+from aitsizer.size.fastlook import Corner
+from aitsizer.size.op import small_signal, solve, thermal_voltage
+from aitsizer.size.response import dc_gain, respond
+from aitsizer.size.topology import NFET, PFET
+
+# Margins that the sizer keeps beyond each limit
+MARGINS = {
+    "dc_gain": 1.5,          # dB
+    "gbw": 0.10,             # fraction of the limit, at the high MIM corner
+    "phase_margin": 3.0,     # deg, at the low MIM corner
+    "supply_current": 0.10,  # fraction of the limit
+    "area": 0.10,            # fraction of the limit
+    "headroom": 0.010,       # V beyond 4 UT, tail and pair
+    "saturation": 0.005,     # V beyond 3 UT, mirror outputs and the servo
+    "latch": 0.8,            # the cross-coupled loop factor at +3 sigma, at most
+    "noise": 0.10,           # fraction of the limit, under --stretch
+    "offset_sigma": 0.10,    # fraction of the limit, under --stretch
+    "area_small": 0.10,      # fraction of the limit, under --stretch
+}
+
+# cap_mim_m3_1 against its typical value at the kit's ll and hh corners
+MIM_LOW = -0.116
+MIM_HIGH = 0.122
+
+# Parasitics from the RC extraction of the central cells (signoff run of make test):
+# cmim 30 um by 30 um adds 78.3 fF from BOT to TOP (4.3 %), and 17.2 fF from BOT and
+# 4.11 fF from TOP to the substrate; bd_pair's drain nets carry 8.1 fF and nfet_unit's
+# 3.4 fF. Routing between the cells is taken to double the wiring of the cells.
+MIM_TOP_BOTTOM = 0.043
+MIM_BOTTOM_SUBSTRATE = 17.2e-15 / 900
+MIM_TOP_SUBSTRATE = 4.11e-15 / 900
+WIRING_XY = 2 * (8.1e-15 + 3.4e-15)
+WIRING_OUT = 2 * 3.4e-15
+
+# n-well of the two-island input device to the substrate, 18.4 fF at the provisional
+# bd_pair (4 um, 4 fingers, L 1 um), scaled with the pair's drawn area
+WELL = 18.4e-15
+WELL_AREA = area.pair_box(4.0, 4, 1.0)
+
+# the kit scales the mismatch of Vth by these slopes over sqrt(W L); the largest of a
+# device's bins is taken
+SLOPES = re.compile(r"sky130_fd_pr__(\w+?)__vth0_slope\d?\s*=\s*([0-9.eE+-]+)")
+
+
+@lru_cache(maxsize=None)
+def vth_slope(model):
+    """sigma(Vth) times sqrt(W L), in V um"""
+    path = pdk_root() / "libs.tech" / "ngspice" / "parameters" / "invariant.spice"
+    found = [float(value) for name, value in SLOPES.findall(path.read_text()) if name == model]
+    if not found:
+        raise ValueError(f"{path} gives no vth0_slope of {model}")
+    return max(found)
+
+
+@lru_cache(maxsize=None)
+def mim_margins():
+    """Drawn cmim box past the plate, from two drawn sizes"""
+    width_a, height_a = area.mim_box(10.0)
+    width_b, height_b = area.mim_box(20.0)
+    if abs((width_b - width_a) - 10.0) > 1e-6 or abs((height_b - height_a) - 10.0) > 1e-6:
+        raise ValueError("the drawn cmim does not grow with its plate")
+    return width_a - 10.0, height_a - 10.0
+
+
+def mim_area(side):
+    extra_width, extra_height = mim_margins()
+    return (side + extra_width) * (side + extra_height)
+
+
+def cc_value(side):
+    return mim_capacitance_ff(side, side) * 1e-15
+
+
+@dataclass
+class Result:
+    """Figures over candidates and common modes at each corner, and the least slack of
+    each constraint at each corner"""
+    figures: dict = field(default_factory=dict)
+    slack: dict = field(default_factory=dict)
+    area: np.ndarray = None
+    points: dict = field(default_factory=dict)
+
+
+# name, how the slack is read, and its unit of normalisation
+CONSTRAINTS = {
+    "dc_gain": "dB", "dc_gain_ppf": "dB", "gbw": "relative", "phase_margin": "deg",
+    "supply_current": "relative", "tail_headroom": "V", "pair_headroom": "V",
+    "saturation": "V", "reference": "V", "latch": "factor", "settled": "count",
+    "area": "relative", "noise": "relative", "offset_sigma": "relative", "area_small": "relative",
+}
+SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "count": 1.0}
+
+# Mirror outputs and diodes must keep VDS of 3 UT. The servo MG may enter triode where
+# the pair's gates sit near VSS (slow pfets, cold): S is then set by the pair alone.
+SATURATED = ("MNR", "MNB", "MPB", "MPG", "M3", "M4", "MF", "MZ", "MO")
+
+
+def model_values(point, sizes, cl, cc_factor=1.0):
+    """Small-signal values of the model at an operating point"""
+    look = {name: small_signal(point, name) for name in
+            ("M1A", "M1B", "M3", "M4", "MC", "M2", "MF", "MZ", "MO")}
+    side = sizes.cc_side
+    pair = sizes["M1A"]
+    pair_area = np.vectorize(lambda w, n, l: math.prod(area.pair_box(w, int(n), l)))(
+        pair["finger_width"], pair["fingers"], pair["length"])
+    a, b, m = look["M1A"], look["M1B"], look["M3"]
+    values = {
+        "gmb1": b["gmb"], "gds1": a["gds"], "cdb1": a["cgd"], "cbd1": a["cdd"] - a["cgd"],
+        "cwell": WELL * pair_area / math.prod(WELL_AREA),
+        "gmm": m["gm"], "gdsm": look["M4"]["gds"], "cggm": m["cgg"], "cgdm": look["M4"]["cgd"],
+        "cddm": look["M4"]["cdd"],
+        "gmc": look["MC"]["gm"], "gdsc": look["MC"]["gds"], "cggc": look["MC"]["cgg"],
+        "cgdc": look["MC"]["cgd"], "cddc": look["MC"]["cdd"],
+        "gm2": look["M2"]["gm"], "gds2": look["M2"]["gds"], "cgg2": look["M2"]["cgg"],
+        "cgd2": look["M2"]["cgd"], "cdd2": look["M2"]["cdd"], "gdsl": 0.0, "cddl": 0.0,
+        "cc": cc_value(side) * (1 + MIM_TOP_BOTTOM) * cc_factor,
+        "cbot": MIM_TOP_SUBSTRATE * side ** 2, "cl": cl,
+        "cwx": WIRING_XY, "cwy": WIRING_XY, "cwo": WIRING_OUT + MIM_BOTTOM_SUBSTRATE * side ** 2,
+    }
+    for prefix, name in (("f", "MF"), ("z", "MZ"), ("o", "MO")):
+        entry = look[name]
+        values.update({f"gm{prefix}": entry["gm"], f"gds{prefix}": entry["gds"],
+                       f"cgg{prefix}": entry["cgg"], f"cgd{prefix}": entry["cgd"],
+                       f"cdd{prefix}": entry["cdd"]})
+    return values
+
+
+def mismatch_sigma(sizes, name, model):
+    size = sizes[name]
+    gate = size["finger_width"] * size["fingers"] * size["length"]
+    return vth_slope(f"{model}") / np.sqrt(gate)
+
+
+def offset_sigma(point, sizes, values):
+    """Input offset sigma (V) from the Vth mismatch of pair, mirror and the cross-coupled nfet"""
+    pair = small_signal(point, "M1B", ("gm",))["gm"]
+    mirror = values["gmm"]
+    sigma_pair = mismatch_sigma(sizes, "M1B", PFET) * pair
+    sigma_mirror = mismatch_sigma(sizes, "M3", NFET) * mirror
+    sigma_cross = mismatch_sigma(sizes, "MC", NFET) * values["gmc"]
+    total = 2 * sigma_pair ** 2 + 2 * sigma_mirror ** 2 + sigma_cross ** 2
+    return np.sqrt(total) / values["gmb1"]
+
+
+def input_noise(point, values):
+    """Input-referred noise density at 1 kHz (V/rtHz) of pair, mirror and the
+    cross-coupled nfet"""
+    total = 0.0
+    for name, count in (("M1A", 1), ("M1B", 1), ("M3", 1), ("M4", 1), ("MC", 1)):
+        noise = small_signal(point, name, ("sid_thermal", "sid_flicker"))
+        total = total + count * (noise["sid_thermal"] + noise["sid_flicker"])
+    return np.sqrt(total) / values["gmb1"]
+
+
+class Evaluator:
+    """Every figure of candidates at every corner of a specification"""
+
+    def __init__(self, spec, tables, stretch=False):
+        self.spec = spec
+        self.stretch = stretch
+        self.corners = spec.corners
+        self.tables = {corner.process: Corner(corner.process, tables, (NFET, PFET))
+                       for corner in spec.corners}
+        self.cl = spec.condition("cl")
+        self.iref = spec.condition("iref")
+        self.vcm_all = spec.vcms(("dc_gain", "gbw", "phase_margin", "supply_current"))
+        rows = spec.rows
+        self.gain_vcm = set(rows["dc_gain"].vcm) | set(rows["gbw"].vcm)
+        self.loop_vcm = set(rows["phase_margin"].vcm) | set(rows["supply_current"].vcm)
+
+    def evaluate(self, sizes, vcms=None, predict=False):
+        vcms = tuple(vcms or self.vcm_all)
+        vcm = np.asarray(vcms)
+        rows = self.spec.rows
+        result = Result()
+        gain_mask = np.array([value in rows["dc_gain"].vcm for value in vcms])
+        gbw_mask = np.array([value in rows["gbw"].vcm for value in vcms])
+        pm_mask = np.array([value in rows["phase_margin"].vcm for value in vcms])
+        idd_mask = np.array([value in rows["supply_current"].vcm for value in vcms])
+
+        def least(values, mask=None):
+            values = np.where(np.isnan(values), -np.inf, values)
+            if mask is not None:
+                values = np.where(mask, values, np.inf)
+            return np.min(values, axis=-1)
+
+        for corner in self.corners:
+            tables = self.tables[corner.process]
+            point = solve(tables, corner.temp, corner.vdd, self.iref, vcm, sizes)
+            ut = thermal_voltage(corner.temp)
+            values = model_values(point, sizes, self.cl)
+            slack = {}
+
+            # headroom and saturation
+            bias = point.bias
+            slack["tail_headroom"] = least(bias["MT"]["vds"] - 4 * ut - MARGINS["headroom"])
+            slack["pair_headroom"] = least(np.minimum(bias["M1A"]["vds"], bias["M1B"]["vds"])
+                                           - 4 * ut - MARGINS["headroom"])
+            saturation = np.min(np.stack([bias[name]["vds"] for name in SATURATED]), axis=0)
+            slack["saturation"] = least(saturation - 3 * ut - MARGINS["saturation"])
+            slack["reference"] = least(corner.vdd - point.nodes["IREF"] - 4 * ut)
+            slack["settled"] = least(np.where(point.settled, 1.0, -1.0))
+
+            # gain, GBW at high Cc and the loop's phase margin at low Cc
+            gain = 20 * np.log10(np.abs(dc_gain(values)))
+            limit = rows["dc_gain"].low + MARGINS["dc_gain"]
+            slack["dc_gain"] = least(gain - limit, gain_mask)
+            high = respond(model_values(point, sizes, self.cl, 1 + MIM_HIGH))
+            gbw_high = high.gbw_hz() / 1e3
+            slack["gbw"] = least(gbw_high / (rows["gbw"].low * (1 + MARGINS["gbw"])) - 1, gbw_mask)
+            low = respond(model_values(point, sizes, self.cl, 1 + MIM_LOW), follower=True)
+            pm_low = low.phase_margin_deg()
+            slack["phase_margin"] = least(pm_low - rows["phase_margin"].low - MARGINS["phase_margin"], pm_mask)
+            idd = point.supply * 1e6
+            idd_limit = rows["supply_current"].high * (1 - MARGINS["supply_current"])
+            slack["supply_current"] = least(1 - idd / idd_limit, idd_mask)
+
+            # the cross-coupled nfet at -3 and +3 sigma of its Vth, in weak inversion
+            shift = 3 * mismatch_sigma(sizes, "MC", NFET) * small_signal(point, "MC", ("gm",))["gm"] / bias["MC"]["id"]
+            weak = dict(values, gmc=values["gmc"] * np.exp(-shift))
+            strong = dict(values, gmc=values["gmc"] * np.exp(shift))
+            gain_weak = 20 * np.log10(np.abs(dc_gain(weak)))
+            slack["dc_gain_ppf"] = least(gain_weak - limit, gain_mask)
+            factor = mmzcc.feedback_factor(strong)
+            slack["latch"] = least(MARGINS["latch"] - factor)
+
+            figures = {"gain_db": gain, "gbw_khz_high_cc": gbw_high, "pm_deg_low_cc": pm_low,
+                       "idd_ua": idd, "gain_db_weak_cross": gain_weak, "latch_factor": factor,
+                       "ppf_factor": mmzcc.feedback_factor(values)}
+            if predict:
+                nominal = respond(values)
+                loop = respond(values, follower=True)
+                figures.update({"gbw_khz": nominal.gbw_hz() / 1e3, "pm_deg": loop.phase_margin_deg(),
+                                "pm_deg_open": nominal.phase_margin_deg(),
+                                "noise_uv": input_noise(point, values) * 1e6,
+                                "offset_mv": offset_sigma(point, sizes, values) * 1e3})
+                result.points[corner.name] = point
+
+            # stretch figures at their own common mode
+            if self.stretch:
+                for name, function, scale in (("noise", input_noise, 1e6), ("offset_sigma", None, 1e3)):
+                    row = rows.get(name)
+                    if row is None or row.high is None or (row.corners and corner.name not in row.corners):
+                        continue
+                    mask = np.array([value in row.vcm for value in vcms])
+                    figure = (input_noise(point, values) if function else offset_sigma(point, sizes, values)) * scale
+                    slack[name] = least(1 - figure / (row.high * (1 - MARGINS[name])), mask)
+
+            result.figures[corner.name] = figures
+            result.slack[corner.name] = slack
+
+        result.area = self.area(sizes)
+        for name in ("area", "area_small"):
+            row = rows.get(name)
+            if row is None or row.high is None or (name == "area_small" and not self.stretch):
+                continue
+            slack = 1 - result.area / (row.high * (1 - MARGINS[name]))
+            result.slack.setdefault("all", {})[name] = slack
+        return result
+
+    @staticmethod
+    def area(sizes):
+        """Layout area estimate of every candidate, Cc from its drawn margins"""
+        count = np.size(sizes.cc_side)
+        totals = np.zeros(count)
+        for index in range(count):
+            entry = {"devices": {name: {key: float(np.ravel(value)[index if np.size(value) > 1 else 0])
+                                        for key, value in device.items()}
+                                 for name, device in sizes.devices.items()},
+                     "cc": {"width": 10.0, "length": 10.0}}
+            totals[index] = area.objective(entry) - math.prod(area.mim_box(10.0))
+        return totals + mim_area(np.ravel(sizes.cc_side))
+
+
+def penalty(result):
+    """Summed violation of every constraint at every corner, each over its scale"""
+    total = 0.0
+    for corner, slacks in result.slack.items():
+        for name, slack in slacks.items():
+            scale = SCALES[CONSTRAINTS[name]]
+            violation = np.where(np.isfinite(slack), np.maximum(0.0, -slack / scale), 10.0)
+            total = total + violation
+    return total

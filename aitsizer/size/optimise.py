@@ -1,0 +1,197 @@
+"""Area-minimal sizing by differential evolution"""
+
+import time
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from aitsizer.layout.draw import snap
+from aitsizer.size.evaluate import Evaluator, penalty
+from aitsizer.size.op import Sizes
+from aitsizer.size.topology import BY_NAME, DEVICES, GROUPS, NFET
+
+SEED = 20261224
+
+# finger counts searched, per device; the pair's count is four times its variable,
+# because bd_pair splits each device over two or one islands of half its fingers
+FINGERS = {
+    "MNR": (1, 16), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 24), "MPG": (1, 12), "MG": (1, 12),
+    "M1A": (1, 6), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 8), "MO": (1, 64),
+    "M2": (-3, 3),
+}
+# M2's finger count follows the mirror rule, which sets X equal to Y: its W/L is that
+# of M4 scaled by the output current over M4's, then trimmed by 1.15 to the power of
+# its variable
+TRIM = 1.15
+PAIR_STEP = 4
+SAME = {"M1B": "M1A", "M4": "M3"}
+CC_SIDE = (5.0, 60.0)
+
+# A starting candidate inside the bounds: finger width index, L index and fingers
+START = {
+    "groups": {"nbias": (3, 1), "pbias": (3, 1), "servo": (0, 3), "pair": (3, 4), "load": (3, 3),
+               "ppf": (0, 3), "feedforward": (3, 4), "output": (3, 1)},
+    "fingers": {"MNR": 4, "MNB": 2, "MPB": 8, "MT": 16, "MPG": 4, "MG": 1, "M1A": 2, "M3": 20,
+                "MF": 20, "MC": 1, "MZ": 1, "MO": 16, "M2": 0},
+    "cc": 25.0,
+}
+
+# limits by count
+GENERATIONS = 60
+POPULATION = 3
+LOCAL_PASSES = 6
+
+
+class Space:
+    """The search variables and their mapping to sizes"""
+
+    def __init__(self, evaluator):
+        self.evaluator = evaluator
+        corner = next(iter(evaluator.tables.values()))
+        self.grids = {}
+        for group in GROUPS:
+            model = next(device.model for device in DEVICES if device.group == group)
+            axes = corner[model].axes
+            self.grids[group] = (list(axes["width"]), list(axes["length"]))
+        self.names = []
+        bounds = []
+        for group in GROUPS:
+            widths, lengths = self.grids[group]
+            self.names += [("width", group), ("length", group)]
+            bounds += [(0, len(widths) - 1), (0, len(lengths) - 1)]
+        for name, bound in FINGERS.items():
+            self.names.append(("fingers", name))
+            bounds.append(bound)
+        self.names.append(("cc", None))
+        bounds.append(CC_SIDE)
+        self.bounds = bounds
+        self.integrality = np.array([kind != "cc" for kind, _ in self.names])
+
+    def start(self):
+        values = []
+        for kind, key in self.names:
+            if kind == "width":
+                values.append(START["groups"][key][0])
+            elif kind == "length":
+                values.append(START["groups"][key][1])
+            elif kind == "fingers":
+                values.append(START["fingers"][key])
+            else:
+                values.append(START["cc"])
+        return np.array(values, dtype=float)
+
+    def sizes(self, x):
+        """Sizes of a population, x holding one column a candidate"""
+        x = np.asarray(x, dtype=float)
+        if x.ndim == 1:
+            x = x[:, None]
+        column = {name: x[index] for index, name in enumerate(self.names)}
+        devices = {}
+        for device in DEVICES:
+            widths, lengths = self.grids[device.group]
+            width = np.asarray(widths)[np.rint(column[("width", device.group)]).astype(int)]
+            length = np.asarray(lengths)[np.rint(column[("length", device.group)]).astype(int)]
+            key = SAME.get(device.name, device.name)
+            fingers = np.rint(column[("fingers", key)])
+            if key == "M1A":
+                fingers = fingers * PAIR_STEP
+            if key == "M2":
+                load = devices["M3"]
+                ratio = (np.ravel(devices["MF"]["fingers"]) / np.ravel(load["fingers"])
+                         * np.rint(column[("fingers", "MO")]) / np.rint(column[("fingers", "MZ")]))
+                aspect = (np.ravel(load["fingers"]) * np.ravel(load["finger_width"]) / np.ravel(load["length"])
+                          * ratio * TRIM ** fingers)
+                fingers = np.maximum(1, np.rint(aspect * length / width))
+            devices[device.name] = {"finger_width": width[:, None], "fingers": fingers[:, None],
+                                    "length": length[:, None]}
+        side = np.round(column[("cc", None)] / 0.005) * 0.005
+        return Sizes(devices, side[:, None])
+
+
+def candidate(sizes, index=0):
+    """One candidate as a sizes.json entry, snapped to the drawing grid"""
+    devices = {}
+    for device in DEVICES:
+        size = sizes[device.name]
+        devices[device.name] = {"finger_width": snap(float(np.ravel(size["finger_width"])[index])),
+                                "fingers": int(np.ravel(size["fingers"])[index]),
+                                "length": snap(float(np.ravel(size["length"])[index]))}
+    side = snap(float(np.ravel(sizes.cc_side)[index]))
+    return {"devices": devices, "cc": {"width": side, "length": side}}
+
+
+def single(entry):
+    """Sizes of one candidate from a sizes.json entry"""
+    devices = {name: {key: np.asarray([[float(value)]]) for key, value in size.items()}
+               for name, size in entry["devices"].items()}
+    return Sizes(devices, np.asarray([[float(entry["cc"]["width"])]]))
+
+
+def cost(result):
+    """Area in units of 10000 um2 when every constraint holds, and past 10 otherwise"""
+    violation = penalty(result)
+    return np.where(violation > 0, 10.0 + violation, result.area / 1e4)
+
+
+class Sizer:
+    def __init__(self, spec, tables, stretch=False, log=print):
+        self.evaluator = Evaluator(spec, tables, stretch=stretch)
+        self.space = Space(self.evaluator)
+        self.log = log
+        self.evaluations = 0
+        vcms = self.evaluator.vcm_all
+        # the search runs at both ends and the middle of the common-mode range, and
+        # every common mode is checked at the end
+        self.search_vcms = tuple(sorted({vcms[0], vcms[len(vcms) // 2], vcms[-1]}))
+
+    def costs(self, x, vcms=None):
+        sizes = self.space.sizes(x)
+        result = self.evaluator.evaluate(sizes, vcms or self.search_vcms)
+        self.evaluations += np.size(sizes.cc_side)
+        return np.ravel(cost(result))
+
+    def run(self, generations=GENERATIONS, population=POPULATION):
+        start = time.monotonic()
+        best = {"cost": np.inf, "generation": 0}
+
+        def progress(intermediate_result):
+            best["generation"] += 1
+            value = float(intermediate_result.fun)
+            state = "feasible" if value < 10 else f"violation {value - 10:.3g}"
+            self.log(f"generation {best['generation']:3d}: {self.evaluations:6d} evaluations, "
+                     f"best {state}, area {value * 1e4 if value < 10 else float('nan'):.0f} um2, "
+                     f"{time.monotonic() - start:.0f} s")
+
+        result = differential_evolution(
+            lambda x: self.costs(x), self.space.bounds, integrality=self.space.integrality,
+            seed=SEED, maxiter=generations, popsize=population, tol=0.0, atol=0.0,
+            mutation=(0.5, 1.0), recombination=0.7, init="latinhypercube",
+            x0=self.space.start(), polish=False, vectorized=True, updating="deferred",
+            callback=progress)
+        x = np.array(result.x)
+        x = self.local(x)
+        return x
+
+    def local(self, x):
+        """Coordinate search: each integer variable one step either way, kept when the
+        candidate stays within every constraint and its area falls"""
+        best = float(self.costs(x)[0])
+        for passes in range(LOCAL_PASSES):
+            moves = []
+            for index, (kind, _) in enumerate(self.space.names):
+                low, high = self.space.bounds[index]
+                steps = (-1, 1) if kind != "cc" else (-0.05 * x[index], 0.05 * x[index])
+                for step in steps:
+                    trial = x.copy()
+                    trial[index] = min(max(trial[index] + step, low), high)
+                    if trial[index] != x[index]:
+                        moves.append(trial)
+            if not moves:
+                break
+            costs = self.costs(np.stack(moves, axis=1))
+            pick = int(np.argmin(costs))
+            self.log(f"local pass {passes + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
+            if costs[pick] >= best:
+                break
+            x, best = moves[pick], float(costs[pick])
+        return x

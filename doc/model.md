@@ -32,6 +32,7 @@ ground.
 | n-well to the substrate | INP, INN | ground | cwell |
 | mirror diode | Y | ground | gmm v(Y), gdsm, cggm - 2 cgdm + cddm |
 | mirror output | X | ground | gmm v(Y), gdsm; cgdm from Y to X |
+| cross-coupled nfet, gate on X | Y | ground | gmc v(X), gdsc, cddc - cgdc; cgdc from X to Y |
 | output nfet | OUT | ground | gm2 v(X), gds2; cgd2 from X to OUT |
 | output load pfet | OUT | ground | gdsl, cddl |
 | auxiliary nfet, gate on Y | Z | ground | gmf v(Y), gdsf; cgdf from Y to Z |
@@ -52,8 +53,8 @@ The equations at each node, printed by sympy (`mmzcc.build().equations()`), with
 the currents that leave the node summed:
 
 ```
-X   : v_INP*(-cbd1*s + gmb1) + v_OUT*(-cc*s - cgd2*s) + v_X*(cbd1*s + cbot*s + cc*s + cdb1*s + cddm*s + cgg2*s + cwx*s + gds1 + gdsm) + v_Y*(-cgdm*s + gmm) = 0
-Y   : -cgdf*s*v_Z - cgdm*s*v_X + v_INN*(-cbd1*s + gmb1) + v_Y*(cbd1*s + cdb1*s + cddm*s - 2*cgdm*s + cggf*s + 2*cggm*s + cwy*s + gds1 + gdsm + gmm) = 0
+X   : v_INP*(-cbd1*s + gmb1) + v_OUT*(-cc*s - cgd2*s) + v_X*(cbd1*s + cbot*s + cc*s + cdb1*s + cddm*s + cgg2*s + cggc*s + cwx*s + gds1 + gdsm) + v_Y*(-cgdc*s - cgdm*s + gmm) = 0
+Y   : -cgdf*s*v_Z + v_INN*(-cbd1*s + gmb1) + v_X*(-cgdc*s - cgdm*s + gmc) + v_Y*(cbd1*s + cdb1*s + cddc*s + cddm*s - 2*cgdm*s + cggf*s + 2*cggm*s + cwy*s + gds1 + gdsc + gdsm + gmm) = 0
 OUT : v_OUT*(cc*s + cdd2*s + cddl*s + cddo*s + cl*s + cwo*s + gds2 + gdsl + gdso) + v_X*(-cc*s - cgd2*s + gm2) + v_Z*(-cgdo*s + gmo) = 0
 Z   : -cgdo*s*v_OUT + v_Y*(-cgdf*s + gmf) + v_Z*(cddf*s + cddz*s - 2*cgdz*s + cggo*s + cggz*s + gdsf + gdsz + gmz) = 0
 ```
@@ -81,7 +82,8 @@ The closed forms assume widely spaced roots and an ideal mirror:
 | auxiliary pole | (gmz + gdsz + gdsf) / CZ |
 | compensation zero | -(gm1 gm2 + gff gX) / (Cc (gff - gm1) + gm1 gm2 / pZ) |
 
-Here gm1 is gmb1, gff the auxiliary transconductance above, gX and gout the
+Here gm1 is gmb1, gff the auxiliary transconductance above, gX (the conductance at X
+less gmc, which the cross-coupled nfet returns through the mirror) and gout the
 conductances at X and OUT, Cc includes cgd2, and CX, CY, CZ and COUT are the
 node capacitances with each coupling counted whole. Without the auxiliary branch
 the zero is the Miller zero gm2/Cc in the right half-plane. GBW and phase margin
@@ -98,14 +100,16 @@ phase margin within 1 degree, for the open loop and for the follower's loop.
 
 | case | DC gain | GBW | PM of A | PM of the loop | zero | second pole |
 |---|---|---|---|---|---|---|
-| mmzcc nominal | 73.5 dB | 13.77 kHz | 82.8 deg | 84.7 deg | -144.9 kHz | -96.9 kHz |
-| mmzcc zero on the second pole | 72.6 dB | 13.82 kHz | 84.0 deg | 87.2 deg | -95.6 kHz | -95.6 kHz |
-| mmzcc without the auxiliary branch | 75.3 dB | 13.73 kHz | 80.7 deg | 80.5 deg | +1932 kHz | -97.4 kHz |
-| mmzcc crowded (Cc 0.15 pF, slow mirror) | 73.4 dB | 49.45 kHz | 35.8 deg | 23.4 deg | -50.2 kHz | -37.8 kHz |
-| miller nominal | 75.3 dB | 13.73 kHz | 80.7 deg | 80.5 deg | +1932 kHz | -97.4 kHz |
-| miller with Cc of 3.6 pF | 75.3 dB | 3.50 kHz | 87.5 deg | 87.5 deg | +485.5 kHz | -106.4 kHz |
+| mmzcc nominal | 77.9 dB | 13.79 kHz | 82.8 deg | 84.7 deg | -144.8 kHz | -96.7 kHz |
+| mmzcc zero on the second pole | 77.0 dB | 13.84 kHz | 84.0 deg | 87.2 deg | -95.6 kHz | -95.6 kHz |
+| mmzcc without the auxiliary branch | 79.7 dB | 13.76 kHz | 80.7 deg | 80.5 deg | +1932 kHz | -97.1 kHz |
+| mmzcc crowded (Cc 0.15 pF, slow mirror) | 77.7 dB | 49.44 kHz | 35.5 deg | 23.2 deg | -50.2 kHz | -37.4 kHz |
+| miller nominal | 79.7 dB | 13.76 kHz | 80.7 deg | 80.5 deg | +1932 kHz | -97.1 kHz |
+| miller with Cc of 3.6 pF | 79.7 dB | 3.50 kHz | 87.5 deg | 87.5 deg | +485.5 kHz | -106.3 kHz |
 
-These figures come from the model's exact roots (`make model-check`, 2026-12-24).
+These figures come from the model's exact roots (`make model-check`, 2026-12-24, after
+the cross-coupled nfet was added with a loop factor of 0.40 at the nominal values, which
+raised the DC gain by 4.4 dB).
 In the same run the largest errors against ngspice were 0.0001 % on the DC gain,
 0.0001 % on GBW, 0.0002 % on a pole, 0.0000 % on the zero, 0.0000 deg on the open
 loop's phase margin, 0.0000 deg on the loop's phase margin and 0.0001 % on the
