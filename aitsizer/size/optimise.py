@@ -21,8 +21,9 @@ FINGERS = {
 }
 # M2's finger count follows the mirror rule, which sets X equal to Y: its W/L is that
 # of M4 scaled by the output current over M4's, then trimmed by 1.15 to the power of
-# its variable
+# its variable, and held to at most M2_FINGERS
 TRIM = 1.15
+M2_FINGERS = 96
 PAIR_STEP = 4
 SAME = {"M1B": "M1A", "M4": "M3"}
 CC_SIDE = (5.0, 60.0)
@@ -101,7 +102,7 @@ class Space:
                          * np.rint(column[("fingers", "MO")]) / np.rint(column[("fingers", "MZ")]))
                 aspect = (np.ravel(load["fingers"]) * np.ravel(load["finger_width"]) / np.ravel(load["length"])
                           * ratio * TRIM ** fingers)
-                fingers = np.maximum(1, np.rint(aspect * length / width))
+                fingers = np.clip(np.rint(aspect * length / width), 1, M2_FINGERS)
             devices[device.name] = {"finger_width": width[:, None], "fingers": fingers[:, None],
                                     "length": length[:, None]}
         side = np.round(column[("cc", None)] / 0.005) * 0.005
