@@ -70,7 +70,9 @@ def test_unknown_and_missing_rows_fail(tmp_path):
     unknown.write_text(text + '\n[[spec]]\nname = "slew_mystery"\nfigure = "step.x"\nmin = 1\n')
     with pytest.raises(spec.SpecError, match="does not know the row"):
         spec.read(unknown)
+    start = text.index('[[spec]]\nname = "gbw"')
+    end = text.index("[[spec]]", start + 1)
     missing = tmp_path / "missing.toml"
-    missing.write_text(text.replace('name = "gbw"', 'name = "gbw_other"'))
-    with pytest.raises(spec.SpecError):
+    missing.write_text(text[:start] + text[end:])
+    with pytest.raises(spec.SpecError, match="needs the row"):
         spec.read(missing)

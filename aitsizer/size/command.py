@@ -10,8 +10,8 @@ import numpy as np
 from aitsizer.designs import write_views
 from aitsizer.gmid.sweep import TABLES, TableError
 from aitsizer.size import area as area_model
-from aitsizer.size.evaluate import CONSTRAINTS, MARGINS, MIM_HIGH, MIM_LOW
-from aitsizer.size.op import thermal_voltage
+from aitsizer.size.evaluate import CONSTRAINTS, MARGINS, MIM_HIGH, MIM_LOW, SCALES
+from aitsizer.size.op import small_signal, thermal_voltage
 from aitsizer.size.optimise import Sizer, candidate, single
 from aitsizer.size.spec import DEFAULT, SpecError, read
 from aitsizer.size.topology import DEVICES
@@ -40,7 +40,6 @@ def slack_rows(result):
 
 def binding(result):
     """The constraint with the least slack at each corner, over its scale"""
-    from aitsizer.size.evaluate import SCALES
     picks = {}
     for corner, name, slack in slack_rows(result):
         scaled = slack / SCALES[CONSTRAINTS[name]]
@@ -73,7 +72,6 @@ def operating_table(point, vcm_index, vcm, corner):
     for device in DEVICES:
         bias = point.bias[device.name]
         pick = lambda value: float(np.ravel(value)[vcm_index] if np.size(value) > 1 else np.ravel(value)[0])
-        from aitsizer.size.op import small_signal
         gm = small_signal(point, device.name, ("gm",))["gm"]
         current = pick(bias["id"])
         ratio = pick(gm) / current if current > 0 else float("nan")
@@ -87,7 +85,7 @@ def operating_table(point, vcm_index, vcm, corner):
     return "\n".join(lines)
 
 
-def predictions(result, spec, vcms, entry):
+def predictions(result, spec, vcms):
     """Predicted figures per corner and common mode, with the operating points"""
     out = {"cell": "ota_mmzcc", "generator": f"written by {COMMAND}", "corners": {}}
     rows = spec.rows
@@ -170,7 +168,7 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, lo
     folder = Path(out or OUT)
     data = {"cell": "ota_mmzcc", "generator": f"written by {COMMAND}", **entry}
     write_json(folder / "sizes.json", data)
-    write_json(folder / "predictions.json", predictions(result, spec, vcms, entry))
+    write_json(folder / "predictions.json", predictions(result, spec, vcms))
     write_views(data, folder, COMMAND)
     log(f"wrote {folder}/sizes.json, predictions.json, ota_mmzcc.sch and ota_mmzcc.sym")
     return 0

@@ -140,7 +140,7 @@ def model_values(point, sizes, cl, cc_factor=1.0):
 def mismatch_sigma(sizes, name, model):
     size = sizes[name]
     gate = size["finger_width"] * size["fingers"] * size["length"]
-    return vth_slope(f"{model}") / np.sqrt(gate)
+    return vth_slope(model) / np.sqrt(gate)
 
 
 def offset_sigma(point, sizes, values):
