@@ -112,13 +112,13 @@ def deck(grid, device, corner):
             lines.append(f"alter vb dc={-sign * value:.6g}")
             lines.append("delete all")
             lines.append(f"save {full_saves}")
-            lines.append(f"dc vg 0 {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.6g} "
+            lines.append(f"dc vg {sign * vgs[0]:.6g} {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.6g} "
                          f"vd {sign * vds[0]:.6g} {sign * vds[-1]:.6g} {sign * (vds[1] - vds[0]):.6g}")
             lines.append(f"write full_{temp_index}_{vsb_index}.raw")
             lines.append("destroy all")
             lines.append("delete all")
             lines.append(f"save {coarse_saves}")
-            lines.append(f"dc vg 0 {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.6g} "
+            lines.append(f"dc vg {sign * vgs[0]:.6g} {sign * vgs[-1]:.6g} {sign * (vgs[1] - vgs[0]):.6g} "
                          f"vd {sign * coarse[0]:.6g} {sign * coarse[-1]:.6g} "
                          f"{sign * (coarse[1] - coarse[0]):.6g}")
             lines.append(f"write coarse_{temp_index}_{vsb_index}.raw")

@@ -23,7 +23,8 @@ MARGINS = {
     "supply_current": 0.10,  # fraction of the limit
     "area": 0.10,            # fraction of the limit
     "headroom": 0.010,       # V beyond 4 UT, tail and pair
-    "saturation": 0.005,     # V beyond 3 UT, mirror outputs and the servo
+    "saturation": 0.005,     # V beyond 3 UT, mirror outputs
+    "diode": 0.005,          # V beyond the tables' least VDS, diodes
     "latch": 0.8,            # the cross-coupled loop factor at +3 sigma, at most
     "noise": 0.10,           # fraction of the limit, under --stretch
     "offset_sigma": 0.10,    # fraction of the limit, under --stretch
@@ -97,14 +98,21 @@ class Result:
 CONSTRAINTS = {
     "dc_gain": "dB", "dc_gain_ppf": "dB", "gbw": "relative", "phase_margin": "deg",
     "supply_current": "relative", "tail_headroom": "V", "pair_headroom": "V",
-    "saturation": "V", "reference": "V", "latch": "factor", "settled": "count",
+    "saturation": "V", "diode": "V", "reference": "V", "latch": "factor", "settled": "count",
     "area": "relative", "noise": "relative", "offset_sigma": "relative", "area_small": "relative",
 }
 SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "count": 1.0}
 
-# Mirror outputs and diodes must keep VDS of 3 UT. The servo MG may enter triode where
-# the pair's gates sit near VSS (slow pfets, cold): S is then set by the pair alone.
-SATURATED = ("MNR", "MNB", "MPB", "MPG", "M3", "M4", "MF", "MZ", "MO")
+# Mirror outputs must keep VDS of 3 UT. The servo MG may enter triode where the pair's
+# gates sit near VSS (slow pfets, cold): S is then set by the pair alone.
+SATURATED = ("MNB", "MPG", "M4", "MF", "MO")
+# A diode's gate must stay inside the rails: its VDS (its VGS) above the tables' least
+# VDS. A pfet diode cannot also keep 3 UT: at a fixed current density pfet_01v8_lvt
+# needs about 0.45 V more VSG at sf_0c than at fs_70c, so a diode that leaves its
+# nfet feed 3 UT at sf_0c sits at tens of mV at fs_70c (Sizing, "Diodes at the skew
+# corners").
+DIODES = ("MNR", "MPB", "M3", "MZ")
+DIODE_FLOOR = 0.010
 
 
 def model_values(point, sizes, cl, cc_factor=1.0):
@@ -164,6 +172,43 @@ def input_noise(point, values):
     return np.sqrt(total) / values["gmb1"]
 
 
+def least(values, mask=None):
+    """The least value over the last axis (the common modes), a NaN counting as the
+    least of all and a masked-out common mode as none"""
+    values = np.where(np.isnan(values), -np.inf, values)
+    if mask is not None:
+        values = np.where(mask, values, np.inf)
+    return np.min(values, axis=-1)
+
+
+def slacks(measures, rows, corner, masks):
+    """Slack of every constraint at one corner, each beyond its margin: measures holds
+    arrays over candidates and common modes, masks the common modes of each row"""
+    ut = thermal_voltage(corner.temp)
+    slack = {}
+    slack["tail_headroom"] = least(measures["vsd_tail"] - 4 * ut - MARGINS["headroom"])
+    slack["pair_headroom"] = least(measures["vsd_pair"] - 4 * ut - MARGINS["headroom"])
+    slack["saturation"] = least(measures["vds_outputs"] - 3 * ut - MARGINS["saturation"])
+    slack["diode"] = least(measures["vds_diodes"] - DIODE_FLOOR - MARGINS["diode"])
+    slack["reference"] = least(corner.vdd - measures["iref_node"] - 4 * ut)
+    slack["settled"] = least(np.where(measures["settled"], 1.0, -1.0))
+
+    # gain, GBW at high Cc and the loop's phase margin at low Cc
+    limit = rows["dc_gain"].low + MARGINS["dc_gain"]
+    slack["dc_gain"] = least(measures["gain_db"] - limit, masks["dc_gain"])
+    slack["gbw"] = least(measures["gbw_khz_high_cc"] / (rows["gbw"].low * (1 + MARGINS["gbw"])) - 1,
+                         masks["gbw"])
+    slack["phase_margin"] = least(measures["pm_deg_low_cc"] - rows["phase_margin"].low
+                                  - MARGINS["phase_margin"], masks["phase_margin"])
+    idd_limit = rows["supply_current"].high * (1 - MARGINS["supply_current"])
+    slack["supply_current"] = least(1 - measures["idd_ua"] / idd_limit, masks["supply_current"])
+
+    # the cross-coupled nfet at -3 sigma keeps the gain, and at +3 sigma never latches
+    slack["dc_gain_ppf"] = least(measures["gain_db_weak_cross"] - limit, masks["dc_gain"])
+    slack["latch"] = least(MARGINS["latch"] - measures["latch_factor"])
+    return slack
+
+
 class Evaluator:
     """Every figure of candidates at every corner of a specification"""
 
@@ -185,60 +230,34 @@ class Evaluator:
         vcm = np.asarray(vcms)
         rows = self.spec.rows
         result = Result()
-        gain_mask = np.array([value in rows["dc_gain"].vcm for value in vcms])
-        gbw_mask = np.array([value in rows["gbw"].vcm for value in vcms])
-        pm_mask = np.array([value in rows["phase_margin"].vcm for value in vcms])
-        idd_mask = np.array([value in rows["supply_current"].vcm for value in vcms])
-
-        def least(values, mask=None):
-            values = np.where(np.isnan(values), -np.inf, values)
-            if mask is not None:
-                values = np.where(mask, values, np.inf)
-            return np.min(values, axis=-1)
+        masks = {name: np.array([value in rows[name].vcm for value in vcms])
+                 for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
 
         for corner in self.corners:
             tables = self.tables[corner.process]
             point = solve(tables, corner.temp, corner.vdd, self.iref, vcm, sizes)
-            ut = thermal_voltage(corner.temp)
             values = model_values(point, sizes, self.cl)
-            slack = {}
-
-            # headroom and saturation
             bias = point.bias
-            slack["tail_headroom"] = least(bias["MT"]["vds"] - 4 * ut - MARGINS["headroom"])
-            slack["pair_headroom"] = least(np.minimum(bias["M1A"]["vds"], bias["M1B"]["vds"])
-                                           - 4 * ut - MARGINS["headroom"])
-            saturation = np.min(np.stack([bias[name]["vds"] for name in SATURATED]), axis=0)
-            slack["saturation"] = least(saturation - 3 * ut - MARGINS["saturation"])
-            slack["reference"] = least(corner.vdd - point.nodes["IREF"] - 4 * ut)
-            slack["settled"] = least(np.where(point.settled, 1.0, -1.0))
-
-            # gain, GBW at high Cc and the loop's phase margin at low Cc
             gain = 20 * np.log10(np.abs(dc_gain(values)))
-            limit = rows["dc_gain"].low + MARGINS["dc_gain"]
-            slack["dc_gain"] = least(gain - limit, gain_mask)
             high = respond(model_values(point, sizes, self.cl, 1 + MIM_HIGH))
-            gbw_high = high.gbw_hz() / 1e3
-            slack["gbw"] = least(gbw_high / (rows["gbw"].low * (1 + MARGINS["gbw"])) - 1, gbw_mask)
             low = respond(model_values(point, sizes, self.cl, 1 + MIM_LOW), follower=True)
-            pm_low = low.phase_margin_deg()
-            slack["phase_margin"] = least(pm_low - rows["phase_margin"].low - MARGINS["phase_margin"], pm_mask)
-            idd = point.supply * 1e6
-            idd_limit = rows["supply_current"].high * (1 - MARGINS["supply_current"])
-            slack["supply_current"] = least(1 - idd / idd_limit, idd_mask)
 
             # the cross-coupled nfet at -3 and +3 sigma of its Vth, in weak inversion
             shift = 3 * mismatch_sigma(sizes, "MC", NFET) * small_signal(point, "MC", ("gm",))["gm"] / bias["MC"]["id"]
             weak = dict(values, gmc=values["gmc"] * np.exp(-shift))
             strong = dict(values, gmc=values["gmc"] * np.exp(shift))
-            gain_weak = 20 * np.log10(np.abs(dc_gain(weak)))
-            slack["dc_gain_ppf"] = least(gain_weak - limit, gain_mask)
-            factor = mmzcc.feedback_factor(strong)
-            slack["latch"] = least(MARGINS["latch"] - factor)
 
-            figures = {"gain_db": gain, "gbw_khz_high_cc": gbw_high, "pm_deg_low_cc": pm_low,
-                       "idd_ua": idd, "gain_db_weak_cross": gain_weak, "latch_factor": factor,
+            figures = {"gain_db": gain, "gbw_khz_high_cc": high.gbw_hz() / 1e3,
+                       "pm_deg_low_cc": low.phase_margin_deg(), "idd_ua": point.supply * 1e6,
+                       "gain_db_weak_cross": 20 * np.log10(np.abs(dc_gain(weak))),
+                       "latch_factor": mmzcc.feedback_factor(strong),
                        "ppf_factor": mmzcc.feedback_factor(values)}
+            measures = dict(figures, vsd_tail=bias["MT"]["vds"],
+                            vsd_pair=np.minimum(bias["M1A"]["vds"], bias["M1B"]["vds"]),
+                            vds_outputs=np.min(np.stack([bias[name]["vds"] for name in SATURATED]), axis=0),
+                            vds_diodes=np.min(np.stack([bias[name]["vds"] for name in DIODES]), axis=0),
+                            iref_node=point.nodes["IREF"], settled=point.settled)
+            slack = slacks(measures, rows, corner, masks)
             if predict:
                 nominal = respond(values)
                 loop = respond(values, follower=True)

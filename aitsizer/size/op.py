@@ -10,6 +10,9 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # below which a pass counts as settled
 PASSES = 40
 SETTLED = 1e-5
+# a diode's VGS is found by bisection over the tables' VDS range
+DIODE_RANGE = (0.01, 0.5)
+BISECTIONS = 30
 
 
 def thermal_voltage(temp):
@@ -78,19 +81,40 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         outside[0] = outside[0] | (value < low) | (value > high) | ~np.isfinite(value)
         return np.clip(np.nan_to_num(value, nan=low), low, high)
 
+    def span(table, axis):
+        return table.axes[axis][0], table.axes[axis][-1]
+
     def current(name, vgs, vds, vsb=0.0):
         table, it, il, iw, fingers = looked[name]
-        return fingers * table.look("id", it, il, iw, held(vgs, 0.0, 0.5), held(vds, 0.01, 0.5),
-                                    held(vsb, -0.4, 0.5))
+        return fingers * table.look("id", it, il, iw, held(vgs, *span(table, "vgs")),
+                                    held(vds, *span(table, "vds")), held(vsb, *span(table, "vsb")))
 
     def gate(name, total, vds, vsb=0.0):
         table, it, il, iw, fingers = looked[name]
         per_finger = np.asarray(total, dtype=float) / fingers
-        vds, vsb = held(vds, 0.01, 0.5), held(vsb, -0.4, 0.5)
+        vds, vsb = held(vds, *span(table, "vds")), held(vsb, *span(table, "vsb"))
         vgs = table.vgs_at(np.maximum(per_finger, 1e-18), it, il, iw, vds, vsb)
-        edge = np.where(per_finger > table.look("id", it, il, iw, 0.25, vds, vsb), 0.5, 0.0)
+        low, high = span(table, "vgs")
+        edge = np.where(per_finger > table.look("id", it, il, iw, 0.5 * (low + high), vds, vsb), high, low)
         outside[0] = outside[0] | np.isnan(vgs)
         return np.where(np.isnan(vgs), edge, vgs)
+
+    def diode(name, total):
+        """VGS of a diode carrying total, by bisection of VGS = VDS over the tables'
+        range; a current outside that range is held at the edge and marked"""
+        table, it, il, iw, fingers = looked[name]
+        target = np.log(np.maximum(np.asarray(total, dtype=float) / fingers, 1e-30))
+        low = np.full(np.shape(target), DIODE_RANGE[0])
+        high = np.full(np.shape(target), DIODE_RANGE[1])
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            above = np.log(table.look("id", it, il, iw, middle, middle, 0.0)) > target
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        value = 0.5 * (low + high)
+        edge = (value - DIODE_RANGE[0] < 1e-6) | (DIODE_RANGE[1] - value < 1e-6)
+        outside[0] = outside[0] | edge
+        return value
 
     vcm = np.asarray(vcm, dtype=float)
     shape = np.broadcast_shapes(np.shape(vcm), np.shape(sizes.cc_side),
@@ -99,19 +123,20 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
     vcm = vcm * ones
 
     # reference diode, then the pfet bias diode that MNB feeds
-    v_ref = 0.3 * ones
-    for _ in range(8):
-        v_ref = gate("MNR", iref, v_ref)
+    v_ref = diode("MNR", iref * ones)
     vsg_pb = 0.3 * ones
     i_pb = iref * sizes["MNB"]["fingers"] / sizes["MNR"]["fingers"] * ones
     for _ in range(8):
-        vsg_pb = gate("MPB", i_pb, vsg_pb)
+        vsg_pb = diode("MPB", i_pb)
         i_pb = current("MNB", v_ref, vdd - vsg_pb)
+    chain = outside[0]
 
     # tail, servo, pair, mirror and output stage, passed over until settled
     v_s, v_g, v_y, v_x, vsg_z = 0.3 * ones, 0.15 * ones, 0.2 * ones, 0.2 * ones, 0.25 * ones
     share = 0.5 * ones
     for _ in range(PASSES):
+        # a pass marks only what lies outside the tables in that pass
+        outside[0] = chain
         before = np.stack([v_s, v_g, v_y, v_x, vsg_z])
         i_t = current("MT", vsg_pb, vdd - v_s)
         i_g = current("MPG", vsg_pb, vdd - v_g)
@@ -128,7 +153,7 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         v_g = v_s - vsg_1
 
         i_f = current("MF", v_y, vdd - vsg_z)
-        vsg_z = gate("MZ", i_f, vsg_z)
+        vsg_z = diode("MZ", i_f)
         i_o = current("MO", vsg_z, vdd - vcm)
         v_x = gate("M2", i_o, vcm)
         with np.errstate(invalid="ignore"):
