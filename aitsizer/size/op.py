@@ -9,10 +9,13 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # fixed-point passes over the bias chain and the first stage, and the change in V
 # below which a pass counts as settled
 PASSES = 40
-SETTLED = 1e-5
+SETTLED = 1e-4
 # a diode's VGS is found by bisection over the tables' VDS range
 DIODE_RANGE = (0.01, 0.5)
-BISECTIONS = 30
+BISECTIONS = 18
+# later passes search S within WINDOW of the last pass's S
+WINDOW = 0.02
+NEAR_BISECTIONS = 10
 
 
 def thermal_voltage(temp):
@@ -116,6 +119,47 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         outside[0] = outside[0] | edge
         return value
 
+    def quiet(name, vgs, vds, vsb=0.0):
+        """Current of a device with its bias held inside the tables, unmarked: for the
+        trials of a bisection"""
+        table, it, il, iw, fingers = looked[name]
+        return fingers * table.look("id", it, il, iw, np.clip(vgs, *span(table, "vgs")),
+                                    np.clip(vds, *span(table, "vds")), np.clip(vsb, *span(table, "vsb")))
+
+    def servo(vsg_pb, v_y, vcm, part, near=None):
+        """S and G of the servo loop, by bisection on S: at each S the pair takes its
+        part of the tail's current, which sets its VSG and so G, and the servo nfet MG
+        (gate S, drain G) must sink what MPG feeds G. Below 10 mV on G, MG's current
+        falls in proportion to its VDS. After the first pass the search keeps within
+        WINDOW of the last pass's S."""
+        table, it, il, iw, fingers = looked["M1B"]
+        low_gate, high_gate = span(table, "vgs")
+        floor = span(looked["MG"][0], "vds")[0]
+        low = np.full(np.shape(v_y), floor)
+        high = np.full(np.shape(v_y), vdd - floor)
+        steps = BISECTIONS
+        if near is not None:
+            low, high = np.maximum(low, near - WINDOW), np.minimum(high, near + WINDOW)
+            steps = NEAR_BISECTIONS
+        for _ in range(steps):
+            v_s = 0.5 * (low + high)
+            i_b = part * quiet("MT", vsg_pb, vdd - v_s)
+            vds, vsb = np.clip(v_s - v_y, *span(table, "vds")), np.clip(vcm - v_s, *span(table, "vsb"))
+            vsg = table.vgs_at(np.maximum(i_b / fingers, 1e-18), it, il, iw, vds, vsb)
+            edge = np.where(i_b / fingers > table.look("id", it, il, iw, high_gate, vds, vsb), high_gate, low_gate)
+            v_g = v_s - np.where(np.isnan(vsg), edge, vsg)
+            sink = quiet("MG", v_s, np.maximum(v_g, floor)) * np.clip(v_g / floor, 0.0, 1.0)
+            feed = quiet("MPG", vsg_pb, vdd - v_g)
+            above = sink > feed
+            high = np.where(above, v_s, high)
+            low = np.where(above, low, v_s)
+        v_s = 0.5 * (low + high)
+        i_b = part * quiet("MT", vsg_pb, vdd - v_s)
+        v_g = v_s - gate("M1B", i_b, v_s - v_y, vcm - v_s)
+        held(v_g, -np.inf, vdd - floor)
+        held(v_s, floor + 1e-6, vdd - floor - 1e-6)
+        return v_s, v_g
+
     vcm = np.asarray(vcm, dtype=float)
     shape = np.broadcast_shapes(np.shape(vcm), np.shape(sizes.cc_side),
                                 *(np.shape(sizes[name]["fingers"]) for name in looked))
@@ -133,14 +177,15 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
 
     # tail, servo, pair, mirror and output stage, passed over until settled
     v_s, v_g, v_y, v_x, vsg_z = 0.3 * ones, 0.15 * ones, 0.2 * ones, 0.2 * ones, 0.25 * ones
-    share = 0.5 * ones
+    share, part, first = 0.5 * ones, 0.5 * ones, True
     for _ in range(PASSES):
         # a pass marks only what lies outside the tables in that pass
         outside[0] = chain
         before = np.stack([v_s, v_g, v_y, v_x, vsg_z])
+        v_s, v_g = servo(vsg_pb, v_y, vcm, part, None if first else v_s)
+        first = False
         i_t = current("MT", vsg_pb, vdd - v_s)
         i_g = current("MPG", vsg_pb, vdd - v_g)
-        v_s = gate("MG", i_g, v_g)
 
         # the mirror splits the tail less MC's current; share is the diode's part
         i_c = current("MC", v_x, v_y)
@@ -149,8 +194,8 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         i_4 = current("M4", v_y, v_x)
         share = i_3 / (i_3 + i_4)
         i_b = i_3 + i_c
+        part = i_b / i_t
         vsg_1 = gate("M1B", i_b, v_s - v_y, vcm - v_s)
-        v_g = v_s - vsg_1
 
         i_f = current("MF", v_y, vdd - vsg_z)
         vsg_z = diode("MZ", i_f)

@@ -30,11 +30,11 @@ CC_SIDE = (5.0, 60.0)
 
 # A starting candidate inside the bounds: finger width index, L index and fingers
 START = {
-    "groups": {"nbias": (3, 1), "pbias": (3, 1), "servo": (0, 3), "pair": (3, 4), "load": (3, 3),
-               "ppf": (0, 3), "feedforward": (3, 4), "output": (3, 1)},
-    "fingers": {"MNR": 4, "MNB": 2, "MPB": 8, "MT": 16, "MPG": 4, "MG": 1, "M1A": 2, "M3": 20,
-                "MF": 20, "MC": 1, "MZ": 1, "MO": 16, "M2": 0},
-    "cc": 25.0,
+    "groups": {"nbias": (1, 2), "pbias": (3, 1), "servo": (1, 0), "pair": (3, 3), "load": (3, 1),
+               "ppf": (0, 3), "feedforward": (3, 1), "output": (3, 2)},
+    "fingers": {"MNR": 4, "MNB": 1, "MPB": 3, "MT": 24, "MPG": 2, "MG": 1, "M1A": 6, "M3": 40,
+                "MF": 10, "MC": 1, "MZ": 3, "MO": 36, "M2": 0},
+    "cc": 40.0,
 }
 
 # limits by count

@@ -109,7 +109,11 @@ class Responses:
         return self.unity_omega() / (2 * np.pi)
 
     def phase_margin_deg(self):
-        return 180 + self.phase_deg(self.unity_omega())
+        """Phase margin; NaN where a pole lies in the right half-plane, where the
+        margin read at the unity-gain frequency means nothing"""
+        margin = 180 + self.phase_deg(self.unity_omega())
+        unstable = np.any(np.real(self.poles) > 0, axis=-1)
+        return np.where(unstable, np.nan, margin)
 
 
 def _prepare(values, follower):
