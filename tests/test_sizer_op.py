@@ -9,14 +9,18 @@ import numpy as np
 import pytest
 
 from aitsizer.designs import OTA, ota_instances, write_views
+from aitsizer.gmid.sweep import TABLES
 from aitsizer.size import opcheck
 from aitsizer.size.opcheck import (CURRENT_LIMIT, NODE_LIMIT, NODES, OpCheckError, compare, fingers,
                                    read_cell, simulate, table)
+from aitsizer.size.command import predictions
+from aitsizer.size.evaluate import Evaluator
+from aitsizer.size.optimise import single
 from aitsizer.size.spec import DEFAULT, Corner, read
 from aitsizer.size.topology import DEVICES, PORTS
 from aitsizer.views.xschem import netlist
 
-DESIGN = Path("designs") / OTA
+CASE = Path("tests/cases/ota_mmzcc_candidate.json")
 COMMAND = "python -m aitsizer size"
 CORNERS = ("sf_0c", "fs_70c")
 VCM = 0.25
@@ -25,20 +29,20 @@ VCM = 0.25
 STEP = 0.01
 
 
-def read_design():
-    """sizes.json and predictions.json of the sized cell, or a failed test"""
-    paths = [DESIGN / "sizes.json", DESIGN / "predictions.json"]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"{' and '.join(missing)} not found: the operating-point check needs the sizing "
-                    f"and its predictions, which {COMMAND} writes", pytrace=False)
-    return [json.loads(path.read_text()) for path in paths]
+def predicted_point(sizes, spec):
+    """The sizer's operating point of sizes at VCM, as predictions.json records it"""
+    evaluator = Evaluator(spec, TABLES)
+    result = evaluator.evaluate(single(sizes), (VCM,), predict=True)
+    return predictions(result, spec, (VCM,))
 
 
 def test_operating_point_matches_the_sizer(tmp_path):
-    sizes, predictions = read_design()
+    """A candidate of the search (tests/cases), its operating point from the tables
+    against a direct ngspice .op of its netlisted schematic"""
+    sizes = json.loads(CASE.read_text())
     spec = read(DEFAULT)
     corners = {corner.name: corner for corner in spec.corners}
+    predicted_all = predicted_point(sizes, spec)
 
     # draw and netlist the schematic
     schematic, _ = write_views(sizes, tmp_path / "views", COMMAND)
@@ -47,10 +51,7 @@ def test_operating_point_matches_the_sizer(tmp_path):
 
     failures = []
     for name in CORNERS:
-        predicted = predictions.get("corners", {}).get(name, {}).get(f"{VCM:g}")
-        if predicted is None:
-            pytest.fail(f"{DESIGN / 'predictions.json'} holds no prediction at {name}, VCM {VCM:g} V",
-                        pytrace=False)
+        predicted = predicted_all["corners"][name][f"{VCM:g}"]
 
         # simulate and compare
         print(f"{name}, VCM {VCM:g} V: running the .op", flush=True)

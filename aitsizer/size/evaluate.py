@@ -105,7 +105,7 @@ SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "cou
 
 # Mirror outputs must keep VDS of 3 UT. The servo MG may enter triode where the pair's
 # gates sit near VSS (slow pfets, cold): S is then set by the pair alone.
-SATURATED = ("MNB", "MPG", "M4", "MF", "MO")
+SATURATED = ("MNB", "MPG", "M4", "MF", "MO", "MPO")
 # A diode's gate must stay inside the rails: its VDS (its VGS) above the tables' least
 # VDS. A pfet diode cannot also keep 3 UT: at a fixed current density pfet_01v8_lvt
 # needs about 0.45 V more VSG at sf_0c than at fs_70c, so a diode that leaves its
@@ -118,7 +118,7 @@ DIODE_FLOOR = 0.010
 def model_values(point, sizes, cl, cc_factor=1.0):
     """Small-signal values of the model at an operating point"""
     look = {name: small_signal(point, name) for name in
-            ("M1A", "M1B", "M3", "M4", "MC", "M2", "MF", "MZ", "MO")}
+            ("M1A", "M1B", "M3", "M4", "MC", "M2", "MF", "MZ", "MO", "MPO")}
     side = sizes.cc_side
     pair = sizes["M1A"]
     pair_area = np.vectorize(lambda w, n, l: math.prod(area.pair_box(w, int(n), l)))(
@@ -132,7 +132,8 @@ def model_values(point, sizes, cl, cc_factor=1.0):
         "gmc": look["MC"]["gm"], "gdsc": look["MC"]["gds"], "cggc": look["MC"]["cgg"],
         "cgdc": look["MC"]["cgd"], "cddc": look["MC"]["cdd"],
         "gm2": look["M2"]["gm"], "gds2": look["M2"]["gds"], "cgg2": look["M2"]["cgg"],
-        "cgd2": look["M2"]["cgd"], "cdd2": look["M2"]["cdd"], "gdsl": 0.0, "cddl": 0.0,
+        "cgd2": look["M2"]["cgd"], "cdd2": look["M2"]["cdd"], "gdsl": look["MPO"]["gds"],
+        "cddl": look["MPO"]["cdd"] + look["MPO"]["cgd"],
         "cc": cc_value(side) * (1 + MIM_TOP_BOTTOM) * cc_factor,
         "cbot": MIM_TOP_SUBSTRATE * side ** 2, "cl": cl,
         "cwx": WIRING_XY, "cwy": WIRING_XY, "cwo": WIRING_OUT + MIM_BOTTOM_SUBSTRATE * side ** 2,

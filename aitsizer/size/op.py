@@ -200,7 +200,8 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         i_f = current("MF", v_y, vdd - vsg_z)
         vsg_z = diode("MZ", i_f)
         i_o = current("MO", vsg_z, vdd - vcm)
-        v_x = gate("M2", i_o, vcm)
+        i_l = current("MPO", vsg_pb, vdd - vcm)
+        v_x = gate("M2", i_o + i_l, vcm)
         with np.errstate(invalid="ignore"):
             change = np.max(np.abs(np.stack([v_s, v_g, v_y, v_x, vsg_z]) - before), axis=0)
         if not np.any(change >= SETTLED):
@@ -227,10 +228,11 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
     _device(point, "MC", i_c, v_x, v_y, 0 * ones)
     _device(point, "MZ", i_f, vsg_z, vsg_z, 0 * ones)
     _device(point, "MO", i_o, vsg_z, vdd - vcm, 0 * ones)
-    _device(point, "M2", i_o, v_x, vcm, 0 * ones)
+    _device(point, "MPO", i_l, vsg_pb, vdd - vcm, 0 * ones)
+    _device(point, "M2", i_o + i_l, v_x, vcm, 0 * ones)
 
     # the supply carries the reference and every branch that a pfet feeds
-    point.supply = iref + i_pb + i_t + i_g + i_f + i_o
+    point.supply = iref + i_pb + i_t + i_g + i_f + i_o + i_l
     point.looked = looked
     return point
 

@@ -15,13 +15,15 @@ SEED = 20261224
 # finger counts searched, per device; the pair's count is four times its variable,
 # because bd_pair splits each device over two or one islands of half its fingers
 FINGERS = {
-    "MNR": (1, 16), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 24), "MPG": (1, 12), "MG": (1, 12),
-    "M1A": (1, 6), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 8), "MO": (1, 64),
+    "MNR": (1, 16), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 48), "MPG": (1, 12), "MG": (1, 12),
+    "M1A": (1, 10), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 8), "MO": (1, 32),
+    "MPO": (1, 64),
     "M2": (-3, 3),
 }
 # M2's finger count follows the mirror rule, which sets X equal to Y: its W/L is that
-# of M4 scaled by the output current over M4's, then trimmed by 1.15 to the power of
-# its variable, and held to at most M2_FINGERS
+# of M4 scaled by the output current over M4's (MPO's share of the tail's, twice, and
+# the feed-forward mirror's), then trimmed by 1.15 to the power of its variable, and
+# held to at most M2_FINGERS
 TRIM = 1.15
 M2_FINGERS = 96
 PAIR_STEP = 4
@@ -30,10 +32,10 @@ CC_SIDE = (5.0, 60.0)
 
 # A starting candidate inside the bounds: finger width index, L index and fingers
 START = {
-    "groups": {"nbias": (1, 2), "pbias": (3, 1), "servo": (1, 0), "pair": (3, 3), "load": (3, 1),
+    "groups": {"nbias": (3, 2), "pbias": (3, 1), "servo": (1, 0), "pair": (3, 3), "load": (3, 1),
                "ppf": (0, 3), "feedforward": (3, 1), "output": (3, 2)},
-    "fingers": {"MNR": 4, "MNB": 1, "MPB": 3, "MT": 24, "MPG": 2, "MG": 1, "M1A": 6, "M3": 40,
-                "MF": 10, "MC": 1, "MZ": 3, "MO": 36, "M2": 0},
+    "fingers": {"MNR": 4, "MNB": 1, "MPB": 3, "MT": 24, "MPG": 2, "MG": 2, "M1A": 6, "M3": 40,
+                "MF": 10, "MC": 1, "MZ": 3, "MO": 8, "MPO": 28, "M2": 0},
     "cc": 40.0,
 }
 
@@ -99,7 +101,8 @@ class Space:
             if key == "M2":
                 load = devices["M3"]
                 ratio = (np.ravel(devices["MF"]["fingers"]) / np.ravel(load["fingers"])
-                         * np.rint(column[("fingers", "MO")]) / np.rint(column[("fingers", "MZ")]))
+                         * np.rint(column[("fingers", "MO")]) / np.rint(column[("fingers", "MZ")])
+                         + 2 * np.rint(column[("fingers", "MPO")]) / np.rint(column[("fingers", "MT")]))
                 aspect = (np.ravel(load["fingers"]) * np.ravel(load["finger_width"]) / np.ravel(load["length"])
                           * ratio * TRIM ** fingers)
                 fingers = np.clip(np.rint(aspect * length / width), 1, M2_FINGERS)

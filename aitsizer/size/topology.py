@@ -46,7 +46,8 @@ DEVICES = (
     Device("MF", NFET, "Z", "Y", "VSS", "VSS", "load", "auxiliary nfet, feed-forward transconductor"),
     Device("MC", NFET, "Y", "X", "VSS", "VSS", "ppf", "cross-coupled nfet, partial positive feedback"),
     Device("MZ", PFET, "Z", "Z", "VDD", "VDD", "feedforward", "feed-forward pfet diode"),
-    Device("MO", PFET, "OUT", "Z", "VDD", "VDD", "feedforward", "feed-forward mirror output, output load"),
+    Device("MO", PFET, "OUT", "Z", "VDD", "VDD", "feedforward", "feed-forward mirror output"),
+    Device("MPO", PFET, "OUT", "PB", "VDD", "VDD", "pbias", "output current source"),
     Device("M2", NFET, "OUT", "X", "VSS", "VSS", "output", "output common source"),
 )
 
