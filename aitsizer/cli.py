@@ -92,7 +92,8 @@ def step_pending(args):
 
 def step_size(args):
     from aitsizer.size.command import main
-    return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch)
+    return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch,
+                generations=args.generations)
 
 
 STEPS = {
@@ -121,6 +122,7 @@ def main(argv=None):
     parser.add_argument("--write", action="store_true", help="model-check: rewrite the test netlists in tests/cases/model")
     parser.add_argument("--limits", help="size: limits file (default: signoff/ota_mmzcc.limits.toml)")
     parser.add_argument("--stretch", action="store_true", help="size: hold the stretch rows as constraints")
+    parser.add_argument("--generations", type=int, help="size: generations of the search (default: 60)")
     parser.add_argument("--devices", help="lookups: JSON list of the devices that the sizing looked up")
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")

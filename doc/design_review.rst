@@ -32,8 +32,10 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - Pair gates driven from a replica at the pair's current density; VSD of tail
        and pair of at least 4 UT are sizing constraints at every corner and VCM end.
-     - Not yet: the sizer's headroom table and the operating points of the bias
-       chain (``unbuilt:sizer``).
+     - The sizer's tail and pair headroom constraints at every corner and VCM
+       (``tests/test_sizer_constraints.py`` at each edge), and its operating point
+       against an ngspice .op at sf_0c and fs_70c (``tests/test_sizer_op.py``). Not
+       yet: a sizing that meets them with their margins (``miss:sizing_ota_mmzcc``).
    * - 3
      - An auxiliary nfet driven from the input has no operating point at VCM 0.1 V.
      - high
@@ -46,8 +48,11 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - high
      - Bias chain sized first at sf_0c and fs_70c, VDS of every mirror output at
        least 4 UT and every diode's gate inside the rails.
-     - Not yet: supply_current and gbw at every corner, and the bias chain alone at
-       sf_0c and fs_70c in the sizer's tests (``unbuilt:sizer``).
+     - The bias chain's operating point at sf_0c and fs_70c against ngspice
+       (``tests/test_sizer_op.py``). A pfet diode cannot also keep
+       3 UT at both corners, so diodes are held inside the rails only (the sizing
+       note, "Diodes at the skew corners"). Not yet: supply_current and gbw on a
+       written sizing (``miss:sizing_ota_mmzcc``).
    * - 5
      - Tables without a finger-width axis, and lookups at half width, fail for narrow
        devices.
@@ -66,7 +71,7 @@ each such part has its ``unbuilt:`` row in ``signoff/pending``.
      - About 1170 um2 of pair gate and 810 um2 of load gate; the sizer holds the
        offset row as a constraint and prints its area.
      - Not yet: the offset_sigma row and the sizer's area report
-       (``unbuilt:bench_offset``, ``unbuilt:sizer``).
+       (``unbuilt:bench_offset``, ``miss:sizing_ota_mmzcc``).
    * - 7
      - A met row can be put back on the pending list while CI stays green.
      - medium

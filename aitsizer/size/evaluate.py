@@ -103,9 +103,12 @@ CONSTRAINTS = {
 }
 SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "count": 1.0}
 
-# Mirror outputs must keep VDS of 3 UT. The servo MG may enter triode where the pair's
-# gates sit near VSS (slow pfets, cold): S is then set by the pair alone.
-SATURATED = ("MNB", "MPG", "M4", "MF", "MO", "MPO")
+# Mirror outputs must keep VDS of 3 UT. The servo's two devices are exempt: MG may
+# enter triode where the pair's gates sit near VSS (slow pfets, cold), and MPG where
+# they sit near VDD (fast pfets, hot), because the pair's VSG spans more over corners
+# and common modes than the rails leave G. The operating point takes their currents
+# as they are, and the tail and pair headroom hold S.
+SATURATED = ("MNB", "M4", "MF", "MO", "MPO")
 # A diode's gate must stay inside the rails: its VDS (its VGS) above the tables' least
 # VDS. A pfet diode cannot also keep 3 UT: at a fixed current density pfet_01v8_lvt
 # needs about 0.45 V more VSG at sf_0c than at fs_70c, so a diode that leaves its

@@ -15,8 +15,8 @@ SEED = 20261224
 # finger counts searched, per device; the pair's count is four times its variable,
 # because bd_pair splits each device over two or one islands of half its fingers
 FINGERS = {
-    "MNR": (1, 16), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 48), "MPG": (1, 12), "MG": (1, 12),
-    "M1A": (1, 10), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 8), "MO": (1, 32),
+    "MNR": (1, 32), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 48), "MPG": (1, 12), "MG": (1, 12),
+    "M1A": (1, 16), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 16), "MO": (1, 32),
     "MPO": (1, 64),
     "M2": (-3, 3),
 }
@@ -30,13 +30,15 @@ PAIR_STEP = 4
 SAME = {"M1B": "M1A", "M4": "M3"}
 CC_SIDE = (5.0, 60.0)
 
-# A starting candidate inside the bounds: finger width index, L index and fingers
+# A starting candidate inside the bounds: finger width index, L index and fingers. It is
+# the best point of the search so far (Sizing, "Search"), which meets every binding
+# limit of the specification in the model but not every margin.
 START = {
-    "groups": {"nbias": (3, 2), "pbias": (3, 1), "servo": (1, 0), "pair": (3, 3), "load": (3, 1),
-               "ppf": (0, 3), "feedforward": (3, 1), "output": (3, 2)},
-    "fingers": {"MNR": 4, "MNB": 1, "MPB": 3, "MT": 24, "MPG": 2, "MG": 2, "M1A": 6, "M3": 40,
-                "MF": 10, "MC": 1, "MZ": 3, "MO": 8, "MPO": 28, "M2": 0},
-    "cc": 40.0,
+    "groups": {"nbias": (2, 0), "pbias": (3, 4), "servo": (1, 2), "pair": (3, 4), "load": (2, 1),
+               "ppf": (2, 2), "feedforward": (3, 4), "output": (3, 1)},
+    "fingers": {"MNR": 16, "MNB": 1, "MPB": 2, "MT": 40, "MPG": 4, "MG": 1, "M1A": 15, "M3": 37,
+                "MF": 9, "MC": 1, "MZ": 4, "MO": 25, "MPO": 47, "M2": 1},
+    "cc": 30.95,
 }
 
 # limits by count
