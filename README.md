@@ -19,13 +19,22 @@ with multipath Miller zero-cancellation compensation. Its specification is
 | `make test` | the tests: the gm/ID tables, pytest, every layout and netlist built from source, the guard-ring check, the pending-list check and the whole sign-off run. It fails when sign-off fails. |
 
 Smaller steps are make targets too: `make tables` (gm/ID tables into
-`build/tables/`, described in `doc/tables.md`), `make charts` (the tables' charts
+`build/tables/`, described in the note "gm/ID tables"), `make charts` (the tables' charts
 into `doc/tables/`), `make model-check` (the small-signal models against ngspice,
-described in `doc/model.md`), `make layout` (GDS into `build/gds/`),
+described in the note "Small-signal model"), `make layout` (GDS into `build/gds/`),
 `make netlist` (xschem netlists into `build/netlist/`), `make cells` (rewrites the
 committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
-(the primitives at more sizes through DRC, LVS and extraction) and
-`make signoff`. The cells are described in `doc/cells.md`.
+(the primitives at more sizes through DRC, LVS and extraction), `make size` and
+`make signoff`. The cells are described in the note "Central cells".
+
+`make size` (`python -m aitsizer size [--limits FILE] [--out DIR] [--generations N]
+[--stretch]`) sizes ota_mmzcc for the least area under every row of a limits file,
+by default `signoff/ota_mmzcc.limits.toml`, at every corner and common mode. It
+prints its progress, each corner's figures and binding constraint, and writes
+`sizes.json`, `predictions.json` and the xschem schematic and symbol only when every
+constraint holds with its margin; otherwise it names each row and corner that it
+missed, with the best figure, and exits 1. The method, the margins and the best
+point so far are in the note "Sizing"; no sizing meets every margin yet.
 
 ## Table lookups
 
