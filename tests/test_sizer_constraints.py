@@ -50,7 +50,7 @@ EDGES = {
     "gbw": ("gbw_khz_high_cc", lambda corner: ROWS["gbw"].low * (1 + MARGINS["gbw"]), -1),
     "phase_margin": ("pm_deg_low_cc", lambda corner: ROWS["phase_margin"].low + MARGINS["phase_margin"], -1),
     "supply_current": ("idd_ua", lambda corner: ROWS["supply_current"].high * (1 - MARGINS["supply_current"]), 1),
-    "dc_gain_ppf": ("gain_db_weak_cross", lambda corner: ROWS["dc_gain"].low + MARGINS["dc_gain"], -1),
+    "dc_gain_ppf": ("gain_db_weak_cross", lambda corner: ROWS["dc_gain"].low, -1),
     "latch": ("latch_factor", lambda corner: MARGINS["latch"], 1),
 }
 

@@ -207,8 +207,9 @@ def slacks(measures, rows, corner, masks):
     idd_limit = rows["supply_current"].high * (1 - MARGINS["supply_current"])
     slack["supply_current"] = least(1 - measures["idd_ua"] / idd_limit, masks["supply_current"])
 
-    # the cross-coupled nfet at -3 sigma keeps the gain, and at +3 sigma never latches
-    slack["dc_gain_ppf"] = least(measures["gain_db_weak_cross"] - limit, masks["dc_gain"])
+    # the cross-coupled nfet at -3 sigma keeps the gain (the 3 sigma shift is its
+    # margin), and at +3 sigma never latches
+    slack["dc_gain_ppf"] = least(measures["gain_db_weak_cross"] - rows["dc_gain"].low, masks["dc_gain"])
     slack["latch"] = least(MARGINS["latch"] - measures["latch_factor"])
     return slack
 

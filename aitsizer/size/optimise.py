@@ -28,6 +28,9 @@ TRIM = 1.15
 M2_FINGERS = 96
 PAIR_STEP = 4
 SAME = {"M1B": "M1A", "M4": "M3"}
+# Mirror families: a diode and the outputs on its gate. A family move scales every
+# finger count of the family alike, so the ratios stay while the density moves.
+FAMILIES = {"MNR": ("MNB",), "MPB": ("MT", "MPG", "MPO"), "MZ": ("MO",), "M3": ("MF",)}
 CC_SIDE = (5.0, 60.0)
 
 # A starting candidate inside the bounds: finger width index, L index and fingers. It is
@@ -84,6 +87,42 @@ class Space:
             else:
                 values.append(START["cc"])
         return np.array(values, dtype=float)
+
+    def _scaled(self, x, names, factor):
+        """x with the finger variables of names scaled by factor, rounded and held to
+        their bounds; None where nothing moves"""
+        trial = x.copy()
+        for name in names:
+            index = self.names.index(("fingers", name))
+            low, high = self.bounds[index]
+            trial[index] = min(max(round(x[index] * factor), low), high)
+        return None if np.array_equal(trial, x) else trial
+
+    def compound_moves(self, x):
+        """Moves of several variables at once: a mirror family's diode one finger up or
+        down with its outputs in proportion, and a group's L or finger width one step
+        either way with its finger counts rescaled to keep each device's W/L"""
+        moves = []
+        for diode, outputs in FAMILIES.items():
+            count = x[self.names.index(("fingers", diode))]
+            for step in (-1, 1):
+                if count + step >= 1:
+                    moves.append(self._scaled(x, (diode,) + outputs, (count + step) / count))
+        for group in GROUPS:
+            widths, lengths = self.grids[group]
+            members = [name for name in FINGERS if name != "M2" and BY_NAME[name].group == group]
+            for kind, grid in (("width", widths), ("length", lengths)):
+                index = self.names.index((kind, group))
+                now = int(round(x[index]))
+                for step in (-1, 1):
+                    if not 0 <= now + step < len(grid):
+                        continue
+                    ratio = grid[now + step] / grid[now]
+                    trial = self._scaled(x, members, ratio if kind == "length" else 1 / ratio)
+                    trial = x.copy() if trial is None else trial
+                    trial[index] = now + step
+                    moves.append(trial)
+        return [move for move in moves if move is not None]
 
     def sizes(self, x):
         """Sizes of a population, x holding one column a candidate"""
@@ -179,8 +218,9 @@ class Sizer:
         return x
 
     def local(self, x):
-        """Coordinate search: each integer variable one step either way, kept when the
-        candidate stays within every constraint and its area falls"""
+        """Coordinate search: each integer variable one step either way, and the
+        compound moves of Space, the best kept while the cost falls: the violation
+        first, then the area"""
         best = float(self.costs(x)[0])
         for passes in range(LOCAL_PASSES):
             moves = []
@@ -192,6 +232,7 @@ class Sizer:
                     trial[index] = min(max(trial[index] + step, low), high)
                     if trial[index] != x[index]:
                         moves.append(trial)
+            moves += self.space.compound_moves(x)
             if not moves:
                 break
             costs = self.costs(np.stack(moves, axis=1))

@@ -55,7 +55,7 @@ Constraints and the margins kept beyond each limit:
 
 | constraint | rule |
 |---|---|
-| dc_gain | 1.5 dB above the limit, also with MC's Vth 3 sigma on the side that lowers its current |
+| dc_gain | 1.5 dB above the limit; with MC's Vth 3 sigma on the side that lowers its current, the limit itself (the 3 sigma shift is that case's margin) |
 | gbw | 10 % above the limit with Cc at +12.2 % |
 | phase_margin | 3 deg above the limit, follower's loop, Cc at -11.6 % |
 | supply_current | 10 % below the limit, IREF included |
