@@ -116,7 +116,8 @@ def write_json(path, data):
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
-def main(limits=None, out=None, tables=None, stretch=False, generations=None, log=print):
+def main(limits=None, out=None, tables=None, stretch=False, generations=None, population=None,
+         passes=None, log=print):
     try:
         spec = read(limits or DEFAULT)
         sizer = Sizer(spec, tables or TABLES, stretch=stretch, log=log)
@@ -129,7 +130,8 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, lo
 
     # search, then check every common mode on the snapped sizes
     start = time.monotonic()
-    x = sizer.run(**({"generations": generations} if generations else {}))
+    counts = {"generations": generations or None, "population": population, "passes": passes}
+    x = sizer.run(**{name: count for name, count in counts.items() if count is not None})
     entry = candidate(sizer.space.sizes(x))
     sizes = single(entry)
     vcms = sizer.evaluator.vcm_all

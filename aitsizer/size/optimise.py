@@ -154,7 +154,7 @@ class Sizer:
         self.evaluations += np.size(sizes.cc_side)
         return np.ravel(cost(result))
 
-    def run(self, generations=GENERATIONS, population=POPULATION):
+    def run(self, generations=GENERATIONS, population=POPULATION, passes=LOCAL_PASSES):
         start = time.monotonic()
         best = {"cost": np.inf, "generation": 0}
 
@@ -173,14 +173,14 @@ class Sizer:
             x0=self.space.start(), polish=False, vectorized=True, updating="deferred",
             callback=progress)
         x = np.array(result.x)
-        x = self.local(x)
+        x = self.local(x, passes)
         return x
 
-    def local(self, x):
+    def local(self, x, passes=LOCAL_PASSES):
         """Coordinate search: each integer variable one step either way, kept when the
         candidate stays within every constraint and its area falls"""
         best = float(self.costs(x)[0])
-        for passes in range(LOCAL_PASSES):
+        for number in range(passes):
             moves = []
             for index, (kind, _) in enumerate(self.space.names):
                 low, high = self.space.bounds[index]
@@ -194,7 +194,7 @@ class Sizer:
                 break
             costs = self.costs(np.stack(moves, axis=1))
             pick = int(np.argmin(costs))
-            self.log(f"local pass {passes + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
+            self.log(f"local pass {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
             if costs[pick] >= best:
                 break
             x, best = moves[pick], float(costs[pick])
