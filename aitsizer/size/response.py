@@ -77,16 +77,19 @@ class Responses:
     def __init__(self, gain, poles, zeros):
         self.gain, self.poles, self.zeros = gain, poles, zeros
 
+    # a candidate without roots carries NaN poles and zeros, whose figures come out NaN
     def at(self, omega):
         omega = np.asarray(omega)[..., None]
-        value = np.prod(1 - 1j * omega / self.zeros, axis=-1) / np.prod(1 - 1j * omega / self.poles, axis=-1)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            value = np.prod(1 - 1j * omega / self.zeros, axis=-1) / np.prod(1 - 1j * omega / self.poles, axis=-1)
         return self.gain * value
 
     def phase_deg(self, omega):
         omega = np.asarray(omega)[..., None]
         angle = np.where(self.gain > 0, 0.0, np.pi)
-        angle = angle + np.sum(np.angle(1 - 1j * omega / self.zeros), axis=-1)
-        angle = angle - np.sum(np.angle(1 - 1j * omega / self.poles), axis=-1)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            angle = angle + np.sum(np.angle(1 - 1j * omega / self.zeros), axis=-1)
+            angle = angle - np.sum(np.angle(1 - 1j * omega / self.poles), axis=-1)
         return np.degrees(angle)
 
     def gain_db(self):
