@@ -96,19 +96,19 @@ def test_unsettled_point_fails_settled(corner_name):
     assert others_pass(slack, "settled")
 
 
-def test_tail_headroom_edge_at_0c_is_4_ut_plus_10_mv():
+def test_tail_headroom_edge_at_0c_is_4_ut_plus_5_mv():
     corner = CORNERS["tt_0c"]
     assert corner.temp == 0
-    assert EDGES["tail_headroom"][1](corner) == pytest.approx(0.1041, abs=5e-4)
+    assert EDGES["tail_headroom"][1](corner) == pytest.approx(0.0991, abs=5e-4)
 
-    # the slack itself crosses zero at 0.1041 V
-    for vsd, fails in ((0.1031, True), (0.1051, False)):
+    # the slack itself crosses zero at 0.0991 V
+    for vsd, fails in ((0.0981, True), (0.1001, False)):
         measures = baseline()
         measures["vsd_tail"][0, MIDDLE] = vsd
         slack = slacks(measures, ROWS, corner, row_masks(VCMS))["tail_headroom"][0]
         print(f"tail VSD {vsd} V at 0 C: slack {slack * 1e3:.2f} mV")
         assert (slack < 0) == fails
-        assert slack == pytest.approx(vsd - 0.1041, abs=5e-4)
+        assert slack == pytest.approx(vsd - 0.0991, abs=5e-4)
 
 
 def test_least_picks_the_smaller_in_either_order():

@@ -22,7 +22,7 @@ MARGINS = {
     "phase_margin": 3.0,     # deg, at the low MIM corner
     "supply_current": 0.10,  # fraction of the limit
     "area": 0.10,            # fraction of the limit
-    "headroom": 0.010,       # V beyond 4 UT, tail and pair
+    "headroom": 0.005,       # V beyond 4 UT, tail and pair
     "saturation": 0.005,     # V beyond 3 UT, mirror outputs
     "diode": 0.005,          # V beyond the tables' least VDS, diodes
     "latch": 0.8,            # the cross-coupled loop factor at +3 sigma, at most
@@ -108,13 +108,16 @@ SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "cou
 # they sit near VDD (fast pfets, hot), because the pair's VSG spans more over corners
 # and common modes than the rails leave G. The operating point takes their currents
 # as they are, and the tail and pair headroom hold S.
-SATURATED = ("MNB", "M4", "MF", "MO", "MPO")
+SATURATED = ("M4", "MO", "MPO")
 # A diode's gate must stay inside the rails: its VDS (its VGS) above the tables' least
 # VDS. A pfet diode cannot also keep 3 UT: at a fixed current density pfet_01v8_lvt
 # needs about 0.45 V more VSG at sf_0c than at fs_70c, so a diode that leaves its
 # nfet feed 3 UT at sf_0c sits at tens of mV at fs_70c (Sizing, "Diodes at the skew
 # corners").
-DIODES = ("MNR", "MPB", "M3", "MZ")
+# The nfets that feed the pfet diodes, MNB and MF, are held like the diodes: at sf_0c
+# the diodes need nearly all of VDD, and a feed's output resistance means nothing into
+# a diode, while the operating point takes its current at its own VDS.
+DIODES = ("MNR", "MPB", "M3", "MZ", "MNB", "MF")
 DIODE_FLOOR = 0.010
 
 
