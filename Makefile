@@ -6,7 +6,7 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size clean
+.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
 
 ota: tables layout netlist rebuilt-views signoff
 
@@ -58,6 +58,10 @@ model-check:
 # area-minimal sizing of ota_mmzcc; not in make test until a sizing meets every row
 size: tables
 	$(PYTHON) -m aitsizer size
+
+# the sizing's wall time against ngspice .op and .ac of its result at every corner
+size-benchmark: tables
+	$(PYTHON) -m aitsizer size-benchmark
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

@@ -17,9 +17,15 @@ def spec_kit(path):
 
 
 def step_cells(args):
-    from aitsizer.designs import CELL_NAMES, PORTS, instances, load_sizes
+    from aitsizer.designs import CELL_NAMES, OTA, PORTS, instances, load_sizes, write_views
+    from aitsizer.size.command import COMMAND
     from aitsizer.views.xschem import write_schematic
-    for cell in args.cells or CELL_NAMES:
+    for cell in args.cells or CELL_NAMES + (OTA,):
+        if cell == OTA:
+            # the sizer's views, rebuilt from its sizes.json with its own header
+            schematic, symbol = write_views(load_sizes(OTA), Path(args.out) / OTA, COMMAND)
+            print(f"schematic: {schematic}\nsymbol: {symbol}")
+            continue
         path = Path(args.out) / cell / f"{cell}.sch"
         path.parent.mkdir(parents=True, exist_ok=True)
         write_schematic(path, cell, PORTS[cell], instances(cell, load_sizes(cell)), GENERATOR)
@@ -38,9 +44,9 @@ def step_layout(args):
 
 
 def step_netlist(args):
-    from aitsizer.designs import CELL_NAMES
+    from aitsizer.designs import CELL_NAMES, OTA
     from aitsizer.views.xschem import netlist
-    for cell in args.cells or CELL_NAMES:
+    for cell in args.cells or CELL_NAMES + (OTA,):
         source = Path("designs") / cell / f"{cell}.sch"
         target = Path(args.out) / f"{cell}.spice"
         netlist(source, target)
@@ -90,6 +96,11 @@ def step_pending(args):
     return pending.main(args.cells)
 
 
+def step_size_benchmark(args):
+    from aitsizer.size.benchmark import main
+    return main(out=args.out, generations=args.generations)
+
+
 def step_size(args):
     from aitsizer.size.command import main
     return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch,
@@ -106,6 +117,7 @@ STEPS = {
     "charts": (step_charts, "doc/tables", "draw each device's gm/ID charts from its tables"),
     "model-check": (step_model_check, "build/model", "check the small-signal models against ngspice .ac and .pz"),
     "size": (step_size, "designs/ota_mmzcc", "size ota_mmzcc for the least area under the specification"),
+    "size-benchmark": (step_size_benchmark, "build/size-benchmark", "time the sizing against ngspice .op and .ac of its result"),
     "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
 }
 

@@ -27,7 +27,8 @@ def test_infeasible_gbw_fails_at_every_corner(tmp_path, capsys):
     print(f"sizing against GBW {GBW_KHZ} kHz", flush=True)
     start = time.monotonic()
     out = tmp_path / "out"
-    code = main(limits=limits, out=out, tables=TABLES, generations=1, population=1, passes=1)
+    code = main(limits=limits, out=out, tables=TABLES, generations=1, population=1, passes=1,
+                pair_rounds=0)
     seconds = time.monotonic() - start
     captured = capsys.readouterr()
     with capsys.disabled():

@@ -29,6 +29,9 @@ VCM = 0.25
 STEP = 0.01
 
 
+DESIGN = Path("designs") / OTA
+
+
 def predicted_point(sizes, spec):
     """The sizer's operating point of sizes at VCM, as predictions.json records it"""
     evaluator = Evaluator(spec, TABLES)
@@ -36,13 +39,31 @@ def predicted_point(sizes, spec):
     return predictions(result, spec, (VCM,))
 
 
+def read_design():
+    """sizes.json and predictions.json of the sized cell, or a failed test"""
+    paths = [DESIGN / "sizes.json", DESIGN / "predictions.json"]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"{' and '.join(missing)} not found: {COMMAND} writes them", pytrace=False)
+    return [json.loads(path.read_text()) for path in paths]
+
+
 def test_operating_point_matches_the_sizer(tmp_path):
     """A candidate of the search (tests/cases), its operating point from the tables
     against a direct ngspice .op of its netlisted schematic"""
     sizes = json.loads(CASE.read_text())
+    check_against_ngspice(sizes, predicted_point(sizes, read(DEFAULT)), tmp_path)
+
+
+def test_operating_point_of_the_sizing(tmp_path):
+    """The written sizing, its predictions.json against a direct ngspice .op"""
+    sizes, predictions = read_design()
+    check_against_ngspice(sizes, predictions, tmp_path)
+
+
+def check_against_ngspice(sizes, predicted_all, tmp_path):
     spec = read(DEFAULT)
     corners = {corner.name: corner for corner in spec.corners}
-    predicted_all = predicted_point(sizes, spec)
 
     # draw and netlist the schematic
     schematic, _ = write_views(sizes, tmp_path / "views", COMMAND)
@@ -51,7 +72,9 @@ def test_operating_point_matches_the_sizer(tmp_path):
 
     failures = []
     for name in CORNERS:
-        predicted = predicted_all["corners"][name][f"{VCM:g}"]
+        predicted = predicted_all.get("corners", {}).get(name, {}).get(f"{VCM:g}")
+        if predicted is None:
+            pytest.fail(f"no prediction at {name}, VCM {VCM:g} V", pytrace=False)
 
         # simulate and compare
         print(f"{name}, VCM {VCM:g} V: running the .op", flush=True)

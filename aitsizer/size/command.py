@@ -10,7 +10,8 @@ import numpy as np
 from aitsizer.designs import write_views
 from aitsizer.gmid.sweep import TABLES, TableError
 from aitsizer.size import area as area_model
-from aitsizer.size.evaluate import CONSTRAINTS, MARGINS, MIM_HIGH, MIM_LOW, SCALES
+from aitsizer.size.evaluate import (CONSTRAINTS, DIODE_FLOOR, DIODES, MARGINS, MIM_HIGH, MIM_LOW,
+                                   SATURATED, SCALES)
 from aitsizer.size.op import small_signal, thermal_voltage
 from aitsizer.size.optimise import Sizer, candidate, single
 from aitsizer.size.spec import DEFAULT, SpecError, read
@@ -51,7 +52,6 @@ def binding(result):
 def figure_rows(result, spec):
     """The specification's figures of the candidate at each corner: the worst over the
     row's common modes"""
-    rows = spec.rows
     lines = []
     for corner, figures in result.figures.items():
         gain = np.ravel(figures["gain_db"])
@@ -64,21 +64,35 @@ def figure_rows(result, spec):
     return lines
 
 
+def rule_of(name, ut):
+    """The VDS rule of a device and the least VDS it asks, or None for the servo"""
+    if name in ("MT", "M1A", "M1B"):
+        return "4 UT", 4 * ut
+    if name in SATURATED:
+        return "3 UT", 3 * ut
+    if name in DIODES:
+        return "diode", DIODE_FLOOR
+    return "servo", None
+
+
 def operating_table(point, vcm_index, vcm, corner):
     ut = thermal_voltage(corner.temp)
-    lines = [f"operating point at {corner.name}, VCM {vcm:g} V (OUT at VCM); "
-             f"margin: VDS less 4 UT for the tail and pair, less 3 UT elsewhere",
-             f"  {'device':<6} {'id nA':>9} {'vgs V':>7} {'vds V':>7} {'vsb V':>7} {'gm/ID':>7} {'margin V':>9}"]
+    lines = [f"operating point at {corner.name}, VCM {vcm:g} V (OUT at VCM); margin: VDS less the "
+             f"device's rule: 4 UT for the tail and pair, 3 UT for a mirror output, the tables' "
+             f"least VDS for a diode or its feed, none for the servo",
+             f"  {'device':<6} {'id nA':>9} {'vgs V':>7} {'vds V':>7} {'vsb V':>7} {'gm/ID':>7} "
+             f"{'margin V':>9} rule"]
     for device in DEVICES:
         bias = point.bias[device.name]
         pick = lambda value: float(np.ravel(value)[vcm_index] if np.size(value) > 1 else np.ravel(value)[0])
         gm = small_signal(point, device.name, ("gm",))["gm"]
         current = pick(bias["id"])
         ratio = pick(gm) / current if current > 0 else float("nan")
-        need = 4 * ut if device.name in ("MT", "M1A", "M1B") else 3 * ut
+        rule, need = rule_of(device.name, ut)
+        margin = f"{pick(bias['vds']) - need:+9.3f}" if need is not None else f"{'-':>9}"
         lines.append(f"  {device.name:<6} {current * 1e9:9.2f} {pick(bias['vgs']):7.3f} "
                      f"{pick(bias['vds']):7.3f} {pick(bias['vsb']):7.3f} {ratio:7.2f} "
-                     f"{pick(bias['vds']) - need:+9.3f}")
+                     f"{margin} {rule}")
     nodes = "  nodes: " + ", ".join(f"{name} {float(np.ravel(value)[vcm_index]):.3f}"
                                     for name, value in point.nodes.items())
     lines.append(nodes)
@@ -88,7 +102,6 @@ def operating_table(point, vcm_index, vcm, corner):
 def predictions(result, spec, vcms):
     """Predicted figures per corner and common mode, with the operating points"""
     out = {"cell": "ota_mmzcc", "generator": f"written by {COMMAND}", "corners": {}}
-    rows = spec.rows
     for corner in spec.corners:
         figures = result.figures[corner.name]
         point = result.points[corner.name]
@@ -117,7 +130,7 @@ def write_json(path, data):
 
 
 def main(limits=None, out=None, tables=None, stretch=False, generations=None, population=None,
-         passes=None, log=print):
+         passes=None, pair_rounds=None, log=print):
     try:
         spec = read(limits or DEFAULT)
         sizer = Sizer(spec, tables or TABLES, stretch=stretch, log=log)
@@ -130,7 +143,8 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
 
     # search, then check every common mode on the snapped sizes
     start = time.monotonic()
-    counts = {"generations": generations, "population": population, "passes": passes}
+    counts = {"generations": generations, "population": population, "passes": passes,
+              "pair_rounds": pair_rounds}
     x = sizer.run(**{name: count for name, count in counts.items() if count is not None})
     entry = candidate(sizer.space.sizes(x))
     sizes = single(entry)

@@ -77,8 +77,9 @@ def fingers(instances):
     return found
 
 
-def deck(netlist, corner, vcm, iref, ports, found, cl=CL):
-    """Deck of the cell as a unity-gain follower at one corner, INP at VCM"""
+def deck(netlist, corner, vcm, iref, ports, found, cl=CL, ac=False):
+    """Deck of the cell as a unity-gain follower at one corner, INP at VCM; with ac, an
+    .ac sweep of the follower follows the .op"""
     if sorted(port.upper() for port in ports) != sorted(PORT_NETS):
         raise OpCheckError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(PORT_NETS)}")
     saves = [f"@{kit_instance(f'{INSTANCE}.{name.lower()}', device.model)}[id]"
@@ -89,7 +90,7 @@ def deck(netlist, corner, vcm, iref, ports, found, cl=CL):
              f"vdd vdd 0 {corner.vdd:g}",
              "vss vss 0 0",
              f"iref vdd iref {iref:g}",
-             f"vinp inp 0 {vcm:g}",
+             f"vinp inp 0 {vcm:g}" + (" ac 1" if ac else ""),
              # INN meets OUT through 0 V, so that both nodes are written
              "vfollow inn out 0",
              f"cl out 0 {cl:g}",
@@ -100,6 +101,7 @@ def deck(netlist, corner, vcm, iref, ports, found, cl=CL):
              "save all",
              *(f"save {' '.join(saves[start:start + 20])}" for start in range(0, len(saves), 20)),
              "op",
+             *(["ac dec 10 0.1 10meg"] if ac else []),
              f"write {RAW}",
              ".endc",
              ".end"]

@@ -1,5 +1,6 @@
 """Area-minimal sizing by differential evolution"""
 
+import itertools
 import time
 
 import numpy as np
@@ -8,7 +9,7 @@ from scipy.optimize import differential_evolution
 from aitsizer.layout.draw import snap
 from aitsizer.size.evaluate import Evaluator, penalty
 from aitsizer.size.op import Sizes
-from aitsizer.size.topology import BY_NAME, DEVICES, GROUPS, NFET
+from aitsizer.size.topology import BY_NAME, DEVICES, GROUPS
 
 SEED = 20261224
 
@@ -34,20 +35,24 @@ FAMILIES = {"MNR": ("MNB",), "MPB": ("MT", "MPG", "MPO"), "MZ": ("MO",), "M3": (
 CC_SIDE = (5.0, 60.0)
 
 # A starting candidate inside the bounds: finger width index, L index and fingers. It is
-# the best point of the search so far (Sizing, "Search"), which meets every binding
-# limit of the specification in the model but not every margin.
+# the best point of the searches made while the circuit was settled (Sizing, "Search"),
+# and it meets every constraint with its margin.
 START = {
-    "groups": {"nbias": (2, 0), "pbias": (3, 4), "servo": (1, 2), "pair": (3, 4), "load": (2, 1),
-               "ppf": (2, 2), "feedforward": (3, 4), "output": (3, 1)},
-    "fingers": {"MNR": 16, "MNB": 1, "MPB": 2, "MT": 40, "MPG": 4, "MG": 1, "M1A": 15, "M3": 37,
-                "MF": 9, "MC": 1, "MZ": 4, "MO": 25, "MPO": 47, "M2": 1},
-    "cc": 30.95,
+    "groups": {"nbias": (0, 0), "pbias": (3, 4), "servo": (1, 4), "pair": (3, 4), "load": (2, 1),
+               "ppf": (1, 2), "feedforward": (3, 4), "output": (3, 1)},
+    "fingers": {"MNR": 31, "MNB": 2, "MPB": 2, "MT": 38, "MPG": 3, "MG": 2, "M1A": 13, "M3": 35,
+                "MF": 9, "MC": 3, "MZ": 2, "MO": 14, "MPO": 47, "M2": 1},
+    "cc": 29.4,
 }
 
 # limits by count
 GENERATIONS = 60
 POPULATION = 3
 LOCAL_PASSES = 6
+# rounds of the pair search, which runs only when the coordinate search ends outside
+# the constraints
+PAIR_ROUNDS = 3
+PAIR_BATCH = 400
 
 
 class Space:
@@ -195,7 +200,8 @@ class Sizer:
         self.evaluations += np.size(sizes.cc_side)
         return np.ravel(cost(result))
 
-    def run(self, generations=GENERATIONS, population=POPULATION, passes=LOCAL_PASSES):
+    def run(self, generations=GENERATIONS, population=POPULATION, passes=LOCAL_PASSES,
+            pair_rounds=PAIR_ROUNDS):
         start = time.monotonic()
         best = {"cost": np.inf, "generation": 0}
 
@@ -215,6 +221,35 @@ class Sizer:
             callback=progress)
         x = np.array(result.x)
         x = self.local(x, passes)
+        if float(self.costs(x)[0]) >= 10:
+            x = self.pairs(x, pair_rounds)
+        return x
+
+    def pairs(self, x, rounds=PAIR_ROUNDS):
+        """Pair search: every two single steps of the coordinate search taken together,
+        the best kept while the cost falls; for a candidate that one step at a time
+        cannot bring inside the constraints"""
+        best = float(self.costs(x)[0])
+        for number in range(rounds):
+            singles = []
+            for index, (kind, _) in enumerate(self.space.names):
+                low, high = self.space.bounds[index]
+                steps = (-1, 1) if kind != "cc" else (-0.02 * x[index], 0.02 * x[index])
+                singles += [(index, value) for value in
+                            {min(max(x[index] + step, low), high) for step in steps} if value != x[index]]
+            moves = []
+            for (first, a), (second, b) in itertools.combinations(singles, 2):
+                if first != second:
+                    trial = x.copy()
+                    trial[first], trial[second] = a, b
+                    moves.append(trial)
+            costs = np.concatenate([self.costs(np.stack(moves[start:start + PAIR_BATCH], axis=1))
+                                    for start in range(0, len(moves), PAIR_BATCH)])
+            pick = int(np.argmin(costs))
+            self.log(f"pair round {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
+            if costs[pick] >= best:
+                break
+            x, best = moves[pick], float(costs[pick])
         return x
 
     def local(self, x, passes=LOCAL_PASSES):
