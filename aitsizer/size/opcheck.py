@@ -101,8 +101,8 @@ def deck(netlist, corner, vcm, iref, ports, found, cl=CL, ac=False):
              "save all",
              *(f"save {' '.join(saves[start:start + 20])}" for start in range(0, len(saves), 20)),
              "op",
-             *(["ac dec 10 0.1 10meg"] if ac else []),
              f"write {RAW}",
+             *(["set appendwrite", "ac dec 10 0.1 10meg", f"write {RAW}"] if ac else []),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"

@@ -6,11 +6,14 @@ IREF and each row's common modes from the limits file, so the same amplifier can
 sized to another table with `--limits FILE`. A row that the sizer does not know, or a
 missing binding row, stops it with a message and a non-zero exit.
 
-The sizer does not yet reach a sizing that meets every constraint with its margin at
-all ten corners, so it writes nothing, and `make size` is not part of `make test`.
-Its best point meets every binding limit of the specification in the model at every
-corner (section "Search"); the rows still open are in `signoff/pending`
-(`miss:sizing_ota_mmzcc`, `miss:servo_source_saturation`).
+The sizing in `designs/ota_mmzcc` was written by `make size` (run of 2026-12-24,
+section "Sizing of ota_mmzcc"). It meets every constraint below with its margin at all
+ten corners and all seven common modes of the specification, in the model. Three
+rules of the plan are not met as written, and stay in `signoff/pending` with their
+figures: the pfet diodes' nfet feeds (`miss:diode_feed_saturation`) and the servo's
+current source (`miss:servo_source_saturation`) are not held at 3 UT, for the reasons
+in sections "Diodes at the skew corners" and "The pair's gate", and the benchmark's
+figures wait for their run (`unbuilt:sizer_benchmark`).
 
 ## Circuit
 
@@ -109,47 +112,105 @@ the search's starting point).
 
 ## Operating point against ngspice
 
-`tests/test_sizer_op.py` netlists the schematic of a fixed search candidate
-(`tests/cases/ota_mmzcc_candidate.json`) and runs a direct ngspice .op in the
+`tests/test_sizer_op.py` netlists a schematic and runs a direct ngspice .op in the
 unity-gain follower at sf_0c and fs_70c, VCM 0.25 V, against the sizer's operating
-point. In a run of the same check on 2026-12-24 (the test's code, also at tt_0c),
-the largest differences were 3.5 mV (OUT, at fs_70c, where the follower's offset
-moves OUT off VCM) and 0.7 % (MPG at fs_70c); every other node was within 1 mV.
+point: once for a fixed search candidate (`tests/cases/ota_mmzcc_candidate.json`)
+and once for the written sizing and its `predictions.json`. In the run of
+`python -m pytest -s tests/test_sizer_op.py -k operating_point` on 2026-12-24, the
+sizing's largest differences were 2.7 mV at sf_0c and 3.0 mV at fs_70c, both at OUT,
+where the follower's offset moves OUT off VCM, and 0.5 % (MO at sf_0c) and 0.4 % (MG
+at fs_70c) in current. The candidate's were 3.5 mV (OUT, fs_70c) and 0.7 % (MPG,
+fs_70c).
+
+## Closed-form estimate
+
+`tests/test_sizer_estimate.py` takes the fixed candidate's gm, gds and capacitances at
+tt_0c, VCM 0.25 V, and works the DC gain, the GBW and the output pole out in closed
+form against the tool's roots. In its run of 2026-12-24
+(`python -m pytest -s tests/test_sizer_estimate.py`): DC gain 55.04 dB against
+54.90 dB; GBW 11.27 kHz against 10.70 kHz with the output pole's roll-off, and
+13.40 kHz from gmb1 / (2 pi Cc) alone; output pole 17.50 kHz against 18.86 kHz. With
+gmb1 and gm2 swapped the GBW estimate is 43 % off, so the test tells them apart.
 
 ## Search
 
-The run `python -m aitsizer size --generations 1` (2026-12-24, 79 s, 186 evaluations
-in one generation and two coordinate passes, starting from the best point of the
-longer searches made while the circuit was settled) wrote nothing. Its best point has
-an area of 14,604 um2 by the drawn boxes, and at every corner the worst of its common
-modes is:
+The search is scipy's differential evolution from a fixed start (the best point of
+the searches made while the circuit was settled), then a coordinate search of single
+steps and of compound moves (a mirror family scaled together, a group's L or finger
+width changed at constant W/L), and, only when the coordinate search ends outside the
+constraints, a pair search of every two single steps together. The start in
+`aitsizer/size/optimise.py` is the point that the pair search reached from an earlier
+coordinate search.
 
-| corner | DC gain (dB) | GBW at Cc +12.2 % (kHz) | PM at Cc -11.6 % (deg) | supply (uA) |
+## Sizing of ota_mmzcc
+
+`make size` (2026-12-24): 60 generations and 6 coordinate passes, 6,195 evaluations in
+758 s. Area 12,882 um2 by the drawn boxes, with Cc 29.4 um by 29.4 um (1.75 pF at the kit's typical density). The
+sizes, in um:
+
+| device | finger width | fingers | L |
+|---|---|---|---|
+| MNR | 0.5 | 31 | 0.5 |
+| MNB | 0.5 | 2 | 0.5 |
+| MPB | 5 | 2 | 4 |
+| MT | 5 | 38 | 4 |
+| MPG | 5 | 3 | 4 |
+| MG | 1 | 2 | 8 |
+| M1A, M1B | 5 | 52 | 4 |
+| M3, M4 | 5 | 19 | 1 |
+| MF | 5 | 4 | 1 |
+| MC | 1 | 3 | 2 |
+| MZ | 5 | 2 | 4 |
+| MO | 5 | 14 | 4 |
+| MPO | 5 | 46 | 4 |
+| M2 | 5 | 85 | 1 |
+
+The worst of the seven common modes at each corner, with the constraint of least
+slack there:
+
+| corner | DC gain (dB) | GBW at Cc +12.2 % (kHz) | PM at Cc -11.6 % (deg) | supply (uA) | binding constraint, slack |
+|---|---|---|---|---|---|
+| tt_0c | 44.33 | 12.25 | 51.66 | 0.226 | pair headroom, +5.0 mV |
+| tt_70c | 42.60 | 12.16 | 52.19 | 0.263 | saturation, +6.3 mV |
+| ss_0c | 45.55 | 11.34 | 50.15 | 0.207 | GBW, +3.1 % |
+| ss_70c | 43.44 | 11.46 | 50.89 | 0.245 | GBW, +4.2 % |
+| ff_0c | 43.79 | 13.03 | 53.03 | 0.244 | pair headroom, +3.1 mV |
+| ff_70c | 41.68 | 13.66 | 53.61 | 0.299 | DC gain, +0.18 dB |
+| sf_0c | 52.06 | 11.02 | 47.86 | 0.198 | GBW, +0.1 % |
+| sf_70c | 42.68 | 11.48 | 51.80 | 0.247 | GBW, +4.4 % |
+| fs_0c | 43.62 | 12.99 | 52.90 | 0.243 | pair headroom, +0.07 mV |
+| fs_70c | 43.19 | 18.67 | 53.31 | 0.392 | pair headroom, +1.9 mV |
+
+The margins are thin everywhere: the worst DC gain is 1.68 dB above the limit
+(ff_70c), the worst GBW 10 % above it at the high MIM corner (sf_0c), and the worst
+phase margin 2.9 deg above it at the low MIM corner (sf_0c). Layout parasitics beyond
+the allowances of section "Method", and mismatch, are not in these figures. The area
+by device, from the same run:
+
+| device | gate (um2) | box (um2) | well (um2) | total (um2) |
 |---|---|---|---|---|
-| tt_0c | 46.64 | 11.87 | 50.98 | 0.233 |
-| tt_70c | 42.92 | 11.77 | 52.43 | 0.275 |
-| ss_0c | 48.30 | 11.06 | 49.30 | 0.214 |
-| ss_70c | 44.26 | 11.13 | 50.86 | 0.255 |
-| ff_0c | 45.39 | 12.59 | 52.64 | 0.252 |
-| ff_70c | 41.50 | 13.23 | 54.36 | 0.315 |
-| sf_0c | 52.87 | 10.63 | 48.85 | 0.206 |
-| sf_70c | 42.35 | 11.01 | 52.20 | 0.256 |
-| fs_0c | 47.02 | 12.69 | 51.89 | 0.252 |
-| fs_70c | 44.01 | 18.27 | 54.38 | 0.421 |
+| MNR | 7.75 | 109.14 | 0 | 109.14 |
+| MNB | 0.50 | 20.51 | 0 | 20.51 |
+| MPB | 40.00 | 164.22 | 37.06 | 201.27 |
+| MT | 760.00 | 1469.18 | 233.65 | 1702.84 |
+| MPG | 60.00 | 200.47 | 42.52 | 242.98 |
+| MG | 16.00 | 152.80 | 0 | 152.80 |
+| M1A and M1B | 2080.00 | 4355.89 | 625.70 | 4981.59 |
+| M3 | 95.00 | 245.19 | 0 | 245.19 |
+| M4 | 95.00 | 245.19 | 0 | 245.19 |
+| MF | 20.00 | 82.95 | 0 | 82.95 |
+| MC | 6.00 | 59.05 | 0 | 59.05 |
+| MZ | 40.00 | 164.22 | 37.06 | 201.27 |
+| MO | 280.00 | 599.20 | 102.59 | 701.79 |
+| MPO | 920.00 | 1759.17 | 277.34 | 2036.52 |
+| M2 | 425.00 | 959.05 | 0 | 959.05 |
+| Cc | | 940.26 | | 940.26 |
+| total | | | | 12882.42 |
 
-Every binding limit holds in the model at every corner, but these constraints miss
-their margins:
-- DC gain at ff_70c: 41.50 dB against 41.5 dB with the margin; with MC at -3 sigma it
-  is 40.63 dB;
-- GBW at sf_0c: 10.63 kHz against 11 kHz with the margin;
-- tail headroom: short of 4 UT plus 10 mV by 6.3 mV at fs_0c, 2.0 mV at sf_0c and
-  0.1 mV at ss_0c;
-- pair headroom at fs_70c: short by 2.9 mV;
-- mirror outputs at sf_0c: MNB and MF at 64 mV of VDS, 7 mV under 3 UT, because the
-  pfet diodes MPB and MZ sit at 0.436 V of VSG there;
-- the cross-coupled loop factor at sf_0c: 0.806 at +3 sigma against 0.8;
-- area: 14,604 um2 against 13,500 um2 (15,000 less the margin), before any routing.
+The layout's bounding box will be larger than this sum by its routing and spacing; the
+area row (15,000 um2) is measured on the layout.
 
-The trade is the one of section "Diodes at the skew corners": lower pfet diode
-density for sf_0c costs supply current and mirror accuracy at fs_70c, longer L for
-gain at ff_70c raises every VSG at sf_0c, and area grows with each.
+The predictions at each corner and common mode are in `designs/ota_mmzcc/predictions.json`.
+Among them, the offset sigma at VCM 0.25 V is 4.76 mV at tt_0c and 4.58 mV at tt_70c,
+above the stretch row's 3 mV, which the sizer holds only under `--stretch`; the
+input noise at 1 kHz is 0.94 uV/rtHz at tt_0c.
