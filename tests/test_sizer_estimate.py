@@ -16,7 +16,8 @@ from aitsizer.size.response import dc_gain, respond
 from aitsizer.size.spec import DEFAULT, read
 from aitsizer.size.topology import NFET, PFET
 
-CASE = Path("tests/cases/ota_mmzcc_candidate.json")
+# the written sizing of make size
+CASE = Path("designs/ota_mmzcc/sizes.json")
 CORNER = "tt_0c"
 VCM = 0.25
 

@@ -124,13 +124,13 @@ fs_70c).
 
 ## Closed-form estimate
 
-`tests/test_sizer_estimate.py` takes the fixed candidate's gm, gds and capacitances at
+`tests/test_sizer_estimate.py` takes the written sizing's gm, gds and capacitances at
 tt_0c, VCM 0.25 V, and works the DC gain, the GBW and the output pole out in closed
 form against the tool's roots. In its run of 2026-12-24
-(`python -m pytest -s tests/test_sizer_estimate.py`): DC gain 55.04 dB against
-54.90 dB; GBW 11.27 kHz against 10.70 kHz with the output pole's roll-off, and
-13.40 kHz from gmb1 / (2 pi Cc) alone; output pole 17.50 kHz against 18.86 kHz. With
-gmb1 and gm2 swapped the GBW estimate is 43 % off, so the test tells them apart.
+(`python -m pytest -s tests/test_sizer_estimate.py`): DC gain 52.36 dB against
+52.22 dB; GBW 15.54 kHz against 14.83 kHz with the output pole's roll-off, and
+19.20 kHz from gmb1 / (2 pi Cc) alone; output pole 21.43 kHz against 24.00 kHz. With
+gmb1 and gm2 swapped the GBW estimate is 37 % off, so the test tells them apart.
 
 ## Search
 
