@@ -15,7 +15,7 @@ from aitsizer.size.evaluate import (CONSTRAINTS, DIODE_FLOOR, DIODES, MARGINS, M
 from aitsizer.size.op import small_signal, thermal_voltage
 from aitsizer.size.optimise import Sizer, candidate, single
 from aitsizer.size.spec import DEFAULT, SpecError, read
-from aitsizer.size.topology import DEVICES
+from aitsizer.size.topology import BY_NAME, DEVICES
 
 COMMAND = "python -m aitsizer size"
 OUT = Path("designs/ota_mmzcc")
@@ -71,15 +71,17 @@ def rule_of(name, ut):
     if name in SATURATED:
         return "3 UT", 3 * ut
     if name in DIODES:
-        return "diode", DIODE_FLOOR
-    return "servo", None
+        return ("diode" if BY_NAME[name].drain == BY_NAME[name].gate else "feed"), DIODE_FLOOR
+    if name in ("MG", "MPG"):
+        return "servo", None
+    return "none", None
 
 
 def operating_table(point, vcm_index, vcm, corner):
     ut = thermal_voltage(corner.temp)
     lines = [f"operating point at {corner.name}, VCM {vcm:g} V (OUT at VCM); margin: VDS less the "
              f"device's rule: 4 UT for the tail and pair, 3 UT for a mirror output, the tables' "
-             f"least VDS for a diode or its feed, none for the servo",
+             f"least VDS for a diode or its feed, none for the servo, M2 and MC",
              f"  {'device':<6} {'id nA':>9} {'vgs V':>7} {'vds V':>7} {'vsb V':>7} {'gm/ID':>7} "
              f"{'margin V':>9} rule"]
     for device in DEVICES:

@@ -8,12 +8,11 @@ missing binding row, stops it with a message and a non-zero exit.
 
 The sizing in `designs/ota_mmzcc` was written by `make size` (run of 2026-12-24,
 section "Sizing of ota_mmzcc"). It meets every constraint below with its margin at all
-ten corners and all seven common modes of the specification, in the model. Three
+ten corners and all seven common modes of the specification, in the model. Two
 rules of the plan are not met as written, and stay in `signoff/pending` with their
 figures: the pfet diodes' nfet feeds (`miss:diode_feed_saturation`) and the servo's
 current source (`miss:servo_source_saturation`) are not held at 3 UT, for the reasons
-in sections "Diodes at the skew corners" and "The pair's gate", and the benchmark's
-figures wait for their run (`unbuilt:sizer_benchmark`).
+in sections "Diodes at the skew corners" and "The pair's gate".
 
 ## Circuit
 
@@ -214,3 +213,39 @@ The predictions at each corner and common mode are in `designs/ota_mmzcc/predict
 Among them, the offset sigma at VCM 0.25 V is 4.76 mV at tt_0c and 4.58 mV at tt_70c,
 above the stretch row's 3 mV, which the sizer holds only under `--stretch`; the
 input noise at 1 kHz is 0.94 uV/rtHz at tt_0c.
+
+## Operating point at tt_0c
+
+From the run of `make size-benchmark` (2026-12-24; the same settings and result as
+`make size`), at tt_0c and VCM 0.25 V with OUT at VCM. Currents are whole devices;
+a pfet's voltages are VSG, VSD and VBS; the margin is VDS less the device's rule.
+
+| device | ID (nA) | VGS (V) | VDS (V) | VSB (V) | gm/ID (1/V) | margin (V) | rule |
+|---|---|---|---|---|---|---|---|
+| MNR | 50.00 | 0.334 | 0.334 | 0.000 | 30.67 | +0.324 | diode |
+| MNB | 3.01 | 0.334 | 0.197 | 0.000 | 30.67 | +0.187 | feed |
+| MPB | 3.01 | 0.303 | 0.303 | 0.000 | 23.83 | +0.293 | diode |
+| MT | 54.65 | 0.303 | 0.136 | 0.000 | 23.83 | +0.042 | 4 UT |
+| MPG | 4.55 | 0.303 | 0.365 | 0.000 | 23.83 | | servo |
+| MG | 4.55 | 0.364 | 0.135 | 0.000 | 28.40 | | servo |
+| M1A | 27.06 | 0.228 | 0.109 | -0.114 | 25.25 | +0.015 | 4 UT |
+| M1B | 27.58 | 0.229 | 0.105 | -0.114 | 25.21 | +0.011 | 4 UT |
+| M3 | 27.12 | 0.259 | 0.259 | 0.000 | 32.60 | +0.249 | diode |
+| M4 | 27.06 | 0.259 | 0.255 | 0.000 | 32.60 | +0.185 | 3 UT |
+| MF | 5.44 | 0.259 | 0.172 | 0.000 | 32.60 | +0.162 | feed |
+| MC | 0.47 | 0.255 | 0.259 | 0.000 | 33.93 | | none |
+| MZ | 5.44 | 0.328 | 0.328 | 0.000 | 22.68 | +0.318 | diode |
+| MO | 37.57 | 0.328 | 0.250 | 0.000 | 22.70 | +0.179 | 3 UT |
+| MPO | 68.53 | 0.303 | 0.250 | 0.000 | 23.83 | +0.179 | 3 UT |
+| M2 | 106.09 | 0.255 | 0.250 | 0.000 | 32.65 | | none |
+
+Nodes: IREF 0.334 V, PB 0.197 V, S 0.364 V, G 0.135 V, X 0.255 V, Y 0.259 V, Z 0.172 V.
+
+## Benchmark
+
+`make size-benchmark` (2026-12-24) sizes with the default settings and then runs one
+ngspice .op and .ac of the written schematic, as the unity-gain follower, at each of
+the ten corners. The sizing took 773 s (6,195 evaluations) and the ten .op and .ac
+runs 84 s together (7.1 to 10.6 s each, most of it the loading of the kit's models),
+a ratio of 9.2: the sizing costs about as much as 92 single-corner ngspice runs. Both
+ran on one core each, on a machine where other runs shared the cores.
