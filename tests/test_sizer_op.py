@@ -96,32 +96,30 @@ def record(node=0.25, current=100.0):
             "currents_na": {device.name: current for device in DEVICES}}
 
 
+# a node moved by a step of its limit in V, or a current by a step of its limit as a
+# fraction; the other kind must stay clean
+LIMITS = {"nodes": ("S", NODE_LIMIT), "currents_na": ("MT", CURRENT_LIMIT)}
+
+
+@pytest.mark.parametrize("kind", ["nodes", "currents_na"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_node_fails_just_past_its_limit_and_passes_just_inside(sign):
+def test_just_past_its_limit_fails_and_just_inside_passes(kind, sign):
+    name, limit = LIMITS[kind]
     simulated = record()
     for factor, fails in ((1 + STEP, True), (1 - STEP, False)):
         predicted = record()
-        predicted["nodes"]["S"] += sign * factor * NODE_LIMIT
+        if kind == "nodes":
+            predicted[kind][name] += sign * factor * limit
+        else:
+            predicted[kind][name] *= 1 + sign * factor * limit
         result = compare(predicted, simulated)
-        print(f"S off by {sign * factor * NODE_LIMIT * 1e3:+.2f} mV: {len(result.nodes)} nodes off")
-        assert [row[0] for row in result.nodes] == (["S"] if fails else [])
+        off, other, worst = ((result.nodes, result.currents, result.worst_node) if kind == "nodes"
+                             else (result.currents, result.nodes, result.worst_current))
+        print(f"{name} off by {sign * factor} of its limit: {len(off)} off")
+        assert [row[0] for row in off] == ([name] if fails else [])
         assert result.passed is not fails
-        assert result.worst_node[0] == "S"
-        assert not result.currents
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_current_fails_just_past_its_limit_and_passes_just_inside(sign):
-    simulated = record()
-    for factor, fails in ((1 + STEP, True), (1 - STEP, False)):
-        predicted = record()
-        predicted["currents_na"]["MT"] *= 1 + sign * factor * CURRENT_LIMIT
-        result = compare(predicted, simulated)
-        print(f"MT off by {sign * factor * CURRENT_LIMIT * 100:+.2f} %: {len(result.currents)} currents off")
-        assert [row[0] for row in result.currents] == (["MT"] if fails else [])
-        assert result.passed is not fails
-        assert result.worst_current[0] == "MT"
-        assert not result.nodes
+        assert worst[0] == name
+        assert not other
 
 
 def test_current_error_is_relative_to_the_simulated():

@@ -49,6 +49,9 @@ START = {
 GENERATIONS = 60
 POPULATION = 3
 LOCAL_PASSES = 6
+# Cc's step, as a fraction of its side, in the coordinate and pair searches
+LOCAL_CC_STEP = 0.05
+PAIR_CC_STEP = 0.02
 # rounds of the pair search, which runs only when the coordinate search ends outside
 # the constraints
 PAIR_ROUNDS = 3
@@ -92,6 +95,19 @@ class Space:
             else:
                 values.append(START["cc"])
         return np.array(values, dtype=float)
+
+    def steps(self, x, cc_step):
+        """Single steps from x as (index, value): each integer variable one either way,
+        and Cc's side by cc_step of itself, held to the bounds"""
+        found = []
+        for index, (kind, _) in enumerate(self.names):
+            low, high = self.bounds[index]
+            step = 1 if kind != "cc" else cc_step * x[index]
+            for value in (x[index] - step, x[index] + step):
+                value = min(max(value, low), high)
+                if value != x[index] and (index, value) not in found:
+                    found.append((index, value))
+        return found
 
     def _scaled(self, x, names, factor):
         """x with the finger variables of names scaled by factor, rounded and held to
@@ -231,12 +247,7 @@ class Sizer:
         cannot bring inside the constraints"""
         best = float(self.costs(x)[0])
         for number in range(rounds):
-            singles = []
-            for index, (kind, _) in enumerate(self.space.names):
-                low, high = self.space.bounds[index]
-                steps = (-1, 1) if kind != "cc" else (-0.02 * x[index], 0.02 * x[index])
-                singles += [(index, value) for value in
-                            {min(max(x[index] + step, low), high) for step in steps} if value != x[index]]
+            singles = self.space.steps(x, PAIR_CC_STEP)
             moves = []
             for (first, a), (second, b) in itertools.combinations(singles, 2):
                 if first != second:
@@ -259,14 +270,10 @@ class Sizer:
         best = float(self.costs(x)[0])
         for number in range(passes):
             moves = []
-            for index, (kind, _) in enumerate(self.space.names):
-                low, high = self.space.bounds[index]
-                steps = (-1, 1) if kind != "cc" else (-0.05 * x[index], 0.05 * x[index])
-                for step in steps:
-                    trial = x.copy()
-                    trial[index] = min(max(trial[index] + step, low), high)
-                    if trial[index] != x[index]:
-                        moves.append(trial)
+            for index, value in self.space.steps(x, LOCAL_CC_STEP):
+                trial = x.copy()
+                trial[index] = value
+                moves.append(trial)
             moves += self.space.compound_moves(x)
             if not moves:
                 break
