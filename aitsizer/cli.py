@@ -101,6 +101,11 @@ def step_size_benchmark(args):
     return main(out=args.out, generations=args.generations)
 
 
+def step_predict(args):
+    from aitsizer.size.predict import main
+    return main(args.predictions, args.benches)
+
+
 def step_size(args):
     from aitsizer.size.command import main
     return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch,
@@ -119,6 +124,7 @@ STEPS = {
     "size": (step_size, "designs/ota_mmzcc", "size ota_mmzcc for the least area under the specification"),
     "size-benchmark": (step_size_benchmark, "build/size-benchmark", "time the sizing against ngspice .op and .ac of its result"),
     "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
+    "predict": (step_predict, "", "compare the sizer's gain, GBW and phase margin with ngspice on signoff's netlist"),
 }
 
 
@@ -140,6 +146,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")
     parser.add_argument("--netlist", help="lookups: the cell's netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--tables", help="charts, lookups: folder of the gm/ID tables (default: build/tables)")
+    parser.add_argument("--predictions", help="predict: predictions file (default: designs/ota_mmzcc/predictions.json)")
+    parser.add_argument("--benches", help="predict: folder of the netlisted openloop and loop decks (default: build/benches)")
     args = parser.parse_args(argv)
     function, default_out, _ = STEPS[args.step]
     args.out = args.out or default_out

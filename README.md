@@ -59,6 +59,29 @@ The tables are read from `build/tables` unless you give `--tables DIR`.
 fails when a run fails or a figure is above the limit of its specification row.
 `TABLES=DIR` and `LOOKUP_CORNERS="tt_0c ss_70c"` select other tables or fewer corners.
 
+## Predictions against ngspice
+
+`python -m aitsizer predict` compares the DC gain, GBW and phase margin that the
+sizer wrote in `designs/ota_mmzcc/predictions.json` with ngspice on the netlist that
+signoff gives it. It runs the netlisted openloop and loop testbenches
+(`build/benches/openloop.spice` and `loop.spice`) with the cell as instance `xdut`.
+Each run deck takes the testbench's body, without its title, its models, its
+temperature, its own copy of the cell and its own values of `vdd`, `vcm`, `cl` and
+`iref`, and includes signoff's model header and netlist in their place.
+
+| Figure | Error |
+|---|---|
+| `gbw_err_pct` | GBW, relative to the simulated GBW, in % |
+| `pm_err_deg` | phase margin of the unity-gain follower, absolute, in degrees |
+| `gain_err_db` | DC gain, absolute, in dB |
+
+The command reads the corner, the parameters, the header, the netlist and its run
+folder from the `SIGNOFF_` variables, which signoff sets and which you can also set
+yourself. It exits 1 when a simulation fails, a figure is missing or is not a finite
+number, the predictions hold no entry for the corner or the common mode, or the load
+and reference current differ from those of the sizing. `--predictions FILE` and
+`--benches DIR` select another predictions file and another folder of testbenches.
+
 ## Sign-off
 
 The project signs off with the `signoff` command, which runs DRC (KLayout's SKY130
