@@ -83,7 +83,8 @@ def step_lookups(args):
     if not args.devices or not args.bench:
         print("error: lookups needs --devices and --bench", file=sys.stderr)
         return 2
-    return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out)
+    return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out,
+                args.param)
 
 
 def step_model_check(args):
@@ -139,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")
     parser.add_argument("--netlist", help="lookups: the cell's netlist (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--param", action="append", metavar="NAME=VALUE",
+                        help="lookups: a parameter of the bench, with --corner (repeat for each)")
     parser.add_argument("--tables", help="charts, lookups: folder of the gm/ID tables (default: build/tables)")
     args = parser.parse_args(argv)
     function, default_out, _ = STEPS[args.step]

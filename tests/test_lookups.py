@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from aitsizer.gmid.lookups import (LookupsError, flatten, match, own_sense, parse_netlist,
-                                   read_devices, worst)
+                                   read_devices, read_params, undefined_params, worst)
 from aitsizer.gmid.table import OutsideTable, load_table
 from aitsizer.spice import header
 from conftest import small_tables
@@ -23,9 +23,11 @@ LIMITS = {"gmid": 5, "idw": 10, "gmgds": 15, "gmbid": 5}
 
 
 def lookups(tmp_path, devices=DEVICES, bench=BENCH, netlist=NETLIST, tables=TABLES,
-            corner="tt_0c", environment=None):
+            corner="tt_0c", environment=None, params=()):
     command = [sys.executable, "-m", "aitsizer", "lookups", "--devices", str(devices),
                "--bench", str(bench), "--tables", str(tables), "--out", str(tmp_path / "runs")]
+    for param in params:
+        command += ["--param", param]
     if corner:
         command += ["--corner", corner]
     if netlist:
@@ -110,6 +112,7 @@ def test_point_outside_the_table_exits_nonzero(tmp_path):
     print("a corner at 70 C against tables that end at 27 C fails and names the axis")
     result = lookups(tmp_path, corner="tt_70c")
     assert result.returncode != 0
+    assert "lookups: failed: device " in result.stderr
     assert "temp = 70 is outside the table" in result.stderr
     assert "_err_pct" not in result.stdout
 
@@ -247,3 +250,65 @@ def test_runs_under_signoff_variables(tmp_path):
     assert sorted(figures(result.stdout)) == sorted(LIMITS)
     deck = (tmp_path / "signoff" / "bench.sp").read_text()
     assert f'.include "{path.resolve()}"' in deck and ".option wnflag=1" in deck
+
+
+def test_quoted_expressions_are_one_word():
+    print("xschem's nrd='0.29 / W' and a braced expression are read as one parameter each")
+    netlist = """* xschem
+.subckt unit D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 nrd='0.29 / W' nrs='0.29 / W' sa=0
++ sd=0 mult=1 m=1
+XM2 D G S B sky130_fd_pr__nfet_01v8_lvt L = 1 W=2 nf=1 nrd={ 0.29 / W }
+.ends
+"""
+    fingers = flatten(parse_netlist(netlist), "unit")
+    assert [(finger.path, finger.width, finger.length) for finger in fingers] == [
+        ("xdut.xm1", 2.0, 1.0), ("xdut.xm2", 2.0, 1.0)]
+
+
+def test_bench_parameters():
+    print("a bench's parameters in braces, against those the header defines")
+    bench = "vdd VDD 0 {vdd}\nvinp INP 0 {vcm}\ncl OUT 0 {max(cl, 1p)}\nxdut VDD INP OUT cell\n"
+    assert undefined_params(bench, ".param vdd=0.5\n") == ["cl", "vcm"]
+    assert undefined_params(bench, ".param vdd=0.5 vcm=0.25\n.param cl=15p\n") == []
+    assert read_params(["vcm=0.25", "CL=15p"]) == {"vcm": "0.25", "cl": "15p"}
+    for garbled in ("vcm", "vcm=", "=0.25", "vcm=fast"):
+        with pytest.raises(LookupsError, match="parameter|number"):
+            read_params([garbled])
+
+
+def parametric_bench(tmp_path):
+    text = BENCH.read_text()
+    assert text.count("0.27\n") == 2
+    path = tmp_path / "bench.spice"
+    path.write_text(text.replace("0.27\n", "{vin}\n"))
+    return path
+
+
+def test_undefined_bench_parameter_fails(tmp_path):
+    print("a bench parameter that nothing defines stops the run before any simulation")
+    result = lookups(tmp_path, bench=parametric_bench(tmp_path))
+    assert result.returncode != 0
+    assert "uses vin, which the header does not define" in result.stderr
+    assert not (tmp_path / "runs" / "tt_0c" / "bench.sp").exists()
+
+
+def test_param_defines_a_bench_parameter(tmp_path):
+    print("--param vin=0.27 gives the stage the inputs of the fixed bench")
+    result = lookups(tmp_path, bench=parametric_bench(tmp_path), params=["vin=0.27"])
+    assert result.returncode == 0
+    assert sorted(figures(result.stdout)) == sorted(LIMITS)
+    header_text = (tmp_path / "runs" / "tt_0c" / "header.spice").read_text()
+    assert ".param vin=0.27" in header_text
+
+
+def test_param_under_signoff_fails(tmp_path):
+    print("under signoff the header defines the parameters, so --param is refused")
+    path = tmp_path / "header.spice"
+    path.write_text(header("signoff-style header", "tt", 0) + ".param vdd=0.5\n")
+    environment = {"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(NETLIST.resolve()),
+                   "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "0", "SIGNOFF_CORNER": "tt_0c",
+                   "SIGNOFF_DIR": str(tmp_path / "signoff")}
+    result = lookups(tmp_path, netlist=None, corner=None, environment=environment, params=["vin=0.27"])
+    assert result.returncode != 0
+    assert "--param needs --corner" in result.stderr

@@ -94,6 +94,9 @@ def parse_netlist(text, source="netlist"):
     for number, line in _logical_lines(text):
         where = f"{source}:{number}"
         line = re.sub(r"\s*=\s*", "=", line.strip().lower())
+
+        # close up quoted and braced expressions, such as xschem's nrd='0.29 / W'
+        line = re.sub(r"'[^']*'|\{[^}]*\}", lambda found: re.sub(r"\s+", "", found.group(0)), line)
         tokens = line.split()
         if tokens[0] == ".subckt":
             if current is not None:
@@ -389,9 +392,23 @@ class Setting:
     folder: Path
 
 
-def setting(corner=None, netlist=None, out=None, environment=None):
+def read_params(items):
+    """Bench parameters from NAME=VALUE words"""
+    params = {}
+    for item in items or ():
+        name, equals, value = item.partition("=")
+        name, value = name.strip().lower(), value.strip()
+        if not equals or not re.fullmatch(r"[a-z_]\w*", name) or not value:
+            raise LookupsError(f"cannot read the parameter '{item}': give NAME=VALUE, such as vcm=0.25")
+        _number(value, f"--param {name}")
+        params[name] = value
+    return params
+
+
+def setting(corner=None, netlist=None, out=None, environment=None, params=None):
     """Corner, header, netlist and run folder: given, or those of signoff"""
     environment = os.environ if environment is None else environment
+    params = params or {}
     if corner:
         parsed = CORNER.match(corner)
         if not parsed:
@@ -402,7 +419,8 @@ def setting(corner=None, netlist=None, out=None, environment=None):
         folder = Path(out or "build/lookups") / corner
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "header.spice"
-        path.write_text(header(f"lookups at {corner}", process, temp))
+        path.write_text(header(f"lookups at {corner}", process, temp)
+                        + "".join(f".param {name}={value}\n" for name, value in params.items()))
         return Setting(process, temp, corner, path.resolve(), Path(netlist).resolve(), folder)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS",
@@ -412,6 +430,8 @@ def setting(corner=None, netlist=None, out=None, environment=None):
     if missing:
         raise LookupsError(f"no corner given and {', '.join(missing)} not set: "
                            f"give --corner and --netlist, or run under signoff")
+    if params:
+        raise LookupsError("--param needs --corner; under signoff the header defines the parameters")
     process = environment["SIGNOFF_PROCESS"]
     if process not in PROCESSES:
         raise LookupsError(f"SIGNOFF_PROCESS={process} is none of {', '.join(PROCESSES)}")
@@ -423,6 +443,18 @@ def setting(corner=None, netlist=None, out=None, environment=None):
                    Path(environment["SIGNOFF_HEADER"]).resolve(),
                    Path(netlist or environment["SIGNOFF_NETLIST"]).resolve(),
                    Path(environment["SIGNOFF_DIR"]))
+
+
+def undefined_params(bench, header_text):
+    """Parameters that the bench uses in braces and the header does not define"""
+    defined = set()
+    for line in header_text.lower().splitlines():
+        if line.startswith(".param"):
+            defined |= set(re.findall(r"([a-z_]\w*)\s*=", line))
+    used = []
+    for expression in re.findall(r"\{([^}]*)\}", bench.lower()):
+        used += re.findall(r"(?<![\w.])([a-z_]\w*)(?!\w|\s*\()", expression)
+    return sorted(set(used) - defined)
 
 
 def bench_cell(bench):
@@ -445,6 +477,10 @@ def check(devices_path, bench_path, where, tables=TABLES):
         raise LookupsError(f"{where.header}: no header")
     bench = bench_path.read_text()
     cell = bench_cell(bench)
+    missing = undefined_params(bench, where.header.read_text())
+    if missing:
+        raise LookupsError(f"{bench_path} uses {', '.join(missing)}, which the header does not define: "
+                           f"give --param NAME=VALUE with --corner, or run under signoff")
 
     # find the looked-up devices
     fingers = flatten(parse_netlist(where.netlist.read_text(), str(where.netlist)), cell)
@@ -473,7 +509,10 @@ def check(devices_path, bench_path, where, tables=TABLES):
     for device in devices:
         if device.name not in found:
             continue
-        total = table_sums(loaded[device.device], where.temp, device, found[device.name], points)
+        try:
+            total = table_sums(loaded[device.device], where.temp, device, found[device.name], points)
+        except OutsideTable as error:
+            raise LookupsError(f"device {device.name}: {error}") from error
         table = figures(total, device.width * device.fingers)
         bias = np.array([points[finger.path][:3] for finger in found[device.name]])
         print(f"lookups: {device.name} {device.device} {device.fingers} x {device.width:g} um, "
@@ -497,9 +536,9 @@ def _one_plot(path):
     return plots[0]
 
 
-def main(devices, bench, corner=None, netlist=None, tables=None, out=None):
+def main(devices, bench, corner=None, netlist=None, tables=None, out=None, params=None):
     try:
-        where = setting(corner, netlist, out)
+        where = setting(corner, netlist, out, params=read_params(params))
         rows = check(devices, bench, where, tables or TABLES)
         chosen = worst(rows)
     except (LookupsError, TableError, OutsideTable, SpiceError, OSError) as error:
