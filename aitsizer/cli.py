@@ -18,13 +18,15 @@ def spec_kit(path):
 
 def step_cells(args):
     from aitsizer.designs import CELL_NAMES, OTA, PORTS, instances, load_sizes, write_views
-    from aitsizer.size.command import COMMAND
+    from aitsizer.size.command import COMMAND, write_devices
     from aitsizer.views.xschem import write_schematic
     for cell in args.cells or CELL_NAMES + (OTA,):
         if cell == OTA:
-            # the sizer's views, rebuilt from its sizes.json with its own header
-            schematic, symbol = write_views(load_sizes(OTA), Path(args.out) / OTA, COMMAND)
-            print(f"schematic: {schematic}\nsymbol: {symbol}")
+            # the sizer's views and devices file, rebuilt from its sizes.json with its own header
+            sizes = load_sizes(OTA)
+            schematic, symbol = write_views(sizes, Path(args.out) / OTA, COMMAND)
+            devices = write_devices(sizes, Path(args.out) / OTA)
+            print(f"schematic: {schematic}\nsymbol: {symbol}\ndevices: {devices}")
             continue
         path = Path(args.out) / cell / f"{cell}.sch"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aitsizer.designs import write_views
+from aitsizer.designs import OTA, ota_sizes, write_views
 from aitsizer.gmid.sweep import TABLES, TableError
 from aitsizer.size import area as area_model
 from aitsizer.size.evaluate import (CONSTRAINTS, DIODE_FLOOR, DIODES, MARGINS, MIM_HIGH, MIM_LOW,
@@ -131,6 +131,25 @@ def write_json(path, data):
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
+def device_entries(sizes):
+    """Each device of the sizing with its model, the cell's nets and its size, in the lookups format"""
+    fets, _ = ota_sizes(sizes)
+    entries = []
+    for device in DEVICES:
+        size = fets[device.name]
+        entries.append({"name": device.name, "device": device.model, "nets": device.nets,
+                        "finger_width": size.finger_width, "fingers": size.fingers,
+                        "length": size.length})
+    return entries
+
+
+def write_devices(sizes, folder):
+    """Write devices.json of the sizing into folder"""
+    path = Path(folder) / "devices.json"
+    write_json(path, {"cell": OTA, "generator": f"written by {COMMAND}", "devices": device_entries(sizes)})
+    return path
+
+
 def main(limits=None, out=None, tables=None, stretch=False, generations=None, population=None,
          passes=None, pair_rounds=None, log=print):
     try:
@@ -188,5 +207,6 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
     write_json(folder / "sizes.json", data)
     write_json(folder / "predictions.json", predictions(result, spec, vcms))
     write_views(data, folder, COMMAND)
-    log(f"wrote {folder}/sizes.json, predictions.json, ota_mmzcc.sch and ota_mmzcc.sym")
+    write_devices(data, folder)
+    log(f"wrote {folder}/sizes.json, predictions.json, devices.json, ota_mmzcc.sch and ota_mmzcc.sym")
     return 0

@@ -31,7 +31,8 @@ committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make swee
 [--stretch]`) sizes ota_mmzcc for the least area under every row of a limits file,
 by default `signoff/ota_mmzcc.limits.toml`, at every corner and common mode. It
 prints its progress, each corner's figures and binding constraint, and writes
-`sizes.json`, `predictions.json` and the xschem schematic and symbol only when every
+`sizes.json`, `predictions.json`, `devices.json` (the devices file of the lookups
+check) and the xschem schematic and symbol only when every
 constraint holds with its margin; otherwise it names each row and corner that it
 missed, with the best figure, and exits 1. The method, the margins and the best
 point so far are in the note "Sizing"; no sizing meets every margin yet.
@@ -49,10 +50,23 @@ count. The worst relative errors are printed as `gmid_err_pct`, `idw_err_pct`,
 `gmgds_err_pct` and `gmbid_err_pct` (gm/ID, ID/W, gm/gds and gmb/ID, in %). Devices
 whose drain and source share a net, such as dummies, are left out.
 
+The sizing writes its devices file as `designs/ota_mmzcc/devices.json`, and
+`python -m aitsizer cells` rebuilds it from `sizes.json` beside the schematic. The
+bench `benches/lookups_ota.spice` holds ota_mmzcc in the unity-gain follower with
+`{vdd}`, `{vcm}`, `{cl}` and `{iref}` as parameters.
+
 Under signoff the command takes the netlist, the model header, the process, the
 temperature and its run folder from the `SIGNOFF_` variables. Outside signoff you
 give `--corner tt_0c` and `--netlist FILE`, and it runs in `build/lookups/tt_0c`.
-The tables are read from `build/tables` unless you give `--tables DIR`.
+Signoff's header defines the bench's parameters, and outside signoff you give each
+one with `--param NAME=VALUE`. A parameter that nothing defines stops the command
+before any simulation. The tables are read from `build/tables` unless you give
+`--tables DIR`. For example, at tt_0c on the schematic:
+
+    make netlist
+    python -m aitsizer lookups --devices designs/ota_mmzcc/devices.json \
+        --bench benches/lookups_ota.spice --netlist build/netlist/ota_mmzcc.spice \
+        --corner tt_0c --param vdd=0.5 --param vcm=0.25 --param cl=15p --param iref=50n
 
 `make lookups-check` runs the command on a bulk-driven test stage
 (`tests/cases/lookups_*`) at the ten corners, prints the four figures of each, and
