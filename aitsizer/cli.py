@@ -18,13 +18,15 @@ def spec_kit(path):
 
 def step_cells(args):
     from aitsizer.designs import CELL_NAMES, OTA, PORTS, instances, load_sizes, write_views
-    from aitsizer.size.command import COMMAND
+    from aitsizer.size.command import COMMAND, write_devices
     from aitsizer.views.xschem import write_schematic
     for cell in args.cells or CELL_NAMES + (OTA,):
         if cell == OTA:
-            # the sizer's views, rebuilt from its sizes.json with its own header
-            schematic, symbol = write_views(load_sizes(OTA), Path(args.out) / OTA, COMMAND)
-            print(f"schematic: {schematic}\nsymbol: {symbol}")
+            # the sizer's views and devices file, rebuilt from its sizes.json with its own header
+            sizes = load_sizes(OTA)
+            schematic, symbol = write_views(sizes, Path(args.out) / OTA, COMMAND)
+            devices = write_devices(sizes, Path(args.out) / OTA)
+            print(f"schematic: {schematic}\nsymbol: {symbol}\ndevices: {devices}")
             continue
         path = Path(args.out) / cell / f"{cell}.sch"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -83,7 +85,8 @@ def step_lookups(args):
     if not args.devices or not args.bench:
         print("error: lookups needs --devices and --bench", file=sys.stderr)
         return 2
-    return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out)
+    return main(args.devices, args.bench, args.corner, args.netlist, args.tables, args.out,
+                args.param)
 
 
 def step_model_check(args):
@@ -145,6 +148,8 @@ def main(argv=None):
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")
     parser.add_argument("--netlist", help="lookups: the cell's netlist (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--param", action="append", metavar="NAME=VALUE",
+                        help="lookups: a parameter of the bench, with --corner (repeat for each)")
     parser.add_argument("--tables", help="charts, lookups: folder of the gm/ID tables (default: build/tables)")
     parser.add_argument("--predictions", help="predict: predictions file (default: designs/ota_mmzcc/predictions.json)")
     parser.add_argument("--benches", help="predict: folder of the netlisted openloop and loop decks (default: build/benches)")
