@@ -6,11 +6,11 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
+.PHONY: ota test tables layout netlist benches cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
 
-ota: tables layout netlist rebuilt-views signoff
+ota: tables layout netlist rebuilt-views benches signoff
 
-test: tables pytest lookups-check model-check layout netlist rebuilt-views guard-ring pending sweep signoff
+test: tables pytest lookups-check model-check layout netlist rebuilt-views guard-ring pending sweep benches signoff
 
 # gm/ID tables; an unchanged table is kept
 tables:
@@ -29,6 +29,11 @@ layout:
 
 netlist:
 	$(PYTHON) -m aitsizer netlist
+
+# testbenches as top-level decks
+benches:
+	$(PYTHON) -m aitsizer.views.xschem --bench benches/openloop.sch build/benches/openloop.spice
+	$(PYTHON) -m aitsizer.views.xschem --bench benches/loop.sch build/benches/loop.spice
 
 guard-ring: layout
 	$(PYTHON) -m aitsizer guard-ring

@@ -39,6 +39,13 @@ RECORD_GROUPS = {"v": 1, "G": 1, "K": 1, "V": 1, "S": 1, "E": 1, "F": 1,
 # bespice listener that the kit rcfile opens is turned off so that parallel runs open no sockets.
 BATCH_TCL = "set top_is_subckt 1; set top_subckt 1; set undo_type memory; set bespice_listen_port {}"
 
+# A testbench is netlisted as the top level, not as a subcircuit
+BENCH_TCL = "set top_is_subckt 0; set top_subckt 0; set undo_type memory; set bespice_listen_port {}"
+
+# Benches name the project's symbols by their path from here, such as
+# designs/ota_mmzcc/ota_mmzcc.sym, and xschem resolves such a path from its working folder
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
+
 # Xschem reports these on a schematic it cannot read but still exits with status 0
 LOAD_ERRORS = ("SKIP RECORD", "unable to open", "Symbol not found", "IS MISSING")
 
@@ -424,10 +431,8 @@ def write_symbol(path, cell, ports, command):
     return path
 
 
-def netlist(sch_path, out_path):
-    """Netlist a schematic with xschem into a SPICE subcircuit at out_path"""
-    schematic = Path(sch_path).resolve()
-    output = Path(out_path).resolve()
+def _run_xschem(schematic, output, tcl, folder=None):
+    """Netlist of one schematic by xschem in batch mode, as text, after checking the run"""
     if not schematic.is_file():
         raise XschemError(f"no schematic at {schematic}")
     executable = shutil.which("xschem")
@@ -443,10 +448,10 @@ def netlist(sch_path, out_path):
 
     # Run xschem. Option -r keeps stdout and stderr open, without it every message is lost.
     command = [executable, "-r", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
-               "--tcl", BATCH_TCL, "-o", str(output.parent), "-N", output.name, str(schematic)]
+               "--tcl", tcl, "-o", str(output.parent), "-N", output.name, str(schematic)]
     try:
         result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=300)
+                                stderr=subprocess.STDOUT, text=True, timeout=300, cwd=folder)
     except subprocess.TimeoutExpired as error:
         raise XschemError(f"xschem timed out on {schematic}") from error
     log = result.stdout.strip()
@@ -463,19 +468,45 @@ def netlist(sch_path, out_path):
     errors = [marker for marker in LOAD_ERRORS if marker in text]
     if errors:
         raise XschemError(f"netlist {output} reports {', '.join(errors)}:\n{text}")
+    return text, log
+
+
+def netlist(sch_path, out_path):
+    """Netlist a schematic with xschem into a SPICE subcircuit at out_path"""
+    output = Path(out_path).resolve()
+    text, log = _run_xschem(Path(sch_path).resolve(), output, BATCH_TCL)
     if not re.search(r"^\.subckt\s+\S+", text, re.M | re.I) or not re.search(r"^\.ends\b", text, re.M | re.I):
         raise XschemError(f"netlist {output} holds no .subckt and .ends pair:\n{text}\n{log}")
     return output
 
 
+def netlist_bench(sch_path, out_path):
+    """Netlist a testbench with xschem into a top-level SPICE deck at out_path"""
+    schematic = Path(sch_path).resolve()
+    output = Path(out_path).resolve()
+    text, log = _run_xschem(schematic, output, BENCH_TCL, PROJECT_ROOT)
+
+    # Check that the bench is the top level and that the deck ends
+    if re.search(rf"^\.subckt\s+{re.escape(schematic.stem)}\b", text, re.M | re.I):
+        raise XschemError(f"netlist {output} holds the bench as a subcircuit:\n{text}\n{log}")
+    if not re.search(r"^\.end\s*$", text, re.M | re.I):
+        raise XschemError(f"netlist {output} holds no .end line:\n{text}\n{log}")
+    return output
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aitsizer.views.xschem",
-                                     description="Netlist one xschem schematic to a SPICE subcircuit.")
+                                     description="Netlist one xschem schematic to a SPICE subcircuit, "
+                                                 "or a testbench to a top-level deck.")
     parser.add_argument("schematic", help="xschem .sch file")
     parser.add_argument("netlist", help="SPICE file to write")
+    parser.add_argument("--bench", action="store_true", help="netlist a testbench as the top level")
     arguments = parser.parse_args(argv)
     try:
-        path = netlist(arguments.schematic, arguments.netlist)
+        if arguments.bench:
+            path = netlist_bench(arguments.schematic, arguments.netlist)
+        else:
+            path = netlist(arguments.schematic, arguments.netlist)
     except (XschemError, ValueError) as error:
         print(f"xschem netlist failed: {error}", file=sys.stderr)
         return 1
