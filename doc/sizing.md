@@ -249,3 +249,61 @@ the ten corners. The sizing took 773 s (6,195 evaluations) and the ten .op and .
 runs 84 s together (7.1 to 10.6 s each, most of it the loading of the kit's models),
 a ratio of 9.2: the sizing costs about as much as 92 single-corner ngspice runs. Both
 ran on one core each, on a machine where other runs shared the cores.
+
+## Testbenches on the schematic
+
+Two xschem testbenches, `benches/openloop.sch` and `benches/loop.sch`, are netlisted
+by `make benches` into `build/benches/` and run by `signoff` on the cell's netlist at
+each corner and common mode, with VDD at {vdd}, CL 15 pF on OUT and IREF 50 nA from a
+source on the VDD node.
+
+- openloop prints `gain_db` and `gbw_khz`. Its DC point is the unity-gain follower:
+  a 1 GH inductor from OUT to INN closes the loop for DC, and 1 F from INN to ground
+  opens it for AC, with INP at VCM and ac 1. The gain is read at 0.1 Hz, two decades
+  under the dominant pole (18 to 56 Hz at tt_0c, ss_0c, ff_70c, sf_0c and fs_70c): below about 10 mHz the
+  inductor loads OUT and the gain reads low (7 dB low at 1 mHz).
+- loop prints `pm_deg` from a voltage injected between OUT and INN in the follower
+  (Middlebrook's single injection), `idd_ua`, the current of the VDD source with the
+  reference's, and `iin_na`, the larger current into an input well.
+- predict (`python -m aitsizer predict`) runs the same two netlisted decks on the
+  netlist that signoff gives and prints the errors of `predictions.json`.
+- lookups runs the lookups command on the sized devices (`designs/ota_mmzcc/devices.json`)
+  in the follower.
+
+Checks of the benches (`tests/test_benches.py`, tt_0c, VCM 0.25 V, run of
+2026-12-24): the loop probe's PM, 53.48 deg, against 180 deg plus the open loop's
+phase at its unity-gain frequency, 51.50 deg (bound 2 deg); GBW, 14.25 kHz, against
+gm1 / (2 pi Cc) = 19.70 kHz from the .op (ratio 0.72, held to 0.6 to 1.0, since the
+output pole can only lower it) and against the prediction 14.83 kHz (-3.9 %);
+`idd_ua` 0.22377 uA against the sum of the .op's branch currents, 0.22375 uA. The
+single injection reads PM about 2.5 deg high here: voltage and current injection
+together give 50.98 deg, because INN loads OUT with about 1.4 pF at crossover
+(`miss:loop_probe_single_injection`).
+
+From the run `signoff run signoff/ota_mmzcc.toml` of 2026-12-24 (verdict OPEN), on the
+schematic: at each corner the worst figure over the row's common modes, with the
+sizer's prediction (nominal Cc) in brackets and the common mode where it falls; the
+worst corner of each row is in bold.
+
+| corner | DC gain (dB) | GBW (kHz) | PM (deg) | supply (uA) | predicted GBW error (%) | predicted PM error (deg) | predicted gain error (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_0c | 44.85 (44.33) at 0.4 V | 12.86 (13.29) at 0.4 V | 52.57 (55.38) at 0.1 V | 0.226 (0.226) at 0.1 V | 4.56 at 0.1 V | 2.81 at 0.1 V | 0.52 at 0.4 V |
+| tt_70c | 43.23 (42.60) at 0.4 V | 12.75 (13.20) at 0.4 V | 53.18 (56.37) at 0.25 V | 0.263 (0.263) at 0.1 V | 4.80 at 0.1 V | 3.24 at 0.1 V | 0.63 at 0.4 V |
+| ss_0c | 45.90 (45.55) at 0.4 V | 11.87 (12.29) at 0.4 V | 50.97 (53.82) at 0.1 V | 0.207 (0.207) at 0.1 V | 4.62 at 0.1 V | 2.85 at 0.1 V | 0.35 at 0.4 V |
+| ss_70c | 44.04 (43.44) at 0.4 V | 12.00 (12.42) at 0.4 V | 51.82 (55.14) at 0.25 V | 0.244 (0.245) at 0.1 V | 4.91 at 0.1 V | 3.35 at 0.1 V | 0.61 at 0.4 V |
+| ff_0c | 44.31 (43.79) at 0.4 V | 13.71 (14.15) at 0.4 V | 54.10 (56.78) at 0.1 V | 0.244 (0.244) at 0.1 V | 4.68 at 0.1 V | 2.68 at 0.1 V | 0.52 at 0.4 V |
+| ff_70c | **42.31 (41.68) at 0.4 V** | 14.32 (14.84) at 0.4 V | 54.67 (57.75) at 0.25 V | 0.298 (0.299) at 0.1 V | 4.96 at 0.1 V | 3.13 at 0.1 V | **0.64 at 0.4 V** |
+| sf_0c | 51.62 (52.06) at 0.1 V | **11.45 (11.92) at 0.4 V** | **50.27 (51.95) at 0.1 V** | 0.198 (0.198) at 0.1 V | 4.46 at 0.1 V | 1.68 at 0.1 V | 0.44 at 0.1 V |
+| sf_70c | 43.28 (42.68) at 0.4 V | 11.98 (12.44) at 0.4 V | 52.88 (55.77) at 0.25 V | 0.247 (0.247) at 0.1 V | 4.73 at 0.1 V | 3.07 at 0.1 V | 0.60 at 0.4 V |
+| fs_0c | 44.08 (43.62) at 0.4 V | 13.66 (14.11) at 0.4 V | 53.73 (56.64) at 0.1 V | 0.243 (0.243) at 0.1 V | 4.69 at 0.1 V | 2.92 at 0.1 V | 0.46 at 0.4 V |
+| fs_70c | 43.78 (43.19) at 0.4 V | 19.54 (20.29) at 0.4 V | 54.01 (57.40) at 0.25 V | **0.390 (0.392) at 0.1 V** | **5.32 at 0.1 V** | **3.46 at 0.1 V** | 0.59 at 0.4 V |
+
+Every binding row holds on the schematic at every corner and common mode: DC gain
+42.31 dB at worst (ff_70c, VCM 0.4 V), GBW 11.45 kHz (sf_0c, 0.4 V), PM 50.27 deg
+(sf_0c, 0.1 V) and supply current 0.390 uA (fs_70c, 0.1 V). The predicted rows hold
+with room: 5.3 % on GBW, 3.5 deg on PM and 0.64 dB on gain at worst. The model reads
+GBW about 4 % high and PM about 3 deg high throughout. The four lookup rows are met at
+28 of their 30 points; at sf_0c, VCM 0.25 and 0.4 V, the servo nfet MG runs at 9.6 and
+4.5 mV of VDS, under the tables' least VDS, and the command stops there. The whole
+signoff run took 88 s for the spec check on this machine, its runs in parallel.
+
