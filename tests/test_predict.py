@@ -40,7 +40,7 @@ C1 INN GND 1
 C2 OUT GND {cl}
 I1 VDD IREF {iref}
 **** begin user architecture code
-.lib /no/such/kit/sky130.lib.spice tt
+.include /no/such/kit/models.spice
 .param vdd=0.5 vcm=0.1 cl=1p
 + iref=10n
 .temp 27
@@ -72,7 +72,7 @@ Vinj INN OUT dc 0 ac 1
 C2 OUT GND {cl}
 I1 VDD IREF {iref}
 **** begin user architecture code
-.lib /no/such/kit/sky130.lib.spice tt
+.include /no/such/kit/models.spice
 .param vdd=0.5 vcm=0.1 cl=1p iref=10n
 .control
 op
@@ -234,9 +234,14 @@ def test_figures_read_once():
 
 def test_bench_body_drops_what_the_run_supplies():
     print("the bench's title, models, temperature, own parameters and cell copy are dropped")
-    body = bench_body(OPENLOOP, {"ota_mmzcc"})
+    # a bench that carries the project's own model header as well
+    header_lines = header("bench models", "tt", 27).splitlines()
+    with_models = OPENLOOP.replace("**** begin user architecture code\n",
+                                   "**** begin user architecture code\n" + "\n".join(header_lines[1:]) + "\n")
+    body = bench_body(with_models, {"ota_mmzcc"})
     text = "\n".join(body)
     assert "sch_path" not in text and ".lib" not in text and ".temp" not in text
+    assert ".include" not in text
     assert "R1 OUT VSS" not in text
     assert not any(line.lower().startswith((".param", ".subckt", ".ends", ".end ")) or line == ".end"
                    for line in body)
