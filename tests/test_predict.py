@@ -29,6 +29,19 @@ PREDICTION = {"gain_db": 1.5, "gbw_khz": 2.4, "pm_deg": 5.0}
 
 # The feedback inductor is 1 TH. A 1 GH one is 6.3 Mohm at 1 mHz, which loads OUT
 # (about 8 Mohm) and takes some 7 dB off the gain.
+# xschem's end of a bench deck: its copy of the cell, here a stand-in resistor
+CELL_COPY = """\
+**** end user architecture code
+**.ends
+
+* expanding   symbol:  ota_mmzcc.sym # of pins=6
+.subckt ota_mmzcc VDD VSS INP INN OUT IREF
+R1 OUT VSS 1k
+.ends
+.GLOBAL GND
+.end
+"""
+
 OPENLOOP = """\
 ** sch_path: benches/openloop.sch
 **.subckt openloop
@@ -51,16 +64,7 @@ meas ac ugf when vdb(out)=0
 let gbw_khz = ugf/1000
 print gbw_khz
 .endc
-**** end user architecture code
-**.ends
-
-* expanding   symbol:  ota_mmzcc.sym # of pins=6
-.subckt ota_mmzcc VDD VSS INP INN OUT IREF
-R1 OUT VSS 1k
-.ends
-.GLOBAL GND
-.end
-"""
+""" + CELL_COPY
 
 LOOP = """\
 ** sch_path: benches/loop.sch
@@ -89,16 +93,7 @@ meas ac ph_ugf find tph at=$&ugf
 let pm_deg = 180 + ph_ugf
 print pm_deg
 .endc
-**** end user architecture code
-**.ends
-
-* expanding   symbol:  ota_mmzcc.sym # of pins=6
-.subckt ota_mmzcc VDD VSS INP INN OUT IREF
-R1 OUT VSS 1k
-.ends
-.GLOBAL GND
-.end
-"""
+""" + CELL_COPY
 
 
 def shifted(sign):

@@ -55,7 +55,8 @@ PAIR_CC_STEP = 0.02
 # rounds of the pair search, which runs only when the coordinate search ends outside
 # the constraints
 PAIR_ROUNDS = 3
-PAIR_BATCH = 400
+# candidates costed at once in a descent round
+BATCH = 400
 
 
 class Space:
@@ -241,46 +242,46 @@ class Sizer:
             x = self.pairs(x, pair_rounds)
         return x
 
-    def pairs(self, x, rounds=PAIR_ROUNDS):
-        """Pair search: every two single steps of the coordinate search taken together,
-        the best kept while the cost falls; for a candidate that one step at a time
-        cannot bring inside the constraints"""
+    def descend(self, x, rounds, moves_of, label):
+        """Greedy descent: each round costs every move that moves_of gives for x, in
+        batches, and keeps the best while the cost falls"""
         best = float(self.costs(x)[0])
         for number in range(rounds):
-            singles = self.space.steps(x, PAIR_CC_STEP)
-            moves = []
-            for (first, a), (second, b) in itertools.combinations(singles, 2):
-                if first != second:
-                    trial = x.copy()
-                    trial[first], trial[second] = a, b
-                    moves.append(trial)
-            costs = np.concatenate([self.costs(np.stack(moves[start:start + PAIR_BATCH], axis=1))
-                                    for start in range(0, len(moves), PAIR_BATCH)])
+            moves = moves_of(x)
+            if not moves:
+                break
+            costs = np.concatenate([self.costs(np.stack(moves[start:start + BATCH], axis=1))
+                                    for start in range(0, len(moves), BATCH)])
             pick = int(np.argmin(costs))
-            self.log(f"pair round {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
+            self.log(f"{label} {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
             if costs[pick] >= best:
                 break
             x, best = moves[pick], float(costs[pick])
         return x
 
+    def pairs(self, x, rounds=PAIR_ROUNDS):
+        """Pair search: every two single steps of the coordinate search taken together,
+        the best kept while the cost falls; for a candidate that one step at a time
+        cannot bring inside the constraints"""
+        def moves_of(x):
+            moves = []
+            for (first, a), (second, b) in itertools.combinations(self.space.steps(x, PAIR_CC_STEP), 2):
+                if first != second:
+                    trial = x.copy()
+                    trial[first], trial[second] = a, b
+                    moves.append(trial)
+            return moves
+        return self.descend(x, rounds, moves_of, "pair round")
+
     def local(self, x, passes=LOCAL_PASSES):
         """Coordinate search: each integer variable one step either way, and the
         compound moves of Space, the best kept while the cost falls: the violation
         first, then the area"""
-        best = float(self.costs(x)[0])
-        for number in range(passes):
+        def moves_of(x):
             moves = []
             for index, value in self.space.steps(x, LOCAL_CC_STEP):
                 trial = x.copy()
                 trial[index] = value
                 moves.append(trial)
-            moves += self.space.compound_moves(x)
-            if not moves:
-                break
-            costs = self.costs(np.stack(moves, axis=1))
-            pick = int(np.argmin(costs))
-            self.log(f"local pass {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
-            if costs[pick] >= best:
-                break
-            x, best = moves[pick], float(costs[pick])
-        return x
+            return moves + self.space.compound_moves(x)
+        return self.descend(x, passes, moves_of, "local pass")
