@@ -1,6 +1,7 @@
 """Guard ring check tests"""
 
 import random
+from decimal import ROUND_HALF_UP, Decimal
 
 import klayout.db as db
 import pytest
@@ -19,6 +20,9 @@ MCON_PITCH = 0.36
 WELL_PAST_TAP = 0.18
 DEVICE_CLEARANCE = 0.35
 GAP = 0.30
+LABEL_STEP = 0.10
+# One input port, so that a single well is a whole block
+ONE_INPUT = ("INP",)
 
 
 def nm(value_um):
@@ -31,6 +35,10 @@ def box(x1, y1, x2, y2):
 
 def insert(layout, cell, name, shape):
     cell.shapes(layout.layer(*LAYERS[name])).insert(shape)
+
+
+def label(layout, cell, metal, text, x, y):
+    insert(layout, cell, f"{metal}_label", db.Text(text, db.Trans(nm(x), nm(y))))
 
 
 def frame(outer, start, stop):
@@ -50,8 +58,10 @@ def corner_frame(outer, start, stop):
 
 
 def name_of(well):
-    x1, y1, x2, y2 = well
-    return f"n-well at ({x1:.2f}, {y1:.2f})-({x2:.2f}, {y2:.2f})"
+    # Round half up from the nm value, as the check does
+    x1, y1, x2, y2 = (Decimal(nm(value)) / 1000 for value in well)
+    x1, y1, x2, y2 = (value.quantize(Decimal("0.01"), rounding=ROUND_HALF_UP) for value in (x1, y1, x2, y2))
+    return f"n-well at ({x1}, {y1})-({x2}, {y2})"
 
 
 def draw_device(layout, cell, x, y, lvt=True):
@@ -104,14 +114,15 @@ def moved_left(outer, distance):
 
 
 def draw_well(layout, cell, devices, ring=None, gaps=(), bare=None, implant="nsdm",
-              corners=(), licon_pitch=LICON_PITCH, moved=None, mcon_on="li1"):
+              corners=(), licon_pitch=LICON_PITCH, moved=None, mcon_on="li1", nets=("INP",)):
     """N-well with pfet_01v8_lvt devices and an optional n-tap ring, returning the well box
 
     ring is the tap's outer box. gaps names the layers cut across the left side,
     corners the layers drawn as strips that meet at the top left only at a point,
     and bare maps licon or mcon to a side left without that cut. moved maps li1 or
     met1 to how far that loop's left side is drawn out past the tap, and mcon_on
-    names the loop the mcons follow.
+    names the loop the mcons follow. nets are the labels on the met1 loop, placed
+    along its bottom side from the left.
     """
     extents = [draw_device(layout, cell, x, y) for x, y in devices]
     spans = [(x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3) for x1, y1, x2, y2 in extents]
@@ -146,6 +157,11 @@ def draw_well(layout, cell, devices, ring=None, gaps=(), bare=None, implant="nsd
         tap_gap = gap if "tap" in gaps else db.Region()
         draw_cuts(layout, cell, "licon", ring, licon_pitch, bare.get("licon"), tap_gap)
         draw_cuts(layout, cell, "mcon", outers[mcon_on], MCON_PITCH, bare.get("mcon"), tap_gap)
+
+        # Net labels on met1
+        for index, net in enumerate(nets):
+            label(layout, cell, "met1", net, outers["met1"][0] + TAP_WIDTH / 2 + index * LABEL_STEP,
+                  y1 + TAP_WIDTH / 2)
         reach = max(moved.values(), default=0.0) + WELL_PAST_TAP
         spans.append((x1 - reach, y1 - WELL_PAST_TAP, x2 + WELL_PAST_TAP, y2 + WELL_PAST_TAP))
 
@@ -171,10 +187,47 @@ def draw_column(layout, cell, ring, x, layers, cut=None, pitch=LICON_PITCH):
             insert(layout, cell, cut, box(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
 
 
-def new_layout():
+def draw_strip(layout, cell, x, bottom, top, net, devices=()):
+    """N-tap strip at x from bottom to top, with li1, met1, cuts and a met1 label, in an
+    n-well that also holds pfet_01v8_lvt devices, returning the well box"""
+    extents = [draw_device(layout, cell, device_x, device_y) for device_x, device_y in devices]
+    spans = [(x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3) for x1, y1, x2, y2 in extents]
+
+    # Strip layers and cuts
+    half = TAP_WIDTH / 2
+    strap = STRAP_WIDTH / 2
+    insert(layout, cell, "tap", box(x - half, bottom, x + half, top))
+    insert(layout, cell, "nsdm", box(x - half - 0.125, bottom - 0.125, x + half + 0.125, top + 0.125))
+    for name in ("li1", "met1"):
+        insert(layout, cell, name, box(x - strap, bottom, x + strap, top))
+    for name, pitch in (("licon", LICON_PITCH), ("mcon", MCON_PITCH)):
+        for y in cut_centres(bottom, top, pitch):
+            insert(layout, cell, name, box(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
+    label(layout, cell, "met1", net, x, (bottom + top) / 2)
+
+    # Well around the strip and the devices
+    spans.append((x - half - WELL_PAST_TAP, bottom - WELL_PAST_TAP, x + half + WELL_PAST_TAP, top + WELL_PAST_TAP))
+    well = (min(span[0] for span in spans), min(span[1] for span in spans),
+            max(span[2] for span in spans), max(span[3] for span in spans))
+    insert(layout, cell, "nwell", box(*well))
+    return well
+
+
+def draw_inputs(layout, cell):
+    """INP and INN wells, each closed by its ring, returning both well boxes"""
+    return (draw_well(layout, cell, [(0, 0)], ring=ring_around([(0, 0)]), nets=("INP",)),
+            draw_well(layout, cell, [(5.0, 0)], ring=ring_around([(5.0, 0)]), nets=("INN",)))
+
+
+def union(first, second):
+    return (min(first[0], second[0]), min(first[1], second[1]),
+            max(first[2], second[2]), max(first[3], second[3]))
+
+
+def new_layout(name="TOP"):
     layout = db.Layout()
     layout.dbu = 0.001
-    return layout, layout.create_cell("TOP")
+    return layout, layout.create_cell(name)
 
 
 def write(layout, path):
@@ -183,19 +236,19 @@ def write(layout, path):
     return path
 
 
-def checked(path):
-    failures = guard_ring.check(path)
+def checked(path, inputs=ONE_INPUT):
+    failures = guard_ring.check(path, inputs)
     for failure in failures:
         print(f"  failure: {failure}")
     return failures
 
 
-def test_closed_ring_passes(tmp_path):
-    print("closed ring around one device")
+def test_closed_rings_pass(tmp_path):
+    print("INP and INN wells, each closed by its ring")
     layout, top = new_layout()
-    draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]))
+    draw_inputs(layout, top)
     path = write(layout, tmp_path / "closed.gds")
-    assert checked(path) == []
+    assert checked(path, inputs=None) == []
     assert guard_ring.main([str(path)]) == 0
 
 
@@ -216,13 +269,12 @@ def test_met1_gap_fails(tmp_path):
 
 
 def test_missing_ring_fails(tmp_path):
-    print("device with no ring")
+    print("device with no ring, so no well is tapped to INP")
     layout, top = new_layout()
     well = draw_well(layout, top, [(0, 0)])
     failures = checked(write(layout, tmp_path / "no_ring.gds"))
-    assert len(failures) == 1
-    assert failures[0].startswith(name_of(well))
-    assert "no tap ring" in failures[0]
+    assert failures == ["0 of 1 input ports have an input well, none on INP",
+                        f"{name_of(well)}: no tap ring (tap with nsdm) in the well"]
 
 
 def test_two_devices_in_one_ring_pass(tmp_path):
@@ -350,11 +402,12 @@ def test_li1_gap_fails(tmp_path):
 
 
 def test_psdm_ring_fails(tmp_path):
-    print("tap ring under psdm instead of nsdm")
+    print("tap ring under psdm instead of nsdm, so no well is tapped to INP")
     layout, top = new_layout()
     well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), implant="psdm")
     failures = checked(write(layout, tmp_path / "psdm_ring.gds"))
-    assert failures == [f"{name_of(well)}: no tap ring (tap with nsdm) in the well"]
+    assert failures == ["0 of 1 input ports have an input well, none on INP",
+                        f"{name_of(well)}: no tap ring (tap with nsdm) in the well"]
 
 
 def test_project_ring_passes_around_one_device(tmp_path):
@@ -367,10 +420,11 @@ def test_project_ring_passes_around_one_device(tmp_path):
     outer = tap_ring(canvas, "n", (x1 + TAP_WIDTH, y1 + TAP_WIDTH, x2 - TAP_WIDTH, y2 - TAP_WIDTH))
     grow = WELL_PAST_TAP
     canvas.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    canvas.label("met1_label", "INP", outer[0] + TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
     path = write(layout, tmp_path / "primitive_ring.gds")
-    problems, wells = guard_ring.inspect(path)
-    assert problems == []
-    assert [failures for _, failures in wells] == [[]]
+    inspection = guard_ring.inspect(path, ONE_INPUT)
+    assert inspection.problems == []
+    assert [(net, failures) for _, net, failures in inspection.wells] == [("INP", [])]
 
 
 @pytest.mark.parametrize("size", [FetSize(0.42, 4, 0.35), FetSize(0.42, 8, 0.35), FetSize(4.0, 4, 1.0),
@@ -381,23 +435,103 @@ def test_bd_pair_wells_pass(tmp_path, size):
     layout.dbu = 0.001
     bd_pair(layout, size)
     path = write(layout, tmp_path / "bd_pair.gds")
-    problems, wells = guard_ring.inspect(path)
-    for name, failures in wells:
-        print(f"  {name}: {failures or 'ok'}")
-    assert problems == []
-    assert len(wells) == 3
-    assert all(failures == [] for _, failures in wells)
+    inspection = guard_ring.inspect(path)
+    for name, net, failures in inspection.wells:
+        print(f"  {name} on {net}: {failures or 'ok'}")
+    assert inspection.inputs == ("BA", "BB")
+    assert inspection.problems == []
+    assert inspection.others == []
+    assert [(net, failures) for _, net, failures in inspection.wells] == [("BA", []), ("BB", []), ("BA", [])]
 
 
-def test_no_input_well_passes_with_note(tmp_path, capsys):
-    print("standard-vt pfet only")
-    layout, top = new_layout()
+def test_bd_pair_on_default_inputs_fails(tmp_path):
+    print("bd_pair judged on INP and INN, which it does not have")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bd_pair(layout, FetSize(0.42, 4, 0.35))
+    path = write(layout, tmp_path / "bd_pair.gds")
+    inspection = guard_ring.inspect(path, guard_ring.DEFAULT_INPUTS)
+    assert inspection.failures() == ["0 of 2 input ports have an input well, none on INP, INN"]
+    assert [nets for _, nets in inspection.others] == [["BA"], ["BB"], ["BA"]]
+
+
+def test_cell_without_inputs_passes_with_note(tmp_path, capsys):
+    print("standard-vt pfet in a cell that names no input port")
+    layout, top = new_layout("nfet_unit")
     draw_device(layout, top, 0, 0, lvt=False)
     insert(layout, top, "nwell", box(-1, -1, 1, 1))
     path = write(layout, tmp_path / "svt.gds")
     assert guard_ring.check(path) == []
-    assert "no input well" in capsys.readouterr().out
+    assert "nfet_unit has no input port, so no input well" in capsys.readouterr().out
     assert guard_ring.main([str(path)]) == 0
+
+
+def test_block_without_input_well_fails(tmp_path):
+    print("standard-vt pfet only, in a block with INP and INN")
+    layout, top = new_layout()
+    draw_device(layout, top, 0, 0, lvt=False)
+    insert(layout, top, "nwell", box(-1, -1, 1, 1))
+    path = write(layout, tmp_path / "svt.gds")
+    assert checked(path, inputs=None) == ["0 of 2 input ports have an input well, none on INP, INN"]
+    assert guard_ring.main([str(path)]) == 1
+
+
+def test_strip_tapped_vdd_well_passes(tmp_path, capsys):
+    print("INP and INN rings beside a VDD well of pfet mirrors tapped by a strip")
+    layout, top = new_layout()
+    draw_inputs(layout, top)
+    mirrors = draw_strip(layout, top, 8.6, -0.6, 0.6, "VDD", devices=[(10.0, 0), (12.0, 0)])
+    path = write(layout, tmp_path / "vdd_strip.gds")
+    assert checked(path, inputs=None) == []
+    assert guard_ring.main([str(path)]) == 0
+    assert f"{name_of(mirrors)} is tapped to VDD, not an input" in capsys.readouterr().out
+
+
+def test_ring_tied_to_vdd_fails(tmp_path):
+    print("INP well and a closed ring tied to VDD where INN belongs")
+    layout, top = new_layout()
+    draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), nets=("INP",))
+    draw_well(layout, top, [(5.0, 0)], ring=ring_around([(5.0, 0)]), nets=("VDD",))
+    path = write(layout, tmp_path / "vdd_ring.gds")
+    assert checked(path, inputs=None) == ["1 of 2 input ports have an input well, none on INN"]
+    assert guard_ring.main([str(path)]) == 1
+
+
+def test_one_input_well_fails(tmp_path):
+    print("INP well alone in a block with INP and INN")
+    layout, top = new_layout()
+    draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), nets=("INP",))
+    path = write(layout, tmp_path / "one_input.gds")
+    assert checked(path, inputs=None) == ["1 of 2 input ports have an input well, none on INN"]
+    assert guard_ring.main([str(path)]) == 1
+
+
+def test_unlabelled_tap_fails(tmp_path):
+    print("closed ring on no labelled net")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), nets=())
+    failures = checked(write(layout, tmp_path / "unlabelled.gds"))
+    assert failures == ["0 of 1 input ports have an input well, none on INP",
+                        f"{name_of(well)}: n-tap on no labelled net, so the well may be an input well"]
+
+
+def test_tap_on_two_nets_fails(tmp_path):
+    print("closed ring labelled both INP and VDD")
+    layout, top = new_layout()
+    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]), nets=("INP", "VDD"))
+    failures = checked(write(layout, tmp_path / "two_nets.gds"))
+    assert failures == ["0 of 1 input ports have an input well, none on INP",
+                        f"{name_of(well)}: n-tap joins INP and VDD"]
+
+
+def test_ring_off_input_net_fails(tmp_path):
+    print("closed ring on no net, in a well tapped to INP by a strip beside it")
+    layout, top = new_layout()
+    ring = ring_around([(0, 0)])
+    first = draw_well(layout, top, [(0, 0)], ring=ring, nets=())
+    second = draw_strip(layout, top, ring[2] + 0.54, ring[1], ring[3], "INP")
+    failures = checked(write(layout, tmp_path / "off_net.gds"))
+    assert failures == [f"{name_of(union(first, second))}: tap ring is not wired to INP"]
 
 
 def test_several_top_cells_fail(tmp_path):
@@ -445,11 +579,12 @@ def test_empty_library_raises(tmp_path):
 def test_main_reads_every_file(tmp_path, capsys):
     print("good file followed by a missing one")
     layout, top = new_layout()
-    well = draw_well(layout, top, [(0, 0)], ring=ring_around([(0, 0)]))
+    wells = draw_inputs(layout, top)
     good = write(layout, tmp_path / "good.gds")
     assert guard_ring.main([str(good), str(tmp_path / "absent.gds")]) == 1
     output = capsys.readouterr().out
-    assert f"ok: good.gds {name_of(well)} closed by its tap ring" in output
+    for well, net in zip(wells, ("INP", "INN")):
+        assert f"ok: good.gds {name_of(well)} closed by its tap ring on {net}" in output
     assert "FAIL: absent.gds" in output
 
 

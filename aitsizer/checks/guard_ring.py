@@ -2,6 +2,7 @@
 
 import gzip
 import sys
+from dataclasses import dataclass, field
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -24,9 +25,39 @@ CUTS_PER_UM = 1
 LEAST_CUTS = 2
 USAGE = "usage: python -m aitsizer.checks.guard_ring GDS [GDS ...]"
 
+# Input ports by top cell, where a cell not listed has INP and INN. bd_pair is
+# driven on its bulks, so its input wells are tapped to BA and BB.
+DEFAULT_INPUTS = ("INP", "INN")
+INPUT_PORTS = {"bd_pair": ("BA", "BB"), "cmim": (), "nfet_unit": ()}
+
+# Conductors from the n-tap up to met4, each joined to the next
+STACK = ("ntap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+LABELLED = ("li1", "met1", "met2", "met3", "met4")
+
 
 class LayoutReadError(ValueError):
     pass
+
+
+@dataclass
+class Inspection:
+    """Findings on one GDS.
+
+    wells holds (name, input net, failures) of each input well. An n-well with
+    pfet_01v8_lvt gates whose tap net is unknown is listed there too, with None as
+    its net. others holds (name, nets) of the wells with such gates tapped to
+    other nets.
+    """
+
+    cell: str
+    inputs: tuple
+    problems: list = field(default_factory=list)
+    wells: list = field(default_factory=list)
+    others: list = field(default_factory=list)
+
+    def failures(self):
+        return self.problems + [f"{name}: {failure}"
+                                for name, _, failures in self.wells for failure in failures]
 
 
 def read_layout(gds_path):
@@ -70,6 +101,60 @@ def shapes(layout, top, name):
     if index is None:
         return db.Region()
     return merged(db.Region(top.begin_shapes_rec(index)))
+
+
+def tap_nets(layout, top):
+    """N-tap of each labelled net with the names on it, as (region, names) pairs"""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(name, key=None):
+        return l2n.make_polygon_layer(layout.layer(*LAYERS[key or name]), name)
+
+    conductors = {name: drawn(name) for name in STACK if name not in ("ntap", "via3")}
+    conductors["ntap"] = drawn("tap") & drawn("nsdm")
+    l2n.register(conductors["ntap"], "ntap")
+
+    # Leave out via3 over capm, because it lands on the MIM top plate, not on met3
+    conductors["via3"] = drawn("via3_drawn", "via3") - drawn("capm")
+    l2n.register(conductors["via3"], "via3")
+
+    # Connect the stack and its labels
+    for name in STACK:
+        l2n.connect(conductors[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(conductors[lower], conductors[upper])
+    text_layers = []
+    for metal in LABELLED:
+        for key in (f"{metal}_label", f"{metal}_pin"):
+            if key in LAYERS:
+                texts = l2n.make_text_layer(layout.layer(*LAYERS[key]), f"{key}_text")
+                l2n.connect(conductors[metal], texts)
+                text_layers.append(l2n.layer_by_name(f"{key}_text"))
+    l2n.extract_netlist()
+
+    # Collect every label on each net that reaches an n-tap, since the net's own
+    # name keeps only one when several labels short two nets
+    nets = []
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    for net in circuit.each_net() if circuit else ():
+        taps = l2n.shapes_of_net(net, conductors["ntap"], True)
+        if taps.is_empty():
+            continue
+        found = db.Shapes()
+        for texts in text_layers:
+            l2n.shapes_of_net(net, texts, True, found)
+        names = {shape.text.string for shape in found.each() if shape.is_text()}
+        if names:
+            nets.append((taps, names))
+    return nets
+
+
+def names_on(nets, region):
+    names = set()
+    for taps, labels in nets:
+        if not taps.interacting(region).is_empty():
+            names |= labels
+    return names
 
 
 def um(value, dbu):
@@ -151,21 +236,19 @@ def cut_failures(cuts, lower, upper, inner, dbu, cut_name, ring_name):
     return failures
 
 
-def check_well(well, gates, layers, dbu):
-    """Failures of one input well"""
+def check_well(tap, gates, layers, dbu, net, nets):
+    """Failures of one input well, whose n-tap is tap and whose input is net"""
     failures = []
-    well_region = db.Region(well)
 
-    # Tap ring
-    tap = merged(layers["tap"] & layers["nsdm"] & well_region)
-    if tap.is_empty():
-        return ["no tap ring (tap with nsdm) in the well"]
+    # Tap ring on the input net
     tap_loop, reason = find_loop(tap, gates)
     if tap_loop is None:
         failures.append(describe("tap", reason, dbu))
         tap_over = tap
     else:
         tap_over = db.Region(tap_loop)
+        if net not in names_on(nets, tap_over):
+            failures.append(f"tap ring is not wired to {net}")
 
     # Li1 over the tap ring
     li1 = layers["li1"].overlapping(tap_over)
@@ -200,38 +283,89 @@ def check_well(well, gates, layers, dbu):
     return failures
 
 
-def inspect(gds_path):
-    """Failures of the layout as a whole and of each input well by name"""
+def judge_well(well, gates, layers, dbu, inputs, nets):
+    """Input net and failures of a well, or its other nets when it is no input well"""
+    well_region = db.Region(well)
+    tap = merged(layers["tap"] & layers["nsdm"] & well_region)
+    names = set()
+    for piece in tap.each():
+        names |= names_on(nets, db.Region(piece))
+    on_inputs = [port for port in inputs if port in names]
+
+    # Set aside wells off the input nets, failing those whose net is unknown
+    inside = gates & well_region
+    if not on_inputs:
+        if inside.is_empty():
+            return None, None, []
+        if tap.is_empty():
+            return None, None, ["no tap ring (tap with nsdm) in the well"]
+        if not names:
+            return None, None, ["n-tap on no labelled net, so the well may be an input well"]
+        return None, sorted(names), []
+
+    # Hold every tap of an input well to its one net
+    if len(names) > 1:
+        return None, None, [f"n-tap joins {' and '.join(sorted(names))}"]
+    net = on_inputs[0]
+    return net, None, check_well(tap, inside, layers, dbu, net, nets)
+
+
+def inspect(gds_path, inputs=None):
+    """Findings of the layout, with the input ports named by its top cell unless inputs is given"""
     layout = read_layout(gds_path)
     tops = layout.top_cells()
     if len(tops) > 1:
         names = ", ".join(sorted(cell.name for cell in tops))
-        return [f"{len(tops)} top cells ({names}); expected one"], []
+        return Inspection("", (), problems=[f"{len(tops)} top cells ({names}); expected one"])
     top = tops[0]
     dbu = layout.dbu
+    if inputs is None:
+        inputs = INPUT_PORTS.get(top.name, DEFAULT_INPUTS)
+    inspection = Inspection(top.name, tuple(inputs))
+
+    # Flatten so that a net drawn inside a subcell is a net of the top cell
+    layout.flatten(top.cell_index(), -1, True)
     layers = {name: shapes(layout, top, name)
               for name in ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1",
                            "nsdm", "psdm", "lvtn")}
+    nets = tap_nets(layout, top)
 
     # Gates of pfet_01v8_lvt devices
     gates = merged(layers["poly"] & layers["diff"] & layers["nwell"]
                    & layers["psdm"] & layers["lvtn"])
 
-    wells = []
+    # Judge each well
     for well in sorted(layers["nwell"].each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
-        inside = gates & db.Region(well)
-        if inside.is_empty():
-            continue
         name = f"n-well at {um_box(well.bbox(), dbu)}"
-        wells.append((name, check_well(well, inside, layers, dbu)))
-    return [], wells
+        net, others, failures = judge_well(well, gates, layers, dbu, inspection.inputs, nets)
+        if others:
+            inspection.others.append((name, others))
+        elif net or failures:
+            inspection.wells.append((name, net, failures))
+
+    # Count the input ports that have a well
+    found = {net for _, net, _ in inspection.wells if net}
+    missing = [port for port in inspection.inputs if port not in found]
+    if missing:
+        inspection.problems.append(
+            f"{len(inspection.inputs) - len(missing)} of {len(inspection.inputs)} input ports "
+            f"have an input well, none on {', '.join(missing)}")
+    return inspection
 
 
-def check(gds_path):
-    problems, wells = inspect(gds_path)
-    if not problems and not wells:
-        print(f"note: {Path(gds_path).name}: no input well (no n-well holds a pfet_01v8_lvt gate)")
-    return problems + [f"{name}: {failure}" for name, failures in wells for failure in failures]
+def notes(label, inspection):
+    lines = [f"note: {label} {name} is tapped to {', '.join(nets)}, not an input"
+             for name, nets in inspection.others]
+    if inspection.cell and not inspection.inputs:
+        lines.append(f"note: {label}: {inspection.cell} has no input port, so no input well")
+    return lines
+
+
+def check(gds_path, inputs=None):
+    inspection = inspect(gds_path, inputs)
+    for line in notes(Path(gds_path).name, inspection):
+        print(line)
+    return inspection.failures()
 
 
 def main(argv=None):
@@ -249,20 +383,20 @@ def main(argv=None):
 
         # Count any error as a failure and go on to the next file
         try:
-            problems, wells = inspect(gds_path)
+            inspection = inspect(gds_path)
         except Exception as error:
             print(f"FAIL: {label}: {error}")
             failed += 1
             continue
 
-        for problem in problems:
+        for line in notes(label, inspection):
+            print(line)
+        for problem in inspection.problems:
             print(f"FAIL: {label}: {problem}")
             failed += 1
-        if not problems and not wells:
-            print(f"note: {label}: no input well (no n-well holds a pfet_01v8_lvt gate)")
-        for name, failures in wells:
+        for name, net, failures in inspection.wells:
             if not failures:
-                print(f"ok: {label} {name} closed by its tap ring")
+                print(f"ok: {label} {name} closed by its tap ring on {net}")
             for failure in failures:
                 print(f"FAIL: {label} {name}: {failure}")
                 failed += 1

@@ -144,9 +144,19 @@ corners and stay listed in `signoff/pending`.
 
 ## Guard-ring check
 
-RC extraction can't see a missing tap ring, so `make guard-ring` checks every
-n-well that holds a pfet_01v8_lvt gate on the GDS. The well must be closed by a tap
-ring with nsdm, an li1 loop over it and a met1 loop over that. Shapes that meet only
+RC extraction can't see a missing tap ring, so `make guard-ring` checks the input
+wells of each GDS. An input well is an n-well whose n-tap reaches, through the
+contacts and metals up to met4, a label of one of the cell's input ports: INP and
+INN unless the cell names its own (bd_pair's are BA and BB, its bulks; cmim and
+nfet_unit have none). Every input port must have at least one such well, so a ring
+tied to VDD, or a block with one input well, fails; a port may have more than one
+well, as bd_pair's A side has two islands. An n-well tapped to another net, such as
+the VDD well of the pfet mirrors with its tap strip, is no input well and is only
+noted. A well that holds a pfet_01v8_lvt gate and whose tap reaches no label, or
+that has no tap, fails, because the check can't tell whether it is an input well;
+so does an n-tap that joins an input net to another net. An input well must be
+closed by a tap ring with nsdm on its input net, an li1 loop over it and a met1
+loop over that. Shapes that meet only
 at a corner point are not joined, so a ring closed through a point counts as open.
 Only cuts that lie inside both layers they join are counted, and each side needs
 one licon and one mcon per um of its inner length, and two at least.
