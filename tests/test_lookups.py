@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from aitsizer.gmid.lookups import (LookupsError, flatten, match, own_sense, parse_netlist,
-                                   read_devices, read_params, undefined_params, worst)
+from aitsizer.gmid.lookups import (COPY_TOLERANCE, LookupsError, check_copies, copy_spread, flatten,
+                                   match, own_sense, parse_netlist, read_devices, read_params,
+                                   undefined_params, worst)
 from aitsizer.gmid.table import OutsideTable, load_table
 from aitsizer.spice import header
 from conftest import small_tables
@@ -82,6 +83,58 @@ def test_worst_of_nothing_fails():
     print("no compared device is an error, not a pass")
     with pytest.raises(LookupsError, match="no device"):
         worst([])
+
+
+def copies(difference, device="pair", count=2, name="gmgds"):
+    one = row(device, 1, 0.1, 0.2, 0.6, 0.3)
+    copy = dict(one, count=count)
+    copy[name] += difference
+    return [one, copy]
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_copy_spread_picks_the_largest(order):
+    print(f"largest difference of a copy from its 1x point, the larger device {order}")
+    rows = copies(2e-7, "pair", 2, "gmid") + copies(-5e-7, "load", 4, "gmbid")
+    if order == "second":
+        rows.reverse()
+    spread, chosen, name = copy_spread(rows)
+    assert spread == pytest.approx(5e-7) and chosen["device"] == "load" and chosen["count"] == 4
+    assert name == "gmbid"
+
+
+def test_copy_spread_takes_a_missing_number():
+    print("a copy whose error is not a number counts as the largest difference")
+    rows = copies(1e-9) + copies(float("nan"), "load")
+    spread, chosen, _ = copy_spread(rows)
+    assert spread == float("inf") and chosen["device"] == "load"
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_copies_just_inside_and_past_the_tolerance(factor, fails):
+    print(f"a copy {factor} times the tolerance from its 1x point: {'fails' if fails else 'passes'}")
+    rows = copies(factor * COPY_TOLERANCE)
+    if fails:
+        with pytest.raises(LookupsError, match="pair 2x differs from its 1x point.*gm/gds"):
+            check_copies(rows)
+    else:
+        assert check_copies(rows) == pytest.approx(factor * COPY_TOLERANCE)
+
+
+@pytest.mark.parametrize("case", ["no 1x point", "no copies", "missing figure", "garbled figure"])
+def test_copy_spread_of_bad_rows_fails(case):
+    print(f"rows that cannot be compared fail: {case}")
+    rows = copies(0.0)
+    if case == "no 1x point":
+        rows = rows[1:]
+    elif case == "no copies":
+        rows = rows[:1]
+    elif case == "missing figure":
+        del rows[1]["idw"]
+    else:
+        rows[1]["idw"] = "0.2"
+    with pytest.raises(LookupsError):
+        copy_spread(rows)
 
 
 def test_own_sense_turns_a_swapped_finger():
@@ -165,6 +218,22 @@ def test_netlist_with_a_dummy_passes(tmp_path):
     assert "xdut.xp1." in bench and "xdut.xpd." not in bench
     direct = (tmp_path / "runs" / "tt_0c" / "direct.sp").read_text()
     assert direct.count("sky130_fd_pr__pfet_01v8_lvt W=3 L=2") == 2 * 2 * (1 + 2 + 4)
+
+
+def test_output_says_the_copies_equal_1x(tmp_path):
+    print("the output names the 2x and 4x points as copies of 1x, and their errors equal it")
+    result = lookups(tmp_path)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    statement = [line for line in lines if "2x and 4x points are copies of the 1x finger" in line]
+    assert len(statement) == 1 and "equal the 1x point by construction" in statement[0]
+    rows = [line for line in lines if line.startswith("lookups:   ")]
+    assert len(rows) == 5 * 3
+    for first in range(0, len(rows), 3):
+        assert ", copies of 1x:" not in rows[first]
+        assert all(", copies of 1x:" in line for line in rows[first + 1:first + 3])
+        errors = [line.rsplit(": ", 1)[1] for line in rows[first:first + 3]]
+        assert errors[0] == errors[1] == errors[2]
 
 
 def test_dummy_is_left_out_of_the_match():

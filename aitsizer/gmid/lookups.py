@@ -24,6 +24,10 @@ FIGURES = ("gmid", "idw", "gmgds", "gmbid")
 LABELS = {"gmid": "gm/ID", "idw": "ID/W", "gmgds": "gm/gds", "gmbid": "gmb/ID"}
 COUNTS = (1, 2, 4)
 
+# The 2x and 4x points repeat each finger of the 1x point at its bias, so their errors
+# must equal those of 1x; this bound, in percentage points, only absorbs rounding.
+COPY_TOLERANCE = 1e-6
+
 # W and L of an extracted finger against the sizes, in um
 SIZE_TOLERANCE = 0.0005
 
@@ -310,6 +314,9 @@ def direct_deck(header_path, devices, found, points):
                       f"vd{node} d{node} 0 {sign * vds:.9g}",
                       f"vb{node} b{node} 0 {-sign * vsb:.9g}"]
             geometry = _geometry(finger, swapped)
+
+            # Repeat the finger as the block draws it, one nf=1 device a finger. No DC
+            # figure depends on area or perimeter, so 2x and 4x must equal 1x exactly.
             for count in COUNTS:
                 for copy in range(count):
                     name = f"x{index}_{count}_{number}_{copy}"
@@ -380,6 +387,40 @@ def worst(rows):
             if name not in chosen or rank > chosen[name][0]:
                 chosen[name] = (rank, row)
     return {name: (row[name], row) for name, (_, row) in chosen.items()}
+
+
+def copy_spread(rows):
+    """Largest difference, in percentage points, between a 2x or 4x row and the 1x row
+    of its device, with the row and figure that hold it; a difference that is not a
+    number counts as the largest"""
+    try:
+        ones = {row["device"]: row for row in rows if row["count"] == 1}
+        chosen = None
+        for row in rows:
+            if row["count"] == 1:
+                continue
+            if row["device"] not in ones:
+                raise LookupsError(f"{row['device']} has a {row['count']}x point but no 1x point")
+            for name in FIGURES:
+                difference = abs(row[name] - ones[row["device"]][name])
+                rank = difference if math.isfinite(difference) else math.inf
+                if chosen is None or rank > chosen[0]:
+                    chosen = (rank, row, name)
+    except (KeyError, TypeError) as error:
+        raise LookupsError(f"a row of errors lacks or garbles {error}") from error
+    if chosen is None:
+        raise LookupsError("no 2x or 4x point was compared with its 1x point")
+    return chosen
+
+
+def check_copies(rows):
+    """The spread of the copies, or an error when they do not equal the 1x point"""
+    spread, row, name = copy_spread(rows)
+    if not spread <= COPY_TOLERANCE:
+        raise LookupsError(f"{row['device']} {row['count']}x differs from its 1x point by {spread:.3g} "
+                           f"percentage points of {LABELS[name]}, but copies of one finger at one bias "
+                           f"must equal it")
+    return spread
 
 
 @dataclass
@@ -524,7 +565,8 @@ def check(devices_path, bench_path, where, tables=TABLES):
             direct = figures(sums[device.name, count], device.width * device.fingers * count)
             errors = relative_errors(table, direct)
             rows.append({"device": device.name, "count": count, **errors})
-            print(f"lookups:   {count}x {device.fingers * count} fingers: "
+            label = "" if count == 1 else ", copies of 1x"
+            print(f"lookups:   {count}x {device.fingers * count} fingers{label}: "
                   + ", ".join(f"{LABELS[name]} {errors[name]:.3f} %" for name in FIGURES))
     return rows
 
@@ -540,13 +582,18 @@ def main(devices, bench, corner=None, netlist=None, tables=None, out=None, param
     try:
         where = setting(corner, netlist, out, params=read_params(params))
         rows = check(devices, bench, where, tables or TABLES)
-        chosen = worst(rows)
+
+        # take the worst of the 1x points, once the copies are known to equal them
+        spread = check_copies(rows)
+        chosen = worst([row for row in rows if row["count"] == 1])
     except (LookupsError, TableError, OutsideTable, SpiceError, OSError) as error:
         print(f"lookups: failed: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
     for name in FIGURES:
         value, row = chosen[name]
-        print(f"lookups: worst {LABELS[name]} {value:.3f} % at {row['device']} {row['count']}x")
+        print(f"lookups: worst {LABELS[name]} {value:.3f} % at {row['device']}")
+    print(f"lookups: the 2x and 4x points are copies of the 1x finger at the same bias, so they "
+          f"equal the 1x point by construction (at most {spread:.1g} percentage points apart)")
     for name in FIGURES:
         print(f"{name}_err_pct = {chosen[name][0]:.4f}")
     return 0

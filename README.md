@@ -45,8 +45,10 @@ D, G, S and B, finger_width, fingers and length) and a bench, which is a deck bo
 with the sources and the cell as instance `xdut`, but no models. The command finds
 each device in the cell's netlist by its nets, model, finger width and length, and
 simulates the bench's operating point. It then looks every finger up in the table and
-simulates the device alone at the same bias, at one, two and four times its finger
-count. The worst relative errors are printed as `gmid_err_pct`, `idw_err_pct`,
+simulates the device alone at the same bias, one kit device a finger. It also
+simulates two and four times the finger count, but these points are copies of the
+same fingers at the same bias and equal the first by construction; the command says
+so, and fails if they differ (Tables, "Lookup check"). The worst relative errors are printed as `gmid_err_pct`, `idw_err_pct`,
 `gmgds_err_pct` and `gmbid_err_pct` (gm/ID, ID/W, gm/gds and gmb/ID, in %). Devices
 whose drain and source share a net, such as dummies, are left out.
 

@@ -207,10 +207,44 @@ misses by 27 % and 51 %. BSIM4's interface-trap and DIBL terms raise n above
 `python -m aitsizer lookups` checks the lookups of a sized circuit. It finds each
 device that the sizing looked up in the netlist by its terminal nets, takes each
 finger's operating point from an .op of the bench, looks the device up in its
-table, and compares with an .op of the device alone at its finger count, twice it
-and four times it. It prints the worst error of gm/ID, ID/W, gm/gds and gmb/ID as
-`gmid_err_pct`, `idw_err_pct`, `gmgds_err_pct` and `gmbid_err_pct`. Devices whose
-source and drain share a net, such as dummies, are left out.
+table, and compares with an .op of the device alone, one kit device a finger with
+the finger's W, L, area and perimeter, at the same bias. It prints the worst error of
+gm/ID, ID/W, gm/gds and gmb/ID as `gmid_err_pct`, `idw_err_pct`, `gmgds_err_pct`
+and `gmbid_err_pct`. Devices whose source and drain share a net, such as dummies,
+are left out.
+
+The command also prints points at twice and four times each finger count. These
+2x and 4x points are copies of the 1x fingers at the same bias, so they equal the
+1x point by construction, and the output says so. They test only that the
+instances of the direct deck are identical, and the command fails when a copy's
+error is more than 1e-6 percentage points from the 1x error (as it would be if
+each instance drew its own mismatch). The worst errors are taken from the 1x point.
+
+No DC figure of a device drawn as the block draws it differs from its copies
+either. The layout places the fingers of a device in one diffusion row with a dummy
+at each end. Magic extracts one nf=1 device a finger, and the netlists give each
+finger half of each shared diffusion (AD and AS of 0.15 um times W, PD and PS of
+W + 0.3 um). The schematic writes the same instances. Area and perimeter set only the junction currents and
+capacitances. The table gives the largest change of the four figures over 2 and 4
+fingers drawn in other ways, against as many copies of the extracted finger, in %.
+The devices are the input pair pfet M1A of ota_mmzcc (W 5 um, L 4 um) and its
+mirror nfet M3 (W 5 um, L 1 um), both held at their bias of tt_0c (M1A at VSG
+0.228 V, VSD 0.109 V and its bulk 0.114 V forward, M3 at VGS and VDS 0.259 V; run:
+`python tests/cases/lookups_multifinger_forms.py`, 2026-12-25).
+
+| fingers drawn as | M1A tt_0c | M1A fs_70c | M1A sf_0c | M3 tt_0c | M3 fs_70c | M3 sf_0c |
+|---|---|---|---|---|---|---|
+| copies of the finger | 0 | 0 | 0 | 0 | 0 | 0 |
+| unshared fingers (AD 0.3 W, PD W + 0.6 um) | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 |
+| fingers without area or perimeter | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 |
+| one kit instance with nf 2 or 4 | < 1e-7 | 1.70 | 4.01 | < 1e-7 | 1.88 | 2.30 |
+
+Only the kit's multi-finger instance differs, and only away from tt, because the
+kit's corner shift of Vth reads its total W. The block never draws a device that
+way, and the binning rows of the specification measure it. The direct deck does
+not copy NRD and NRS. The schematic writes 0.29/W for both against the kit's
+default of 0.14/W, which moves gm/gds of M1A by 0.024 % at fs_70c and every other
+figure by less.
 
 Until ota_mmzcc exists, `make lookups-check` runs it at all ten corners on a test
 stage of the project's own: a bulk-driven pfet pair (2 fingers of 3 um, L 2 um a
