@@ -68,7 +68,11 @@ def test_closed_form_fails_where_poles_crowd():
     rows = {row[0]: row for row in check.closed_form_rows(mmzcc, values, feedforward)}
     nominal = {row[0]: row for row in check.closed_form_rows(mmzcc, mmzcc.NOMINAL, True)}
     print(f"closed-form zero error: nominal {nominal['zero_hz'][3]:.1f} %, crowded {rows['zero_hz'][3]:.1f} %")
-    assert rows["zero_hz"][3] > 100 > nominal["zero_hz"][3]
+    print(f"closed-form GBW error: nominal {nominal['gbw_hz'][3]:.1f} %, crowded {rows['gbw_hz'][3]:.1f} %")
+    # half of the input's current reaches X past the mirror, so a slow mirror moves the
+    # zero by tens of percent, not by multiples
+    assert rows["zero_hz"][3] > 2 * nominal["zero_hz"][3]
+    assert rows["gbw_hz"][3] > 4 * nominal["gbw_hz"][3]
 
 
 ROW = ("gbw_hz", 1.0, 1.0, 0.0, "%")

@@ -58,7 +58,7 @@ def estimate(v):
 
     # node capacitances, M2's gate-drain capacitance taken into Cc
     miller = v["cc"] + v["cgd2"]
-    c_x = (v["cdb1"] + v["cbd1"] + v["cddm"] + v["cgg2"] - v["cgd2"] + v["cggc"]
+    c_x = (v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] - v["cgd2"] + v["cggc"]
            + v["cbot"] + v["cwx"])
     c_out = v["cl"] + v["cwo"] + v["cdd2"] - v["cgd2"] + v["cddl"] + v["cddo"]
 
@@ -79,7 +79,11 @@ def estimate(v):
 
 def sizer_figures(v):
     response = respond(v)
-    second = sorted(np.ravel(response.poles), key=abs)[1]
+    # a pole that a zero cancels, as the servo's common-mode loop gives, does not
+    # show in the differential response
+    poles, zeros = np.ravel(response.poles), np.ravel(response.zeros)
+    shown = [pole for pole in poles if np.min(np.abs(zeros - pole)) > 0.01 * abs(pole)]
+    second = sorted(shown, key=abs)[1]
     return {"gain_db": float(20 * np.log10(np.abs(dc_gain(v)))),
             "gbw_hz": float(response.gbw_hz()), "output_pole_hz": abs(second) / (2 * math.pi)}
 

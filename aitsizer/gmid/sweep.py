@@ -23,13 +23,14 @@ TABLES = Path("build/tables")
 
 # BSIM4 operating-point values saved from each instance
 FULL = ("id", "gm", "gmbs", "gds")
-COARSE = ("cgg", "cgs", "cgd", "cdd", "vth")
+COARSE = ("cgg", "cgs", "cgd", "cdd", "cbs", "capbs", "capbd", "vth")
 
 UNITS = {
     "id": "A per finger",
     "gm_id": "1/V", "gmb_id": "1/V", "gds_id": "1/V",
     "cgg": "fF per finger", "cgs": "fF per finger", "cgd": "fF per finger",
-    "cdd": "fF per finger", "vth": "V",
+    "cdd": "fF per finger", "cbs": "fF per finger", "capbs": "fF per finger",
+    "capbd": "fF per finger", "vth": "V",
     "sid_thermal": "A^2/Hz per finger", "sid_flicker": "A^2/Hz per finger",
     "temp": "C", "length": "um", "width": "um", "vsb": "V", "vds": "V", "vgs": "V",
     "vds_coarse": "V", "noise_vds": "V", "noise_vsb": "V",
@@ -246,6 +247,9 @@ def collect(grid, device, folder):
         "cgs": (-arrays["cgs"] * 1e15).astype(np.float16),
         "cgd": (-arrays["cgd"] * 1e15).astype(np.float16),
         "cdd": (arrays["cdd"] * 1e15).astype(np.float16),
+        "cbs": (-arrays["cbs"] * 1e15).astype(np.float16),
+        "capbs": (arrays["capbs"] * 1e15).astype(np.float16),
+        "capbd": (arrays["capbd"] * 1e15).astype(np.float16),
         "vth": np.abs(arrays["vth"]).astype(np.float16),
         "sid_thermal": (noise["id"] ** 2).astype(np.float32),
         "sid_flicker": (noise["1overf"] ** 2).astype(np.float32),

@@ -16,6 +16,7 @@ AXES = ("temp", "length", "width", "vsb", "vds", "vgs")
 STORED = {
     "id": "vds", "gm_id": "vds", "gmb_id": "vds", "gds_id": "vds",
     "cgg": "vds_coarse", "cgs": "vds_coarse", "cgd": "vds_coarse", "cdd": "vds_coarse",
+    "cbs": "vds_coarse", "capbs": "vds_coarse", "capbd": "vds_coarse",
     "vth": "vds_coarse", "sid_thermal": "noise_vds", "sid_flicker": "noise_vds",
 }
 

@@ -11,10 +11,22 @@ from aitsizer.model.circuit import Circuit, ModelError, Response
 # element of its own, and cgg - cgd and cdd - cgd go to ground, so every
 # capacitance that the tables give is kept once.
 PARAMETERS = {
-    # bulk-driven pfet pair, each side: gmb from its n-well (the input)
-    "gmb1": "pair transconductance from the bulk", "gds1": "pair output conductance",
-    "cdb1": "pair drain capacitance to ground", "cbd1": "pair drain to its own well",
+    # bulk-driven pfet pair, each side: drain on X or Y, gate on G, source on S and its
+    # own n-well (the input) as bulk
+    "gm1": "pair transconductance from the gate", "gmb1": "pair transconductance from the bulk",
+    "gds1": "pair output conductance", "cgs1": "pair gate-source capacitance",
+    "cgd1": "pair gate-drain capacitance", "cgb1": "pair gate to its own well",
+    "cbs1": "pair source to its own well", "cbd1": "pair drain to its own well",
     "cwell": "n-well of each input device to the substrate",
+    "cduma": "dummies of the pair, on S, in the INP well",
+    "cdumb": "dummies of the pair, on S, in the INN well",
+    # tail pfet on S, and the servo that holds S: the nfet MG senses S and drives G
+    # against the pfet source MPG
+    "gdst": "tail output conductance", "cddt": "tail drain capacitance",
+    "gmg": "servo nfet transconductance", "gdsg": "servo nfet conductance",
+    "cggg": "servo nfet gate capacitance", "cgdg": "servo nfet gate-drain capacitance",
+    "cddg": "servo nfet drain capacitance", "gdspg": "servo pfet source conductance",
+    "cddpg": "servo pfet source drain capacitance",
     # nfet mirror load: diode on Y, output on X
     "gmm": "mirror transconductance", "gdsm": "mirror output conductance",
     "cggm": "mirror gate capacitance", "cgdm": "mirror gate-drain capacitance",
@@ -60,17 +72,31 @@ def build(feedforward=True, follower=False, name="ota_mmzcc"):
         circuit.inputs = {"T": 1, "INP": 0}
         circuit.scale = -1
 
-    # input pair: INP into X, INN into the diode side Y
-    circuit.vccs("pa", "X", "0", "INP", "0", p["gmb1"])
-    circuit.g("dsa", "X", "0", p["gds1"])
-    circuit.c("dba", "X", "0", p["cdb1"])
-    circuit.c("bda", "INP", "X", p["cbd1"])
-    circuit.c("wella", "INP", "0", p["cwell"])
-    circuit.vccs("pb", "Y", "0", control_inn, "0", p["gmb1"])
-    circuit.g("dsb", "Y", "0", p["gds1"])
-    circuit.c("dbb", "Y", "0", p["cdb1"])
-    circuit.c("bdb", inn, "Y", p["cbd1"])
-    circuit.c("wellb", inn, "0", p["cwell"])
+    # input pair: each pfet draws gm1 v(S, G) + gmb1 v(S, well) + gds1 v(S, drain) out
+    # of S into its drain; INP's well into X, INN's into the diode side Y
+    for side, drain, well, control, dummies in (("a", "X", "INP", "INP", "cduma"),
+                                                ("b", "Y", inn, control_inn, "cdumb")):
+        circuit.vccs(f"pg{side}", "S", drain, "S", "G", p["gm1"])
+        circuit.vccs(f"p{side}", "S", drain, "S", control, p["gmb1"])
+        circuit.g(f"ds{side}", "S", drain, p["gds1"])
+        circuit.c(f"gs{side}", "G", "S", p["cgs1"])
+        circuit.c(f"gd{side}", "G", drain, p["cgd1"])
+        circuit.c(f"gb{side}", "G", well, p["cgb1"])
+        circuit.c(f"bs{side}", well, "S", p["cbs1"])
+        circuit.c(f"bd{side}", well, drain, p["cbd1"])
+        circuit.c(f"well{side}", well, "0", p["cwell"])
+        circuit.c(f"dum{side}", well, "S", p[dummies])
+
+    # tail and servo: MT's output at S, MG from S into G, MPG's output at G
+    circuit.g("dst", "S", "0", p["gdst"])
+    circuit.c("dt", "S", "0", p["cddt"])
+    circuit.vccs("sg", "G", "0", "S", "0", p["gmg"])
+    circuit.g("dssg", "G", "0", p["gdsg"])
+    circuit.c("sgg", "S", "0", p["cggg"] - p["cgdg"])
+    circuit.c("sggd", "S", "G", p["cgdg"])
+    circuit.c("sgd", "G", "0", p["cddg"] - p["cgdg"])
+    circuit.g("dspg", "G", "0", p["gdspg"])
+    circuit.c("pgd", "G", "0", p["cddpg"])
 
     # nfet mirror: diode on Y, output on X
     circuit.vccs("md", "Y", "0", "Y", "0", p["gmm"])
@@ -150,8 +176,8 @@ def loop(values, feedforward=True):
 
 def node_capacitances(v, feedforward=True):
     """Total capacitance to ground of each node, the couplings counted whole"""
-    x = v["cdb1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
-    y = (v["cdb1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cddc"] + v["cwy"]
+    x = v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
+    y = (v["cgd1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cddc"] + v["cwy"]
          + (v["cggf"] if feedforward else 0))
     out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + (v["cddo"] if feedforward else 0)
     z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] if feedforward else 0.0
@@ -225,7 +251,10 @@ def textbook(values):
 # Nominal values near the operating points of the schematic trial: 20 nA in each
 # pair device, 450 nA in the output stage, Cc 0.9 pF and CL 15 pF
 NOMINAL = {
-    "gmb1": 80e-9, "gds1": 2e-9, "cdb1": 4e-15, "cbd1": 6e-15, "cwell": 12.4e-15,
+    "gm1": 250e-9, "gmb1": 80e-9, "gds1": 2e-9, "cgs1": 3e-15, "cgd1": 4e-15, "cgb1": 70e-15,
+    "cbs1": 5e-15, "cbd1": 6e-15, "cwell": 12.4e-15, "cduma": 72e-15, "cdumb": 36e-15,
+    "gdst": 1e-9, "cddt": 10e-15, "gmg": 0.2e-6, "gdsg": 2e-9, "cggg": 20e-15, "cgdg": 1e-15,
+    "cddg": 3e-15, "gdspg": 0.5e-9, "cddpg": 5e-15,
     "gmm": 0.5e-6, "gdsm": 1e-9, "cggm": 40e-15, "cgdm": 2e-15, "cddm": 6e-15,
     "gmc": 1.2e-9, "gdsc": 0.05e-9, "cggc": 1.5e-15, "cgdc": 0.1e-15, "cddc": 0.6e-15,
     "gm2": 11e-6, "gds2": 30e-9, "cgg2": 120e-15, "cgd2": 6e-15, "cdd2": 20e-15,
@@ -256,8 +285,8 @@ def scaled(values, scale):
     return v
 
 
-# the pfet mirror 1.5708 times wider than nominal, from zero_on_second_pole(NOMINAL)
-ZERO_ON_SECOND_POLE_SCALE = 1.5708
+# the pfet mirror 1.6566 times wider than nominal, from zero_on_second_pole(NOMINAL)
+ZERO_ON_SECOND_POLE_SCALE = 1.6566
 
 
 def cases():

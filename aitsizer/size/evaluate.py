@@ -7,11 +7,12 @@ from functools import lru_cache
 
 import numpy as np
 
+from aitsizer.designs import PAIR_DUMMIES
 from aitsizer.kit import mim_capacitance_ff, pdk_root
 from aitsizer.model import mmzcc
 from aitsizer.size import area
 from aitsizer.size.fastlook import Corner
-from aitsizer.size.op import small_signal, solve, thermal_voltage
+from aitsizer.size.op import latch_curve, small_signal, solve, thermal_voltage
 from aitsizer.size.response import dc_gain, respond
 from aitsizer.size.topology import NFET, PFET
 
@@ -19,13 +20,15 @@ from aitsizer.size.topology import NFET, PFET
 MARGINS = {
     "dc_gain": 1.5,          # dB
     "gbw": 0.10,             # fraction of the limit, at the high MIM corner
-    "phase_margin": 3.0,     # deg, at the low MIM corner
+    "phase_margin": 2.0,     # deg, at the low MIM corner; the model reads the loop bench up
+                             # to 1.52 deg high (Sizing, "Testbenches on the schematic")
     "supply_current": 0.10,  # fraction of the limit
     "area": 0.10,            # fraction of the limit
     "headroom": 0.005,       # V beyond 4 UT, tail and pair
     "saturation": 0.005,     # V beyond 3 UT, mirror outputs
     "diode": 0.005,          # V beyond the tables' least VDS, diodes
-    "latch": 0.8,            # the cross-coupled loop factor at +3 sigma, at most
+    "latch": 0.8,            # the cross-coupled loop factor at +3 sigma, at most, at the
+                             # balanced X and along X's way up to S
     "noise": 0.10,           # fraction of the limit, under --stretch
     "offset_sigma": 0.10,    # fraction of the limit, under --stretch
     "area_small": 0.10,      # fraction of the limit, under --stretch
@@ -98,7 +101,8 @@ class Result:
 CONSTRAINTS = {
     "dc_gain": "dB", "dc_gain_ppf": "dB", "gbw": "relative", "phase_margin": "deg",
     "supply_current": "relative", "tail_headroom": "V", "pair_headroom": "V",
-    "saturation": "V", "diode": "V", "reference": "V", "latch": "factor", "settled": "count",
+    "saturation": "V", "diode": "V", "reference": "V", "latch": "factor", "latch_swing": "factor",
+    "settled": "count",
     "area": "relative", "noise": "relative", "offset_sigma": "relative", "area_small": "relative",
 }
 SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "count": 1.0}
@@ -121,25 +125,47 @@ DIODES = ("MNR", "MPB", "M3", "MZ", "MNB", "MF")
 DIODE_FLOOR = 0.010
 
 
+# the quantities of each device that the model takes; capbd is the drain's junction
+DEVICE_QUANTITIES = ("gm", "gmb", "gds", "cgg", "cgd", "cdd", "capbd")
+PAIR_QUANTITIES = DEVICE_QUANTITIES + ("cgs", "cbs", "capbs")
+
+
 def model_values(point, sizes, cl, cc_factor=1.0):
-    """Small-signal values of the model at an operating point"""
-    look = {name: small_signal(point, name) for name in
-            ("M1A", "M1B", "M3", "M4", "MC", "M2", "MF", "MZ", "MO", "MPO")}
+    """Small-signal values of the model at an operating point. Each drain's junction
+    to its bulk joins its drain capacitance, and the pair's well takes its gate,
+    source, drain and dummies."""
+    look = {name: small_signal(point, name, DEVICE_QUANTITIES) for name in
+            ("M3", "M4", "MC", "M2", "MF", "MZ", "MO", "MPO", "MT", "MG", "MPG")}
+    look.update({name: small_signal(point, name, PAIR_QUANTITIES) for name in ("M1A", "M1B")})
+    drain = {name: entry["cdd"] + entry["capbd"] for name, entry in look.items()}
     side = sizes.cc_side
     pair = sizes["M1A"]
     pair_area = np.vectorize(lambda w, n, l: math.prod(area.pair_box(w, int(n), l)))(
         pair["finger_width"], pair["fingers"], pair["length"])
     a, b, m = look["M1A"], look["M1B"], look["M3"]
+
+    # the pair's well: gate, source and drain of each finger; a dummy (gate, source and
+    # drain on S) takes the same per finger
+    cgb1 = b["cgg"] - b["cgs"] - b["cgd"]
+    cbs1 = b["cbs"] + b["capbs"]
+    cbd1 = b["cdd"] - b["cgd"] + b["capbd"]
+    per_finger = (cgb1 + cbs1 + cbd1) / sizes["M1B"]["fingers"]
     values = {
-        "gmb1": b["gmb"], "gds1": a["gds"], "cdb1": a["cgd"], "cbd1": a["cdd"] - a["cgd"],
+        "gm1": b["gm"], "gmb1": b["gmb"], "gds1": a["gds"], "cgs1": b["cgs"], "cgd1": b["cgd"],
+        "cgb1": cgb1, "cbs1": cbs1, "cbd1": cbd1,
         "cwell": WELL * pair_area / math.prod(WELL_AREA),
+        "cduma": PAIR_DUMMIES["M1A"] * per_finger, "cdumb": PAIR_DUMMIES["M1B"] * per_finger,
+        "gdst": look["MT"]["gds"], "cddt": drain["MT"],
+        "gmg": look["MG"]["gm"], "gdsg": look["MG"]["gds"], "cggg": look["MG"]["cgg"],
+        "cgdg": look["MG"]["cgd"], "cddg": drain["MG"], "gdspg": look["MPG"]["gds"],
+        "cddpg": drain["MPG"],
         "gmm": m["gm"], "gdsm": look["M4"]["gds"], "cggm": m["cgg"], "cgdm": look["M4"]["cgd"],
-        "cddm": look["M4"]["cdd"],
+        "cddm": drain["M4"],
         "gmc": look["MC"]["gm"], "gdsc": look["MC"]["gds"], "cggc": look["MC"]["cgg"],
-        "cgdc": look["MC"]["cgd"], "cddc": look["MC"]["cdd"],
+        "cgdc": look["MC"]["cgd"], "cddc": drain["MC"],
         "gm2": look["M2"]["gm"], "gds2": look["M2"]["gds"], "cgg2": look["M2"]["cgg"],
-        "cgd2": look["M2"]["cgd"], "cdd2": look["M2"]["cdd"], "gdsl": look["MPO"]["gds"],
-        "cddl": look["MPO"]["cdd"] + look["MPO"]["cgd"],
+        "cgd2": look["M2"]["cgd"], "cdd2": drain["M2"], "gdsl": look["MPO"]["gds"],
+        "cddl": drain["MPO"] + look["MPO"]["cgd"],
         "cc": cc_value(side) * (1 + MIM_TOP_BOTTOM) * cc_factor,
         "cbot": MIM_TOP_SUBSTRATE * side ** 2, "cl": cl,
         "cwx": WIRING_XY, "cwy": WIRING_XY, "cwo": WIRING_OUT + MIM_BOTTOM_SUBSTRATE * side ** 2,
@@ -148,7 +174,7 @@ def model_values(point, sizes, cl, cc_factor=1.0):
         entry = look[name]
         values.update({f"gm{prefix}": entry["gm"], f"gds{prefix}": entry["gds"],
                        f"cgg{prefix}": entry["cgg"], f"cgd{prefix}": entry["cgd"],
-                       f"cdd{prefix}": entry["cdd"]})
+                       f"cdd{prefix}": drain[name]})
     return values
 
 
@@ -217,6 +243,20 @@ def slacks(measures, rows, corner, masks):
     return slack
 
 
+def swing_factor(x_way, restoring, conductance):
+    """The cross-coupled loop factor along X's way up from its balanced value (first row
+    of x_way) to S: the most, over the chords from the balanced X, of one less the rise
+    of the current that pulls X back over what the pair and the mirror alone (their
+    output conductance) would pull. It equals the small-signal factor for a short
+    chord, and passes 1 where the open loop has a second DC solution."""
+    x_way, restoring = np.asarray(x_way, dtype=float), np.asarray(restoring, dtype=float)
+    if x_way.shape != restoring.shape or x_way.shape[0] < 2:
+        raise ValueError("the way up of X needs the balanced X and at least one more point")
+    rise = (restoring[1:] - restoring[:1]) / (conductance * (x_way[1:] - x_way[:1]))
+    factor = 1 - rise
+    return np.where(np.any(np.isnan(factor), axis=0), np.nan, np.max(factor, axis=0))
+
+
 class Evaluator:
     """Every figure of candidates at every corner of a specification"""
 
@@ -254,11 +294,13 @@ class Evaluator:
             shift = 3 * mismatch_sigma(sizes, "MC", NFET) * small_signal(point, "MC", ("gm",))["gm"] / bias["MC"]["id"]
             weak = dict(values, gmc=values["gmc"] * np.exp(-shift))
             strong = dict(values, gmc=values["gmc"] * np.exp(shift))
+            x_way, restoring = latch_curve(point, np.exp(shift))
+            swing = swing_factor(x_way, restoring, values["gds1"] + values["gdsm"])
 
             figures = {"gain_db": gain, "gbw_khz_high_cc": high.gbw_hz() / 1e3,
                        "pm_deg_low_cc": low.phase_margin_deg(), "idd_ua": point.supply * 1e6,
                        "gain_db_weak_cross": 20 * np.log10(np.abs(dc_gain(weak))),
-                       "latch_factor": mmzcc.feedback_factor(strong),
+                       "latch_factor": mmzcc.feedback_factor(strong), "latch_swing_factor": swing,
                        "ppf_factor": mmzcc.feedback_factor(values)}
             measures = dict(figures, vsd_tail=bias["MT"]["vds"],
                             vsd_pair=np.minimum(bias["M1A"]["vds"], bias["M1B"]["vds"]),

@@ -16,6 +16,10 @@ BISECTIONS = 18
 # later passes search S within WINDOW of the last pass's S
 WINDOW = 0.02
 NEAR_BISECTIONS = 10
+# X forced from its balanced value up to S in LATCH_STEPS steps, Y found at each by
+# LATCH_BISECTIONS halvings
+LATCH_STEPS = 12
+LATCH_BISECTIONS = 24
 
 
 def thermal_voltage(temp):
@@ -178,6 +182,9 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
     # tail, servo, pair, mirror and output stage, passed over until settled
     v_s, v_g, v_y, v_x, vsg_z = 0.3 * ones, 0.15 * ones, 0.2 * ones, 0.2 * ones, 0.25 * ones
     share, part, first = 0.5 * ones, 0.5 * ones, True
+    # A candidate is frozen at the pass in which it settles, so that its point does not
+    # depend on the others of its batch, which may take more passes
+    frozen, state = np.zeros(shape, dtype=bool), None
     for _ in range(PASSES):
         # a pass marks only what lies outside the tables in that pass
         outside[0] = chain
@@ -204,11 +211,22 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         v_x = gate("M2", i_o + i_l, vcm)
         with np.errstate(invalid="ignore"):
             change = np.max(np.abs(np.stack([v_s, v_g, v_y, v_x, vsg_z]) - before), axis=0)
-        if not np.any(change >= SETTLED):
+
+        now = {"v_s": v_s, "v_g": v_g, "v_y": v_y, "v_x": v_x, "vsg_z": vsg_z, "share": share,
+               "part": part, "i_t": i_t, "i_g": i_g, "i_c": i_c, "i_3": i_3, "i_4": i_4, "i_b": i_b,
+               "vsg_1": vsg_1, "i_f": i_f, "i_o": i_o, "i_l": i_l, "outside": outside[0]}
+        state = now if state is None else {key: np.where(frozen, state[key], value)
+                                           for key, value in now.items()}
+        frozen = frozen | (change < SETTLED)
+        (v_s, v_g, v_y, v_x, vsg_z, share, part, i_t, i_g, i_c, i_3, i_4, i_b, vsg_1, i_f, i_o,
+         i_l) = (state[key] for key in ("v_s", "v_g", "v_y", "v_x", "vsg_z", "share", "part", "i_t",
+                                        "i_g", "i_c", "i_3", "i_4", "i_b", "vsg_1", "i_f", "i_o", "i_l"))
+        if np.all(frozen):
             break
 
     point = Point()
-    point.settled = (change < SETTLED) & ~outside[0]
+    outside[0] = np.zeros(shape, dtype=bool) | state["outside"]
+    point.settled = frozen & ~outside[0]
     i_a = i_4
     vsg_1a = gate("M1A", i_a, v_s - v_x, vcm - v_s)
     point.nodes = {"IREF": v_ref, "PB": vdd - vsg_pb, "S": v_s, "G": v_g, "X": v_x, "Y": v_y,
@@ -242,19 +260,76 @@ def size_model(name):
 
 
 def small_signal(point, name, quantities=("gm", "gmb", "gds", "cgg", "cgd", "cdd")):
-    """Small-signal values of a device at its bias, all fingers together, in S and F"""
+    """Small-signal values of a device at its bias, all fingers together, in S and F.
+    Below the tables' least VDS (the servo nfet MG at the slow-pfet corners) a device is
+    in deep triode, where the operating point takes its current in proportion to its
+    VDS: its values are read at the least VDS, which scales gm with the current, and
+    its output conductance is its current over its VDS."""
     table, it, il, iw, fingers = point.looked[name]
     bias = point.bias[name]
-    args = (it, il, iw, bias["vgs"], bias["vds"], bias["vsb"])
+    floor = table.axes["vds"][0]
+    vds = np.asarray(bias["vds"], dtype=float)
+    args = (it, il, iw, bias["vgs"], np.maximum(vds, floor), bias["vsb"])
     per_finger = {}
     per_current = {"gm": "gm_id", "gmb": "gmb_id", "gds": "gds_id"}
     for quantity in quantities:
         if quantity in per_current:
             per_finger[quantity] = table.look(per_current[quantity], *args) * bias["id"]
-        elif quantity in ("cgg", "cgd", "cdd", "cgs"):
+            if quantity == "gds":
+                triode = np.asarray(bias["id"]) / np.maximum(vds, 1e-9)
+                per_finger[quantity] = np.where(vds < floor, triode, per_finger[quantity])
+        elif quantity in ("cgg", "cgd", "cdd", "cgs", "cbs", "capbs", "capbd"):
             per_finger[quantity] = table.look(quantity, *args) * fingers * 1e-15
         elif quantity in ("sid_thermal", "sid_flicker"):
             per_finger[quantity] = table.look(quantity, *args) * fingers
         else:
             per_finger[quantity] = table.look(quantity, *args)
     return per_finger
+
+
+def latch_curve(point, mc_scale=1.0, steps=LATCH_STEPS):
+    """X forced from its balanced value up to S, the highest that it can reach, with S
+    and INN held: the open loop's first stage, whose output X is free once OUT has
+    reached a rail. At each X the tail's current splits over the pair by their VSD at
+    their balanced VSG, Y settles where its diode M3 and the cross-coupled MC (its current
+    times mc_scale) take what M1B gives, and the mirror output M4 sinks from X at that
+    Y. Returns the forced X values (first axis) and the current that pulls X back down,
+    M4's less M1A's; a second DC solution lies where it reaches zero. Below the tables'
+    least VDS a current falls in proportion to VDS."""
+    looked = point.looked
+
+    def current(name, vgs, vds, vsb=0.0):
+        table, it, il, iw, fingers = looked[name]
+        floor = table.axes["vds"][0]
+        vds = np.asarray(vds, dtype=float)
+        per_finger = table.look("id", it, il, iw, np.clip(vgs, *_span(table, "vgs")),
+                                np.clip(vds, floor, table.axes["vds"][-1]),
+                                np.clip(vsb, *_span(table, "vsb")))
+        return fingers * per_finger * np.clip(vds / floor, 0.0, 1.0)
+
+    v_s, x_0 = point.nodes["S"], point.nodes["X"]
+    i_t = point.bias["MT"]["id"]
+    # each side keeps its balanced VSG, which stands for INN at the follower's point
+    a, b = point.bias["M1A"], point.bias["M1B"]
+    fractions = (np.arange(steps) / steps).reshape((-1,) + (1,) * np.ndim(x_0))
+    v_x = x_0 + (v_s - x_0) * fractions
+
+    def split(v_y):
+        """M1A's part of the tail's current"""
+        i_a = current("M1A", a["vgs"], v_s - v_x, a["vsb"])
+        i_b = current("M1B", b["vgs"], v_s - v_y, b["vsb"])
+        return i_t * i_a / np.maximum(i_a + i_b, 1e-30)
+
+    low = np.zeros(np.shape(v_x))
+    high = np.ones(np.shape(v_x)) * v_s
+    for _ in range(LATCH_BISECTIONS):
+        v_y = 0.5 * (low + high)
+        left = i_t - split(v_y) - current("M3", v_y, v_y) - mc_scale * current("MC", v_x, v_y)
+        high = np.where(left < 0, v_y, high)
+        low = np.where(left < 0, low, v_y)
+    v_y = 0.5 * (low + high)
+    return v_x, current("M4", v_y, v_x) - split(v_y)
+
+
+def _span(table, axis):
+    return table.axes[axis][0], table.axes[axis][-1]

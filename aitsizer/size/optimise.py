@@ -34,14 +34,16 @@ SAME = {"M1B": "M1A", "M4": "M3"}
 FAMILIES = {"MNR": ("MNB",), "MPB": ("MT", "MPG", "MPO"), "MZ": ("MO",), "M3": ("MF",)}
 CC_SIDE = (5.0, 60.0)
 
-# A starting candidate inside the bounds: finger width index, L index and fingers. It is
-# the best point of the searches made while the circuit was settled (Sizing, "Search"),
-# and it meets every constraint with its margin.
+# A starting candidate inside the bounds: finger width index, L index and fingers. It
+# met every constraint with its margin at all seven common modes on 2026-12-25, before
+# the phase-margin margin rose from 1 to 2 deg: the end of a search with eight pair
+# rounds, one M3 finger added by a descent costed at every common mode (Sizing,
+# "Search"). Issue 18 replaces it by a start computed from the specification.
 START = {
-    "groups": {"nbias": (0, 0), "pbias": (3, 4), "servo": (1, 4), "pair": (3, 4), "load": (2, 1),
-               "ppf": (1, 2), "feedforward": (3, 4), "output": (3, 1)},
-    "fingers": {"MNR": 31, "MNB": 2, "MPB": 2, "MT": 38, "MPG": 3, "MG": 2, "M1A": 13, "M3": 35,
-                "MF": 9, "MC": 3, "MZ": 2, "MO": 14, "MPO": 47, "M2": 1},
+    "groups": {"nbias": (0, 0), "pbias": (3, 4), "servo": (1, 3), "pair": (3, 4), "load": (3, 1),
+               "ppf": (1, 2), "feedforward": (2, 4), "output": (3, 1)},
+    "fingers": {"MNR": 32, "MNB": 1, "MPB": 1, "MT": 39, "MPG": 3, "MG": 1, "M1A": 13, "M3": 22,
+                "MF": 7, "MC": 3, "MZ": 3, "MO": 26, "MPO": 42, "M2": 1},
     "cc": 29.4,
 }
 
@@ -207,9 +209,11 @@ class Sizer:
         self.log = log
         self.evaluations = 0
         vcms = self.evaluator.vcm_all
-        # the search runs at both ends and the middle of the common-mode range, and
-        # every common mode is checked at the end
+        # the evolution runs at both ends and the middle of the common-mode range; the
+        # descents that follow cost every common mode, because the cross-coupled loop
+        # factor can peak between them (Sizing, "Search")
         self.search_vcms = tuple(sorted({vcms[0], vcms[len(vcms) // 2], vcms[-1]}))
+        self.all_vcms = tuple(vcms)
 
     def costs(self, x, vcms=None):
         sizes = self.space.sizes(x)
@@ -238,19 +242,20 @@ class Sizer:
             callback=progress)
         x = np.array(result.x)
         x = self.local(x, passes)
-        if float(self.costs(x)[0]) >= 10:
+        if float(self.costs(x, self.all_vcms)[0]) >= 10:
             x = self.pairs(x, pair_rounds)
         return x
 
     def descend(self, x, rounds, moves_of, label):
         """Greedy descent: each round costs every move that moves_of gives for x, in
-        batches, and keeps the best while the cost falls"""
-        best = float(self.costs(x)[0])
+        batches, and keeps the best while the cost falls, every common mode costed"""
+        best = float(self.costs(x, self.all_vcms)[0])
         for number in range(rounds):
             moves = moves_of(x)
             if not moves:
                 break
-            costs = np.concatenate([self.costs(np.stack(moves[start:start + BATCH], axis=1))
+            costs = np.concatenate([self.costs(np.stack(moves[start:start + BATCH], axis=1),
+                                               self.all_vcms)
                                     for start in range(0, len(moves), BATCH)])
             pick = int(np.argmin(costs))
             self.log(f"{label} {number + 1}: {len(moves)} moves, best {costs[pick]:.4g} against {best:.4g}")
