@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota_mmzcc loop gain, supply and input currents} -320 -180 0 0 0.5 0.5 {}
-T {Vprobe injects in series between OUT and INN of the unity-gain follower} -320 -130 0 0 0.3 0.3 {}
+T {Vprobe injects a voltage in series between OUT and INN of the unity-gain follower, Iprobe a current into INN} -320 -130 0 0 0.3 0.3 {}
 N -60 -20 -120 -20 {lab=INP}
 N -60 0 -120 0 {lab=INN}
 N -60 20 -120 20 {lab=IREF}
@@ -41,6 +41,9 @@ C {devices/gnd.sym} 180 230 0 0 {name=l16 lab=0}
 C {devices/vsource.sym} 300 200 0 0 {name=Vprobe value="0 ac 1" savecurrent=false}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l18 sig_type=std_logic lab=OUT}
+C {devices/isource.sym} 420 200 0 0 {name=Iprobe value="0 ac 0"}
+C {devices/gnd.sym} 420 170 2 0 {name=l19 lab=0}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l20 sig_type=std_logic lab=INN}
 C {devices/code_shown.sym} 560 -160 0 0 {name=measure only_toplevel=false value="
 .control
 set num_threads=1
@@ -59,9 +62,19 @@ if inn_na > inp_na
 end
 print iin_na
 
-* Measure T = -V(OUT)/V(INN), which is the DC gain at zero phase below the pole
+* Voltage injection: the ratio of the voltages on either side of Vprobe
 ac dec 20 10m 10meg
-let loop_gain = -v(out) / v(inn)
+let tv = -v(out) / v(inn)
+
+* Current injection: the ratio of the currents into OUT (through Vprobe) and into INN
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 10m 10meg
+let ti = i(vprobe) / (1 - i(vprobe))
+
+* Middlebrook's double injection. A voltage alone reads high, because INN loads OUT
+* with about 2 pF at crossover.
+let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
 meas ac phase_unity find loop_phase when loop_db=0 fall=1

@@ -26,8 +26,16 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # pfets whose sources sit on VDD, each carrying a branch that the supply feeds
 SUPPLY_BRANCHES = ("MPB", "MT", "MPG", "MZ", "MO", "MPO")
 
-# Limits of the comparisons
-PM_LIMIT_DEG = 2.0
+# The loop bench's double injection against the replica-loaded broken loop of
+# tests/cases/loop_replica.spice. The replica leaves out only the current that INN draws
+# because OUT moves; it read 0.006 to 0.035 deg above the bench over the 30 corners and
+# common modes of the table (tests/cases/loop_probe_study.py, Sizing, "Phase margin
+# probe"), so 0.1 deg holds its own error about three times over and is 22 times
+# smaller than the smallest error of a voltage probe alone (2.20 deg).
+REPLICA = Path("tests/cases/loop_replica.spice")
+PM_LIMIT_DEG = 0.1
+
+# Limits of the other comparisons
 SUPPLY_LIMIT = 0.02
 PREDICTED_GBW_LIMIT = 0.20
 
@@ -113,6 +121,8 @@ def runs(tmp_path_factory):
         openloop_log = run(folder / "openloop", deck(openloop, probes))
         print(f"{CORNER}, VCM {VCM:g} V: running loop", flush=True)
         loop_log = run(folder / "loop", deck(loop))
+        print(f"{CORNER}, VCM {VCM:g} V: running the replica-loaded loop", flush=True)
+        replica_log = run(folder / "replica", deck(REPLICA) + cell.read_text())
         print(f"{CORNER}, VCM {VCM:g} V: running the .op", flush=True)
         op = simulate(cell, corner(), VCM, IREF, folder / "op", cl=CL)
     except (XschemError, SpiceError, OpCheckError) as error:
@@ -120,6 +130,7 @@ def runs(tmp_path_factory):
 
     result = figures(openloop_log, ("gain_db", "gbw_khz", "phase_gbw", "gm1"))
     result |= figures(loop_log, ("pm_deg", "idd_ua", "iin_na"))
+    result |= figures(replica_log, ("pm_replica",))
     result["cc_ff"] = compensation_ff(cell.read_text())
     result["op"] = op
     result["fingers"] = len(names)
@@ -134,11 +145,13 @@ def test_figures_beside_predictions(runs):
     assert runs["gain_db"] > 0 and runs["gbw_khz"] > 0 and runs["idd_ua"] > 0 and runs["iin_na"] >= 0
 
 
-def test_probe_phase_margin_against_open_loop(runs):
+def test_probe_phase_margin_against_replica(runs):
     open_loop = 180 + runs["phase_gbw"]
-    print(f"loop probe pm_deg {runs['pm_deg']:.2f} deg, open loop 180 + phase at unity gain "
-          f"{open_loop:.2f} deg, limit {PM_LIMIT_DEG:g} deg")
-    assert abs(runs["pm_deg"] - open_loop) <= PM_LIMIT_DEG
+    print(f"loop bench pm_deg {runs['pm_deg']:.3f} deg, replica-loaded loop {runs['pm_replica']:.3f} deg, "
+          f"limit {PM_LIMIT_DEG:g} deg")
+    print(f"for reference, 180 + the open loop's phase at unity gain {open_loop:.3f} deg "
+          f"(INN's load on OUT left out)")
+    assert abs(runs["pm_deg"] - runs["pm_replica"]) <= PM_LIMIT_DEG
 
 
 def test_gbw_against_input_transconductance(runs):
