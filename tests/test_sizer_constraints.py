@@ -35,7 +35,8 @@ def baseline(vcms=VCMS):
     return {"vsd_tail": flat(0.25), "vsd_pair": flat(0.25), "vds_outputs": flat(0.2),
             "vds_diodes": flat(0.2), "iref_node": flat(0.2), "settled": flat(True),
             "gain_db": flat(60.0), "gbw_khz_high_cc": flat(30.0), "pm_deg_low_cc": flat(70.0),
-            "idd_ua": flat(0.5), "gain_db_weak_cross": flat(60.0), "latch_factor": flat(0.3)}
+            "idd_ua": flat(0.5), "gain_db_weak_cross": flat(60.0), "latch_factor": flat(0.3),
+            "latch_swing_factor": flat(0.3)}
 
 
 # Edge of each constraint from its limit and margin: the measure, its edge at a
@@ -52,6 +53,7 @@ EDGES = {
     "supply_current": ("idd_ua", lambda corner: ROWS["supply_current"].high * (1 - MARGINS["supply_current"]), 1),
     "dc_gain_ppf": ("gain_db_weak_cross", lambda corner: ROWS["dc_gain"].low, -1),
     "latch": ("latch_factor", lambda corner: MARGINS["latch"], 1),
+    "latch_swing": ("latch_swing_factor", lambda corner: MARGINS["latch"], 1),
 }
 
 

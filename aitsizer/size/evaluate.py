@@ -240,6 +240,7 @@ def slacks(measures, rows, corner, masks):
     # margin), and at +3 sigma never latches
     slack["dc_gain_ppf"] = least(measures["gain_db_weak_cross"] - rows["dc_gain"].low, masks["dc_gain"])
     slack["latch"] = least(MARGINS["latch"] - measures["latch_factor"])
+    slack["latch_swing"] = least(MARGINS["latch"] - measures["latch_swing_factor"])
     return slack
 
 
