@@ -34,8 +34,12 @@ prints its progress, each corner's figures and binding constraint, and writes
 `sizes.json`, `predictions.json`, `devices.json` (the devices file of the lookups
 check) and the xschem schematic and symbol only when every
 constraint holds with its margin; otherwise it names each row and corner that it
-missed, with the best figure, and exits 1. The method, the margins and the best
-point so far are in the note "Sizing"; no sizing meets every margin yet.
+missed, with the best figure, and exits 1. The method, the margins and the
+written sizing are in the note "Sizing". On the built-in specification it finds no
+sizing today: no sizing of ota_mmzcc holds the cross-coupled loop factor along X's
+way up within the area row (Sizing, "Latch constraint: attempts"), so the committed
+sizing comes from the sizer before that constraint, and its open loop latches at the
+slow-nfet, fast-pfet corners (listed in `signoff/pending`).
 
 ## Table lookups
 
@@ -88,7 +92,7 @@ temperature, its own copy of the cell and its own values of `vdd`, `vcm`, `cl` a
 | Figure | Error |
 |---|---|
 | `gbw_err_pct` | GBW, relative to the simulated GBW, in % |
-| `pm_err_deg` | phase margin of the unity-gain follower, absolute, in degrees |
+| `pm_err_deg` | phase margin of the unity-gain follower, from the loop bench's double injection, absolute, in degrees |
 | `gain_err_db` | DC gain, absolute, in dB |
 
 The command reads the corner, the parameters, the header, the netlist and its run

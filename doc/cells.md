@@ -170,10 +170,12 @@ more than about 20 ohm from an mcon. The drawn ring has about three cuts per um.
 ## Sign-off figures
 
 From the signoff run of a clean clone's `.ci/run` on 2026-12-24 (signoff 1.6c,
-8 cores), after the repairs of design review rows C.1 to C.7. The verdict is OPEN:
-the binding rows of ota_mmzcc have no bench or layout yet, and the two binning rows
-of kit devices with nf fingers miss at the non-typical corners; all stand in
-`signoff/pending`.
+8 cores), after the repairs of design review rows C.1 to C.7. The verdict was OPEN:
+the binding rows of ota_mmzcc had no bench or layout then, and the two binning rows
+of kit devices with nf fingers miss at the non-typical corners; all stood in
+`signoff/pending`. The benches of the binding rows have run on the schematic since
+(Sizing, "Testbenches on the schematic"); the cells' figures below are from the
+earlier run.
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|

@@ -6,13 +6,17 @@ IREF and each row's common modes from the limits file, so the same amplifier can
 sized to another table with `--limits FILE`. A row that the sizer does not know, or a
 missing binding row, stops it with a message and a non-zero exit.
 
-The sizing in `designs/ota_mmzcc` was written by `make size` (run of 2026-12-24,
-section "Sizing of ota_mmzcc"). It meets every constraint below with its margin at all
-ten corners and all seven common modes of the specification, in the model. Two
-rules of the plan are not met as written, and stay in `signoff/pending` with their
-figures: the pfet diodes' nfet feeds (`miss:diode_feed_saturation`) and the servo's
-current source (`miss:servo_source_saturation`) are not held at 3 UT, for the reasons
-in sections "Diodes at the skew corners" and "The pair's gate".
+The sizing in `designs/ota_mmzcc` was written by `make size` on 2026-12-25 (section
+"Sizing of ota_mmzcc"), before the sizer held the cross-coupled loop factor along X's
+way up (section "Open-loop latch"). It meets every other constraint below with its
+margin at all ten corners and all seven common modes of the specification, in the
+model; `make size` now finds no sizing that also holds the new constraint (section
+"Latch constraint: attempts"), and the committed sizing's open loop latches at sf_0c
+and sf_70c (`miss:open_loop_latch`). Two rules of the plan are not met as written
+either, and stay in `signoff/pending` with their figures: the pfet diodes' nfet feeds
+(`miss:diode_feed_saturation`) and the servo's current source
+(`miss:servo_source_saturation`) are not held at 3 UT, for the reasons in sections
+"Diodes at the skew corners" and "The pair's gate".
 
 ## Circuit
 
@@ -59,13 +63,13 @@ Constraints and the margins kept beyond each limit:
 |---|---|
 | dc_gain | 1.5 dB above the limit; with MC's Vth 3 sigma on the side that lowers its current, the limit itself (the 3 sigma shift is that case's margin) |
 | gbw | 10 % above the limit with Cc at +12.2 % |
-| phase_margin | 3 deg above the limit, follower's loop, Cc at -11.6 % |
+| phase_margin | 2 deg above the limit, follower's loop, Cc at -11.6 %; the model reads the loop bench's phase margin up to 1.52 deg high (section "Testbenches on the schematic") |
 | supply_current | 10 % below the limit, IREF included |
 | tail and pair | VSD of 4 UT plus 10 mV |
 | mirror outputs (MNB, M4, MF, MO, MPO) | VDS of 3 UT plus 5 mV; the servo's MG and MPG are exempt (section "The pair's gate") |
 | diodes (MNR, MPB, M3, MZ) | VDS above the tables' least VDS (10 mV) by 5 mV |
 | reference | IREF node at least 4 UT below VDD |
-| cross-coupled loop factor | at most 0.8 with MC's Vth 3 sigma on the side that raises its current |
+| cross-coupled loop factor | at most 0.8 with MC's Vth 3 sigma on the side that raises its current, at the balanced X and along X's way up to S (section "Open-loop latch") |
 | area | 10 % below the limit |
 
 The search is scipy's differential evolution with integer finger counts, L and
@@ -115,131 +119,292 @@ the search's starting point).
 unity-gain follower at sf_0c and fs_70c, VCM 0.25 V, against the sizer's operating
 point: once for a fixed search candidate (`tests/cases/ota_mmzcc_candidate.json`)
 and once for the written sizing and its `predictions.json`. In the run of
-`python -m pytest -s tests/test_sizer_op.py -k operating_point` on 2026-12-24, the
-sizing's largest differences were 2.7 mV at sf_0c and 3.0 mV at fs_70c, both at OUT,
-where the follower's offset moves OUT off VCM, and 0.5 % (MO at sf_0c) and 0.4 % (MG
-at fs_70c) in current. The candidate's were 3.5 mV (OUT, fs_70c) and 0.7 % (MPG,
-fs_70c).
+`python -m pytest -s tests/test_sizer_op.py` on 2026-12-25, the sizing's largest
+differences were 2.1 mV at sf_0c and 2.5 mV at fs_70c, both at OUT, where the
+follower's offset moves OUT off VCM, and 0.3 % (MC at sf_0c, MG at fs_70c) in
+current. The candidate's were 3.5 mV (OUT, fs_70c) and 0.7 % (MPG, fs_70c).
 
 ## Closed-form estimate
 
 `tests/test_sizer_estimate.py` takes the written sizing's gm, gds and capacitances at
 tt_0c, VCM 0.25 V, and works the DC gain, the GBW and the output pole out in closed
-form against the tool's roots. In its run of 2026-12-24
-(`python -m pytest -s tests/test_sizer_estimate.py`): DC gain 52.36 dB against
-52.22 dB; GBW 15.54 kHz against 14.83 kHz with the output pole's roll-off, and
-19.20 kHz from gmb1 / (2 pi Cc) alone; output pole 21.43 kHz against 24.00 kHz. With
-gmb1 and gm2 swapped the GBW estimate is 37 % off, so the test tells them apart.
+form against the tool's roots. In its run of 2026-12-25
+(`python -m pytest -s tests/test_sizer_estimate.py`): DC gain 53.36 dB against
+53.39 dB; GBW 15.68 kHz against 15.28 kHz with the output pole's roll-off, and
+19.14 kHz (+25.3 %) from gmb1 / (2 pi Cc) alone; output pole 22.38 kHz against
+24.86 kHz. With gmb1 and gm2 swapped the GBW estimate is 35 % off, so the test tells
+them apart.
 
 ## Search
 
-The search is scipy's differential evolution from a fixed start (the best point of
-the searches made while the circuit was settled), then a coordinate search of single
-steps and of compound moves (a mirror family scaled together, a group's L or finger
-width changed at constant W/L), and, only when the coordinate search ends outside the
-constraints, a pair search of every two single steps together. The start in
-`aitsizer/size/optimise.py` is the point that the pair search reached from an earlier
-coordinate search.
+The search is scipy's differential evolution from a fixed start, then a coordinate
+search of single steps and of compound moves (a mirror family scaled together, a
+group's L or finger width changed at constant W/L), and, only when the coordinate
+search ends outside the constraints, a pair search of every two single steps
+together. The evolution costs both ends and the middle of the common-mode range; the
+coordinate and pair searches cost all seven common modes, because a constraint can
+bind between those three: in a search of 2026-12-25 that costed three, the
+cross-coupled loop factor at sf_0c missed by 0.010 at a middle common mode of the
+final check. The operating point freezes each candidate at the pass in which it
+settles, so a candidate costs the same alone as in any batch
+(`tests/test_sizer_batch.py`: 0 of 21 candidates differ; 20 of 21 differed, by up to
+0.018 of the cost, when the passes ran until the whole batch had settled, which
+also let a final point that was inside the constraints in its batch miss the tail
+headroom by 13 uV alone).
+
+The start in `aitsizer/size/optimise.py` is a point that met every constraint with its
+margins at all seven common modes on 2026-12-25, before the phase-margin margin became
+2 deg: the end of a search with eight pair rounds, with one M3 finger added by a
+descent costed at every common mode. Issue 18 replaces it with a start computed from
+the specification.
 
 ## Sizing of ota_mmzcc
 
-`make size` (2026-12-24): 60 generations and 6 coordinate passes, 6,195 evaluations in
-758 s. Area 12,882 um2 by the drawn boxes, with Cc 29.4 um by 29.4 um (1.75 pF at the kit's typical density). The
-sizes, in um:
+`make size` (2026-12-25, with the factor of section "Open-loop latch" computed but not
+held): 60 generations, 6 coordinate passes and 3 pair rounds, 9,948 evaluations in
+686 s. Area 13,275 um2 by the drawn boxes, with Cc 29.4 um by 29.4 um (1.75 pF at the
+kit's typical density). The sizes, in um:
 
 | device | finger width | fingers | L |
 |---|---|---|---|
-| MNR | 0.5 | 31 | 0.5 |
-| MNB | 0.5 | 2 | 0.5 |
-| MPB | 5 | 2 | 4 |
-| MT | 5 | 38 | 4 |
+| MNR | 0.5 | 32 | 0.5 |
+| MNB | 0.5 | 1 | 0.5 |
+| MPB | 5 | 1 | 4 |
+| MT | 5 | 39 | 4 |
 | MPG | 5 | 3 | 4 |
-| MG | 1 | 2 | 8 |
+| MG | 1 | 1 | 4 |
 | M1A, M1B | 5 | 52 | 4 |
-| M3, M4 | 5 | 19 | 1 |
-| MF | 5 | 4 | 1 |
+| M3, M4 | 3 | 34 | 0.5 |
+| MF | 3 | 12 | 0.5 |
 | MC | 1 | 3 | 2 |
-| MZ | 5 | 2 | 4 |
-| MO | 5 | 14 | 4 |
-| MPO | 5 | 46 | 4 |
-| M2 | 5 | 85 | 1 |
+| MZ | 5 | 4 | 4 |
+| MO | 5 | 30 | 4 |
+| MPO | 5 | 39 | 4 |
+| M2 | 5 | 96 | 1 |
 
 The worst of the seven common modes at each corner, with the constraint of least
 slack there:
 
 | corner | DC gain (dB) | GBW at Cc +12.2 % (kHz) | PM at Cc -11.6 % (deg) | supply (uA) | binding constraint, slack |
 |---|---|---|---|---|---|
-| tt_0c | 44.33 | 12.25 | 51.66 | 0.226 | pair headroom, +5.0 mV |
-| tt_70c | 42.60 | 12.16 | 52.19 | 0.263 | saturation, +6.3 mV |
-| ss_0c | 45.55 | 11.34 | 50.15 | 0.207 | GBW, +3.1 % |
-| ss_70c | 43.44 | 11.46 | 50.89 | 0.245 | GBW, +4.2 % |
-| ff_0c | 43.79 | 13.03 | 53.03 | 0.244 | pair headroom, +3.1 mV |
-| ff_70c | 41.68 | 13.66 | 53.61 | 0.299 | DC gain, +0.18 dB |
-| sf_0c | 52.06 | 11.02 | 47.86 | 0.198 | GBW, +0.1 % |
-| sf_70c | 42.68 | 11.48 | 51.80 | 0.247 | GBW, +4.4 % |
-| fs_0c | 43.62 | 12.99 | 52.90 | 0.243 | pair headroom, +0.07 mV |
-| fs_70c | 43.19 | 18.67 | 53.31 | 0.392 | pair headroom, +1.9 mV |
+| tt_0c | 45.37 | 12.54 | 49.66 | 0.246 | pair headroom, +9.67 mV |
+| tt_70c | 42.82 | 12.47 | 51.16 | 0.293 | saturation, +6.29 mV |
+| ss_0c | 46.46 | 11.54 | 47.70 | 0.222 | PM, +0.95 deg |
+| ss_70c | 43.82 | 11.72 | 49.30 | 0.269 | saturation, +6.29 mV |
+| ff_0c | 44.57 | 13.37 | 51.64 | 0.268 | pair headroom, +6.51 mV |
+| ff_70c | 41.72 | 14.07 | 53.35 | 0.339 | DC gain, +0.22 dB |
+| sf_0c | 52.13 | 11.15 | 46.72 | 0.212 | tail headroom, +0.03 mV |
+| sf_70c | 42.27 | 11.71 | 50.73 | 0.273 | saturation, +6.29 mV |
+| fs_0c | 44.94 | 13.32 | 51.21 | 0.266 | tail headroom, +0.23 mV |
+| fs_70c | 43.87 | 19.38 | 53.01 | 0.455 | pair headroom, +2.36 mV |
 
-The margins are thin everywhere: the worst DC gain is 1.68 dB above the limit
-(ff_70c), the worst GBW 10 % above it at the high MIM corner (sf_0c), and the worst
-phase margin 2.9 deg above it at the low MIM corner (sf_0c). Layout parasitics beyond
-the allowances of section "Method", and mismatch, are not in these figures. The area
-by device, from the same run:
+The margins are thin everywhere: the worst DC gain is 1.72 dB above the limit
+(ff_70c), the worst GBW 11 % above it at the high MIM corner (sf_0c), and the worst
+phase margin 1.72 deg above it at the low MIM corner (sf_0c), where the tail headroom
+binds. Layout parasitics beyond the allowances of section "Method", and mismatch, are
+not in these figures. The area by device, from the same run:
 
 | device | gate (um2) | box (um2) | well (um2) | total (um2) |
 |---|---|---|---|---|
-| MNR | 7.75 | 109.14 | 0 | 109.14 |
-| MNB | 0.50 | 20.51 | 0 | 20.51 |
-| MPB | 40.00 | 164.22 | 37.06 | 201.27 |
-| MT | 760.00 | 1469.18 | 233.65 | 1702.84 |
+| MNR | 8.00 | 112.19 | 0.00 | 112.19 |
+| MNB | 0.25 | 17.46 | 0.00 | 17.46 |
+| MPB | 20.00 | 127.97 | 31.60 | 159.56 |
+| MT | 780.00 | 1505.43 | 239.12 | 1744.55 |
 | MPG | 60.00 | 200.47 | 42.52 | 242.98 |
-| MG | 16.00 | 152.80 | 0 | 152.80 |
+| MG | 4.00 | 65.10 | 0.00 | 65.10 |
 | M1A and M1B | 2080.00 | 4355.89 | 625.70 | 4981.59 |
-| M3 | 95.00 | 245.19 | 0 | 245.19 |
-| M4 | 95.00 | 245.19 | 0 | 245.19 |
-| MF | 20.00 | 82.95 | 0 | 82.95 |
-| MC | 6.00 | 59.05 | 0 | 59.05 |
-| MZ | 40.00 | 164.22 | 37.06 | 201.27 |
-| MO | 280.00 | 599.20 | 102.59 | 701.79 |
-| MPO | 920.00 | 1759.17 | 277.34 | 2036.52 |
-| M2 | 425.00 | 959.05 | 0 | 959.05 |
+| M3 | 51.00 | 195.73 | 0.00 | 195.73 |
+| M4 | 51.00 | 195.73 | 0.00 | 195.73 |
+| MF | 18.00 | 84.50 | 0.00 | 84.50 |
+| MC | 6.00 | 59.05 | 0.00 | 59.05 |
+| MZ | 80.00 | 236.71 | 47.98 | 284.69 |
+| MO | 600.00 | 1179.19 | 189.97 | 1369.15 |
+| MPO | 780.00 | 1505.43 | 239.12 | 1744.55 |
+| M2 | 480.00 | 1078.02 | 0.00 | 1078.02 |
 | Cc | | 940.26 | | 940.26 |
-| total | | | | 12882.42 |
+| total | | | | 13275.14 |
 
 The layout's bounding box will be larger than this sum by its routing and spacing; the
 area row (15,000 um2) is measured on the layout.
 
 The predictions at each corner and common mode are in `designs/ota_mmzcc/predictions.json`.
-Among them, the offset sigma at VCM 0.25 V is 4.76 mV at tt_0c and 4.58 mV at tt_70c,
+Among them, the offset sigma at VCM 0.25 V is 5.78 mV at tt_0c and 5.53 mV at tt_70c,
 above the stretch row's 3 mV, which the sizer holds only under `--stretch`; the
-input noise at 1 kHz is 0.94 uV/rtHz at tt_0c.
+input noise at 1 kHz is 0.91 uV/rtHz at tt_0c and at most 1.03 uV/rtHz at any corner.
 
 ## Operating point at tt_0c
 
-From the run of `make size-benchmark` (2026-12-24; the same settings and result as
-`make size`), at tt_0c and VCM 0.25 V with OUT at VCM. Currents are whole devices;
-a pfet's voltages are VSG, VSD and VBS; the margin is VDS less the device's rule.
+From the run of `make size` of section "Sizing of ota_mmzcc", at tt_0c and VCM 0.25 V
+with OUT at VCM. Currents are whole devices; a pfet's voltages are VSG, VSD and VBS;
+the margin is VDS less the device's rule.
 
 | device | ID (nA) | VGS (V) | VDS (V) | VSB (V) | gm/ID (1/V) | margin (V) | rule |
 |---|---|---|---|---|---|---|---|
-| MNR | 50.00 | 0.334 | 0.334 | 0.000 | 30.67 | +0.324 | diode |
-| MNB | 3.01 | 0.334 | 0.197 | 0.000 | 30.67 | +0.187 | feed |
-| MPB | 3.01 | 0.303 | 0.303 | 0.000 | 23.83 | +0.293 | diode |
-| MT | 54.65 | 0.303 | 0.136 | 0.000 | 23.83 | +0.042 | 4 UT |
-| MPG | 4.55 | 0.303 | 0.365 | 0.000 | 23.83 | | servo |
-| MG | 4.55 | 0.364 | 0.135 | 0.000 | 28.40 | | servo |
-| M1A | 27.06 | 0.228 | 0.109 | -0.114 | 25.25 | +0.015 | 4 UT |
-| M1B | 27.58 | 0.229 | 0.105 | -0.114 | 25.21 | +0.011 | 4 UT |
-| M3 | 27.12 | 0.259 | 0.259 | 0.000 | 32.60 | +0.249 | diode |
-| M4 | 27.06 | 0.259 | 0.255 | 0.000 | 32.60 | +0.185 | 3 UT |
-| MF | 5.44 | 0.259 | 0.172 | 0.000 | 32.60 | +0.162 | feed |
-| MC | 0.47 | 0.255 | 0.259 | 0.000 | 33.93 | | none |
-| MZ | 5.44 | 0.328 | 0.328 | 0.000 | 22.68 | +0.318 | diode |
-| MO | 37.57 | 0.328 | 0.250 | 0.000 | 22.70 | +0.179 | 3 UT |
-| MPO | 68.53 | 0.303 | 0.250 | 0.000 | 23.83 | +0.179 | 3 UT |
-| M2 | 106.09 | 0.255 | 0.250 | 0.000 | 32.65 | | none |
+| MNR | 50.00 | 0.333 | 0.333 | 0.000 | 30.70 | +0.323 | diode |
+| MNB | 1.46 | 0.333 | 0.199 | 0.000 | 30.70 | +0.189 | feed |
+| MPB | 1.46 | 0.301 | 0.301 | 0.000 | 23.89 | +0.291 | diode |
+| MT | 54.24 | 0.301 | 0.130 | 0.000 | 23.89 | +0.036 | 4 UT |
+| MPG | 4.41 | 0.301 | 0.357 | 0.000 | 23.89 |  | servo |
+| MG | 4.41 | 0.370 | 0.143 | 0.000 | 28.47 |  | servo |
+| M1A | 26.86 | 0.226 | 0.113 | -0.120 | 25.24 | +0.019 | 4 UT |
+| M1B | 27.39 | 0.227 | 0.110 | -0.120 | 25.20 | +0.016 | 4 UT |
+| M3 | 26.90 | 0.259 | 0.259 | 0.000 | 30.08 | +0.249 | diode |
+| M4 | 26.86 | 0.259 | 0.256 | 0.000 | 30.08 | +0.186 | 3 UT |
+| MF | 9.07 | 0.259 | 0.180 | 0.000 | 30.08 | +0.170 | feed |
+| MC | 0.48 | 0.256 | 0.259 | 0.000 | 33.92 |  | none |
+| MZ | 9.07 | 0.320 | 0.320 | 0.000 | 23.03 | +0.310 | diode |
+| MO | 67.21 | 0.320 | 0.250 | 0.000 | 23.04 | +0.179 | 3 UT |
+| MPO | 56.36 | 0.301 | 0.250 | 0.000 | 23.89 | +0.179 | 3 UT |
+| M2 | 123.58 | 0.256 | 0.250 | 0.000 | 32.64 |  | none |
 
-Nodes: IREF 0.334 V, PB 0.197 V, S 0.364 V, G 0.135 V, X 0.255 V, Y 0.259 V, Z 0.172 V.
+Nodes: IREF 0.333, PB 0.199, S 0.370, G 0.143, X 0.256, Y 0.259, Z 0.180 V.
+
+## Phase margin probe
+
+The loop bench measures the follower's loop gain by Middlebrook's double injection. A
+voltage injected between OUT and INN alone reads T = -V(OUT)/V(INN), which leaves out
+the current that INN's well and the pair's gate draw from OUT: about 2.1 pF at
+crossover at sf_0c, VCM 0.25 V, on the sizing of 2026-12-24. The bench therefore runs
+a second .ac with the voltage source off and a current injected into INN, and combines
+the two as T = (Tv Ti - 1) / (Tv + Ti + 2). ngspice names the first run's plot `ac1`,
+so the combination reads `ac1.tv` after the second run.
+
+The second simulation is a replica-loaded broken loop
+(`tests/cases/loop_replica.spice`): a 1 GH inductor closes the follower for DC, INN is
+driven through 1 F, and OUT drives a second copy of the amplifier's INN at the same
+point, so OUT carries INN's load while the loop is open. It leaves out only what the
+main INN draws because OUT moves, so it should read a little above the double
+injection. `python3 tests/cases/loop_probe_study.py` runs the bench and the replica at
+every corner and VCM 0.1, 0.25 and 0.4 V on the committed sizing; its run of 2026-12-25:
+
+| corner | VCM (V) | double injection (deg) | voltage alone (deg) | replica (deg) | replica - double | voltage - double |
+|---|---|---|---|---|---|---|
+| tt_0c | 0.1 | 53.020 | 55.776 | 53.035 | +0.015 | +2.756 |
+| tt_0c | 0.25 | 54.091 | 56.635 | 54.107 | +0.016 | +2.543 |
+| tt_0c | 0.4 | 57.424 | 59.782 | 57.441 | +0.017 | +2.358 |
+| tt_70c | 0.1 | 54.746 | 57.424 | 54.767 | +0.022 | +2.678 |
+| tt_70c | 0.25 | 54.740 | 57.233 | 54.758 | +0.018 | +2.492 |
+| tt_70c | 0.4 | 58.781 | 61.071 | 58.800 | +0.019 | +2.290 |
+| ss_0c | 0.1 | 51.146 | 53.979 | 51.166 | +0.020 | +2.833 |
+| ss_0c | 0.25 | 52.272 | 54.887 | 52.293 | +0.021 | +2.615 |
+| ss_0c | 0.4 | 55.534 | 58.026 | 55.556 | +0.022 | +2.492 |
+| ss_70c | 0.1 | 53.062 | 55.814 | 53.092 | +0.030 | +2.752 |
+| ss_70c | 0.25 | 53.069 | 55.624 | 53.091 | +0.022 | +2.555 |
+| ss_70c | 0.4 | 57.105 | 59.465 | 57.128 | +0.023 | +2.360 |
+| ff_0c | 0.1 | 54.826 | 57.504 | 54.837 | +0.011 | +2.678 |
+| ff_0c | 0.25 | 55.817 | 58.284 | 55.828 | +0.012 | +2.467 |
+| ff_0c | 0.4 | 59.128 | 61.405 | 59.141 | +0.013 | +2.277 |
+| ff_70c | 0.1 | 56.703 | 59.285 | 56.717 | +0.014 | +2.583 |
+| ff_70c | 0.25 | 56.634 | 59.047 | 56.647 | +0.013 | +2.413 |
+| ff_70c | 0.4 | 60.702 | 62.905 | 60.716 | +0.014 | +2.203 |
+| sf_0c | 0.1 | 50.282 | 53.285 | 50.306 | +0.025 | +3.003 |
+| sf_0c | 0.25 | 50.024 | 53.689 | 50.054 | +0.031 | +3.666 |
+| sf_0c | 0.4 | 52.012 | 55.942 | 52.047 | +0.035 | +3.931 |
+| sf_70c | 0.1 | 54.205 | 56.885 | 54.227 | +0.022 | +2.681 |
+| sf_70c | 0.25 | 54.154 | 56.738 | 54.175 | +0.022 | +2.584 |
+| sf_70c | 0.4 | 57.735 | 60.565 | 57.761 | +0.026 | +2.830 |
+| fs_0c | 0.1 | 54.583 | 57.339 | 54.594 | +0.012 | +2.757 |
+| fs_0c | 0.25 | 55.708 | 58.226 | 55.721 | +0.013 | +2.518 |
+| fs_0c | 0.4 | 59.129 | 61.433 | 59.142 | +0.014 | +2.304 |
+| fs_70c | 0.1 | 56.692 | 59.339 | 56.704 | +0.012 | +2.646 |
+| fs_70c | 0.25 | 56.256 | 58.711 | 56.262 | +0.006 | +2.455 |
+| fs_70c | 0.4 | 60.385 | 62.595 | 60.392 | +0.007 | +2.210 |
+
+The replica reads 0.006 to 0.035 deg above the double injection, and a voltage alone
+2.20 to 3.93 deg above it. `tests/test_benches.py` holds the bench's phase margin to the
+replica's within 0.1 deg at tt_0c, VCM 0.25 V: about three times the replica's own
+largest difference, and 22 times smaller than the voltage probe's least error. On the
+bench of 2026-12-24, which injected a voltage only, that test fails (53.481 deg against
+the replica's 50.992 deg on that sizing).
+
+## Open-loop latch
+
+The cross-coupled nfet MC, gate on X and drain on Y, raises the gain by returning part
+of X's current through the mirror. In the open loop, once OUT has reached a rail,
+nothing holds X below S. MC runs in weak inversion, so its current grows e-fold with
+every n UT that X rises; where it comes to take what M1B gives Y, the mirror turns off,
+and X stays at S with Y near VSS: a second DC solution.
+
+`tests/cases/dc_hysteresis.py` sweeps the open loop's INN up and down across the
+follower's point (3 mV either side in 0.5 uV steps, and rail to rail in 0.5 mV steps),
+forces X rail to rail at the follower's INN, and starts ngspice from X low and from X
+high. On the sizing of 2026-12-24 (`tests/cases/ota_mmzcc_latching.json`), in its run
+of 2026-12-25 at sf and fs, cold and hot, and every VCM of the table (742 s):
+
+- sf_0c has hysteresis at every VCM: 1.0 mV of INN at 0.1 V, then 10, 30.5, 67, 112,
+  158.5 and 205.5 mV from 0.15 to 0.4 V. At 0.4 V the stage latches 0.485 mV above the
+  follower's INN and releases 205 mV below it. Forcing X finds three solutions there:
+  X 0.2139 V (the balanced one), 0.2473 V (unstable) and 0.4170 V (latched, Y 9.5 mV).
+- sf_70c has hysteresis from VCM 0.3 V: 1.5, 7.0 and 18.0 mV.
+- fs_0c and fs_70c have none.
+- The unity-gain follower has one DC solution at all 28 points; the gain at the
+  follower's point reads as the sizer predicts (52.82 dB against 52.68 dB at sf_0c,
+  0.4 V). The review's second solution (OUT 12.9 mV, X 0.247 V) was the unstable one.
+
+The small-signal loop factor at the balanced X cannot see this: 0.57 at sf_0c, 0.4 V,
+where the stage latches, and 0.43 at fs_70c, 0.1 V, where it does not. The sizer
+therefore follows X up (`latch_curve` in `aitsizer/size/op.py`): it forces X from its
+balanced value towards S in 12 steps, with S and each side's VSG held, splits the
+tail's current over the pair by their VSD, settles Y where M3 and MC take what M1B
+gives, and takes the current that pulls X back, M4's less M1A's. The loop factor along
+the way is the most, over the chords from the balanced X, of one less that current's
+rise over what the pair's and the mirror's output conductance alone would give; for a
+short chord it is the small-signal factor, and it passes 1 where a second solution
+lies. On the same sizing, with MC nominal, it reads 0.88 at sf_0c, 0.1 V (hysteresis of
+1 mV), 1.43 to 8.28 at 0.15 to 0.4 V (three solutions), 0.72 at sf_70c, 0.25 V (none),
+0.86 at 0.3 V (1.5 mV), 1.11 and 1.49 at 0.35 and 0.4 V (three solutions), and 0.35 to
+0.48 at fs_0c and fs_70c (none). `tests/test_latch.py` checks it against ngspice: the
+sizer's solutions at sf_0c, 0.4 V are 0.2137 and 0.2462 V against ngspice's 0.2139 and
+0.2473 V, and at fs_70c, 0.1 V both find one.
+
+The sizer holds this factor, with MC's Vth 3 sigma on the side that raises its
+current, at most 0.8 at every corner and common mode, as it holds the small-signal
+one (constraint `latch_swing`). No sizing of this circuit meets it: see section
+"Latch constraint: attempts".
+
+The committed sizing of section "Sizing of ota_mmzcc" latches as well. The same study
+on it (run of 2026-12-25, 916 s) finds hysteresis at sf_0c at every VCM, 2.5 mV of INN
+at 0.1 V up to 207.0 mV at 0.4 V (latching 0.37 mV above the follower's INN and
+releasing 206.6 mV below it), and at sf_70c from VCM 0.25 V, 1.0 to 20.5 mV; none at
+fs_0c or fs_70c, and one solution of the follower everywhere. The sizer's factor at
++3 sigma reads 2.00 to 8.98 at sf_0c and 1.14 to 2.41 at sf_70c there. It also passes
+0.8 at fs_70c (0.95), where ngspice finds no hysteresis with MC nominal, and at tt_70c
+(1.02) and ff_70c (0.96), which the study did not sweep. `tests/test_latch.py` holds the case as an up and down
+sweep at sf_0c, VCM 0.4 V, which fails on this sizing and is listed
+(`miss:open_loop_latch`).
+
+## Latch constraint: attempts
+
+Why no sizing meets `latch_swing`: MC's current at X = S is e^((S - X)/n UT) times its
+balanced current, and at sf_0c S sits 0.15 to 0.20 V above X, because the servo nfet
+MG, in triode there with G near VSS, no longer holds S one nfet VGS above VSS. That is a
+factor of 150 to 800, so an MC that cannot latch at sf_0c returns almost nothing at
+the hot corners, where its gain is needed: without it the DC gain at ff_70c falls
+below the limit with its margin, and longer devices to restore it take area and phase
+margin. Three attempts, each run on 2026-12-25 with the constraint in place:
+
+1. `python -m aitsizer size` from the start of section "Search" (60 generations, 6
+   coordinate passes, 3 pair rounds): the search gives up GBW at the slow corners to
+   hold the factor, and ends at a summed violation of 23.3: GBW at the high MIM corner
+   4.52 kHz at sf_0c and 8.82 kHz at ss_0c, the tail and pair headroom 17 and 15 mV
+   short at fs_0c and fs_70c, the operating point at sf_0c unsettled, and area 4.7 %
+   over its target; the factor itself holds.
+2. By hand from the same start: MC at one finger leaves the factor at 6.09 at sf_0c;
+   MC at one finger of W 0.5 um and L 8 um brings it to 0.06, and the DC gain at
+   ff_70c to 37.15 dB; L of 2 um on the mirror and the output stage as well gives
+   38.65 dB, with the phase margin at the low MIM corner 6.4 deg short at sf_0c and
+   the area at 14,422 um2.
+3. The sizer from that second point (MC of one finger, W 0.5 um, L 8 um; mirror and
+   output at L 2 um): summed violation 5.59, area 15,860 um2, over the area row's
+   15,000 um2 before any routing, DC gain 0.50 dB short of its margin at ff_70c, GBW
+   4.6 % short of its margin at sf_0c, and tail headroom 7 to 14 mV short at ss_0c,
+   sf_0c and fs_0c.
+
+The committed sizing therefore comes from `make size` with the factor computed and
+printed but not held (section "Sizing of ota_mmzcc"), and its open loop latches
+(`miss:open_loop_latch`, `miss:sizing_latch_swing`). Within this circuit the way out
+is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
+change the circuit and are left to the next sizing.
 
 ## Benchmark
 
@@ -262,48 +427,51 @@ source on the VDD node.
   opens it for AC, with INP at VCM and ac 1. The gain is read at 0.1 Hz, two decades
   under the dominant pole (18 to 56 Hz at tt_0c, ss_0c, ff_70c, sf_0c and fs_70c): below about 10 mHz the
   inductor loads OUT and the gain reads low (7 dB low at 1 mHz).
-- loop prints `pm_deg` from a voltage injected between OUT and INN in the follower
-  (Middlebrook's single injection), `idd_ua`, the current of the VDD source with the
-  reference's, and `iin_na`, the larger current into an input well.
+- loop prints `pm_deg` from Middlebrook's double injection in the follower: a
+  voltage injected between OUT and INN, then a current into INN, each in its own .ac
+  run, combined as T = (Tv Ti - 1) / (Tv + Ti + 2) (section "Phase margin probe").
+  It also prints `idd_ua`, the current of the VDD source with the reference's, and
+  `iin_na`, the larger current into an input well.
 - predict (`python -m aitsizer predict`) runs the same two netlisted decks on the
   netlist that signoff gives and prints the errors of `predictions.json`.
 - lookups runs the lookups command on the sized devices (`designs/ota_mmzcc/devices.json`)
   in the follower.
 
 Checks of the benches (`tests/test_benches.py`, tt_0c, VCM 0.25 V, run of
-2026-12-24): the loop probe's PM, 53.48 deg, against 180 deg plus the open loop's
-phase at its unity-gain frequency, 51.50 deg (bound 2 deg); GBW, 14.25 kHz, against
-gm1 / (2 pi Cc) = 19.70 kHz from the .op (ratio 0.72, held to 0.6 to 1.0, since the
-output pole can only lower it) and against the prediction 14.83 kHz (-3.9 %);
-`idd_ua` 0.22377 uA against the sum of the .op's branch currents, 0.22375 uA. The
-single injection reads PM about 2.5 deg high here: voltage and current injection
-together give 50.98 deg, because INN loads OUT with about 1.4 pF at crossover
-(`miss:loop_probe_single_injection`).
+2026-12-25): the loop bench's PM, 54.09 deg, against the replica-loaded broken loop,
+54.11 deg (bound 0.1 deg; section "Phase margin probe"); GBW, 14.78 kHz, against
+gm1 / (2 pi Cc) = 19.63 kHz from the .op (ratio 0.75, held to 0.6 to 1.0, since the
+output pole can only lower it) and against the prediction 15.28 kHz (-3.3 %);
+`idd_ua` 0.24276 uA against the sum of the .op's branch currents, 0.24274 uA.
 
-From the run `signoff run signoff/ota_mmzcc.toml` of 2026-12-24 (verdict OPEN), on the
-schematic: at each corner the worst figure over the row's common modes, with the
-sizer's prediction (nominal Cc) in brackets and the common mode where it falls; the
-worst corner of each row is in bold.
+From the run `signoff run signoff/ota_mmzcc.toml --only spec` of 2026-12-25 on the
+schematic of section "Sizing of ota_mmzcc": at each corner the worst figure over the
+row's common modes, with the sizer's prediction (nominal Cc) in brackets and the common
+mode where it falls; the worst corner of each row is in bold. The phase margin is the
+loop bench's double injection.
 
 | corner | DC gain (dB) | GBW (kHz) | PM (deg) | supply (uA) | predicted GBW error (%) | predicted PM error (deg) | predicted gain error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_0c | 44.85 (44.33) at 0.4 V | 12.86 (13.29) at 0.4 V | 52.57 (55.38) at 0.1 V | 0.226 (0.226) at 0.1 V | 4.56 at 0.1 V | 2.81 at 0.1 V | 0.52 at 0.4 V |
-| tt_70c | 43.23 (42.60) at 0.4 V | 12.75 (13.20) at 0.4 V | 53.18 (56.37) at 0.25 V | 0.263 (0.263) at 0.1 V | 4.80 at 0.1 V | 3.24 at 0.1 V | 0.63 at 0.4 V |
-| ss_0c | 45.90 (45.55) at 0.4 V | 11.87 (12.29) at 0.4 V | 50.97 (53.82) at 0.1 V | 0.207 (0.207) at 0.1 V | 4.62 at 0.1 V | 2.85 at 0.1 V | 0.35 at 0.4 V |
-| ss_70c | 44.04 (43.44) at 0.4 V | 12.00 (12.42) at 0.4 V | 51.82 (55.14) at 0.25 V | 0.244 (0.245) at 0.1 V | 4.91 at 0.1 V | 3.35 at 0.1 V | 0.61 at 0.4 V |
-| ff_0c | 44.31 (43.79) at 0.4 V | 13.71 (14.15) at 0.4 V | 54.10 (56.78) at 0.1 V | 0.244 (0.244) at 0.1 V | 4.68 at 0.1 V | 2.68 at 0.1 V | 0.52 at 0.4 V |
-| ff_70c | **42.31 (41.68) at 0.4 V** | 14.32 (14.84) at 0.4 V | 54.67 (57.75) at 0.25 V | 0.298 (0.299) at 0.1 V | 4.96 at 0.1 V | 3.13 at 0.1 V | **0.64 at 0.4 V** |
-| sf_0c | 51.62 (52.06) at 0.1 V | **11.45 (11.92) at 0.4 V** | **50.27 (51.95) at 0.1 V** | 0.198 (0.198) at 0.1 V | 4.46 at 0.1 V | 1.68 at 0.1 V | 0.44 at 0.1 V |
-| sf_70c | 43.28 (42.68) at 0.4 V | 11.98 (12.44) at 0.4 V | 52.88 (55.77) at 0.25 V | 0.247 (0.247) at 0.1 V | 4.73 at 0.1 V | 3.07 at 0.1 V | 0.60 at 0.4 V |
-| fs_0c | 44.08 (43.62) at 0.4 V | 13.66 (14.11) at 0.4 V | 53.73 (56.64) at 0.1 V | 0.243 (0.243) at 0.1 V | 4.69 at 0.1 V | 2.92 at 0.1 V | 0.46 at 0.4 V |
-| fs_70c | 43.78 (43.19) at 0.4 V | 19.54 (20.29) at 0.4 V | 54.01 (57.40) at 0.25 V | **0.390 (0.392) at 0.1 V** | **5.32 at 0.1 V** | **3.46 at 0.1 V** | 0.59 at 0.4 V |
+| tt_0c | 45.70 (45.37) at 0.4 V | 13.25 (13.62) at 0.4 V | 53.02 (53.62) at 0.1 V | 0.246 (0.246) at 0.1 V | 3.92 at 0.1 V | 0.60 at 0.1 V | 0.42 at 0.1 V |
+| tt_70c | 43.13 (42.82) at 0.4 V | 13.16 (13.56) at 0.4 V | 54.74 (55.76) at 0.25 V | 0.293 (0.293) at 0.1 V | 3.83 at 0.1 V | 1.12 at 0.1 V | 0.32 at 0.4 V |
+| ss_0c | 46.69 (46.46) at 0.4 V | 12.18 (12.51) at 0.4 V | 51.15 (51.55) at 0.1 V | 0.222 (0.222) at 0.1 V | 3.67 at 0.1 V | 0.44 at 0.4 V | **0.61 at 0.1 V** |
+| ss_70c | 44.14 (43.82) at 0.4 V | 12.37 (12.72) at 0.4 V | 53.07 (53.94) at 0.1 V | 0.269 (0.270) at 0.1 V | 3.84 at 0.1 V | 0.89 at 0.25 V | 0.45 at 0.1 V |
+| ff_0c | 44.99 (44.57) at 0.4 V | 14.09 (14.55) at 0.4 V | 54.81 (55.63) at 0.1 V | 0.268 (0.268) at 0.1 V | 4.11 at 0.1 V | 0.82 at 0.1 V | 0.42 at 0.4 V |
+| ff_70c | **42.02 (41.72) at 0.4 V** | 14.80 (15.33) at 0.4 V | 56.61 (57.83) at 0.25 V | 0.339 (0.339) at 0.1 V | 4.10 at 0.1 V | **1.42 at 0.1 V** | 0.30 at 0.4 V |
+| sf_0c | 51.93 (52.29) at 0.1 V | **11.69 (12.07) at 0.4 V** | **50.02 (50.59) at 0.25 V** | 0.212 (0.212) at 0.1 V | 3.47 at 0.1 V | 0.56 at 0.25 V | 0.36 at 0.1 V |
+| sf_70c | 42.49 (42.27) at 0.4 V | 12.33 (12.71) at 0.4 V | 54.15 (55.18) at 0.25 V | 0.273 (0.273) at 0.1 V | 3.48 at 0.1 V | 1.15 at 0.1 V | 0.22 at 0.4 V |
+| fs_0c | 45.40 (44.94) at 0.4 V | 14.12 (14.49) at 0.4 V | 54.58 (55.20) at 0.1 V | 0.266 (0.266) at 0.1 V | 3.86 at 0.1 V | 0.61 at 0.1 V | 0.51 at 0.1 V |
+| fs_70c | 44.30 (43.87) at 0.4 V | 20.47 (21.13) at 0.4 V | 56.26 (57.48) at 0.25 V | **0.454 (0.455) at 0.1 V** | **4.50 at 0.1 V** | 1.34 at 0.1 V | 0.43 at 0.4 V |
 
 Every binding row holds on the schematic at every corner and common mode: DC gain
-42.31 dB at worst (ff_70c, VCM 0.4 V), GBW 11.45 kHz (sf_0c, 0.4 V), PM 50.27 deg
-(sf_0c, 0.1 V) and supply current 0.390 uA (fs_70c, 0.1 V). The predicted rows hold
-with room: 5.3 % on GBW, 3.5 deg on PM and 0.64 dB on gain at worst. The model reads
-GBW about 4 % high and PM about 3 deg high throughout. The four lookup rows are met at
-28 of their 30 points; at sf_0c, VCM 0.25 and 0.4 V, the servo nfet MG runs at 9.6 and
-4.5 mV of VDS, under the tables' least VDS, and the command stops there. The whole
-signoff run took 88 s for the spec check on this machine, its runs in parallel.
-
+42.02 dB at worst (ff_70c, VCM 0.4 V), GBW 11.69 kHz (sf_0c, 0.4 V), PM 50.02 deg
+(sf_0c, 0.25 V) and supply current 0.454 uA (fs_70c, 0.1 V). The predicted rows hold
+with room: 4.5 % on GBW, 1.42 deg on PM and 0.61 dB on gain at worst; the model reads
+GBW 3.5 to 4.5 % high and PM 0.4 to 1.4 deg high, against 4 % and 3 deg when the bench
+injected a voltage only and the model left out the pair's source, gate and wells
+(Small-signal model, "What was left out"). The sizer's phase-margin margin, 2 deg, is
+set above the largest of these errors, 1.42 deg here and 1.52 deg on a sizing made with
+a 1 deg margin the same day. The four lookup rows are met at 29 of their 30 points
+(worst gm/ID 0.25 %, ID/W 2.35 %, gm/gds 6.31 % and gmb/ID 0.43 %, from the command's
+logs of the same run); at sf_0c, VCM 0.4 V, the servo nfet MG runs at 5.0 mV of VDS,
+under the tables' least VDS, and the command stops there.
