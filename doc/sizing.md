@@ -400,8 +400,8 @@ margin. Three attempts, each run on 2026-12-25 with the constraint in place:
    4.6 % short of its margin at sf_0c, and tail headroom 7 to 14 mV short at ss_0c,
    sf_0c and fs_0c.
 
-The committed sizing therefore comes from `make size` with the factor computed and
-printed but not held (section "Sizing of ota_mmzcc"), and its open loop latches
+The committed sizing therefore comes from `make size` with the factor computed but not
+held (section "Sizing of ota_mmzcc"), and its open loop latches
 (`miss:open_loop_latch`, `miss:sizing_latch_swing`). Within this circuit the way out
 is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
 change the circuit and are left to the next sizing.
