@@ -402,9 +402,9 @@ margin. Three attempts, each run on 2026-12-25 with the constraint in place:
 
 The committed sizing therefore comes from `make size` with the factor computed but not
 held (section "Sizing of ota_mmzcc"), and its open loop latches
-(`miss:open_loop_latch`, `miss:sizing_latch_swing`). Within this circuit the way out
+(`miss:open_loop_latch`, `miss:sizing_latch_swing`). The way out
 is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
-change the circuit and are left to the next sizing.
+change the circuit and are left to a later issue.
 
 ## Benchmark
 
