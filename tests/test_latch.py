@@ -1,5 +1,7 @@
 """The open loop's second DC solution: the sizer's way up of X against ngspice"""
 
+import functools
+import importlib.util
 import json
 from pathlib import Path
 
@@ -18,16 +20,16 @@ from aitsizer.size.topology import NFET, PFET
 from aitsizer.spice import figure, header, read_raw, run
 from aitsizer.views.xschem import netlist
 
-# The sizing of make size before the sizer held the loop factor along X's way up
-# (Sizing, "Open-loop latch"). Its open loop latches at sf_0c: ngspice's forced-X run
-# finds the balanced X, an unstable solution and a latched one with X at S.
+# The sizing that make size wrote on 2026-12-24, before the sizer held the loop factor
+# along X's way up (Sizing, "Open-loop latch"). Its open loop latches at sf_0c:
+# ngspice's forced-X run finds the balanced X, an unstable solution and a latched one
+# with X at S.
 LATCHING = Path("tests/cases/ota_mmzcc_latching.json")
 DESIGN = Path("designs") / OTA / "sizes.json"
 COMMAND = "python -m aitsizer size"
-IREF = 50e-9
-# the forced X's steps from VSS to VDD, and the open loop's INN steps rail to rail
-FORCE_STEPS = 5000
-SWEEP_STEPS = 1000
+# the hysteresis study, whose decks (X forced rail to rail in 0.1 mV steps, INN swept
+# rail to rail in 0.5 mV steps) and readers this test runs
+STUDY = Path("tests/cases/dc_hysteresis.py")
 # a solution of the sizer's curve against ngspice's (1.1 mV apart at sf_0c, VCM 0.4 V), and
 # two branches of a sweep apart
 SOLUTION_LIMIT = 0.01
@@ -45,7 +47,7 @@ def corner(name):
 
 def sizer_curve(sizes, name, vcm, steps=12):
     at = corner(name)
-    point = solve(Corner(at.process, TABLES, (NFET, PFET)), at.temp, at.vdd, IREF,
+    point = solve(Corner(at.process, TABLES, (NFET, PFET)), at.temp, at.vdd, study().IREF,
                   np.asarray([vcm]), sizes)
     assert np.all(point.settled), f"the sizer's point at {name}, VCM {vcm:g} V did not settle"
     x_way, restoring = latch_curve(point, 1.0, steps)
@@ -67,12 +69,17 @@ def cell_netlist(sizes_json, folder):
     return netlist(schematic, folder / f"{OTA}.spice").read_text()
 
 
-def sources(at, vcm):
-    return f"vdd vdd 0 {at.vdd:g}\nvss vss 0 0\niref vdd iref {IREF:g}\nvinp inp 0 {vcm:g}\n"
+@functools.lru_cache(maxsize=None)
+def study():
+    """The decks and readers of the hysteresis study, which this test shares"""
+    spec = importlib.util.spec_from_file_location("dc_hysteresis", STUDY)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def follower_inn(cell, at, vcm, folder):
-    deck = (header(f"follower at {at.name}, VCM {vcm:g} V", at.process, at.temp) + sources(at, vcm)
+    deck = (header(f"follower at {at.name}, VCM {vcm:g} V", at.process, at.temp) + study().sources(at, vcm)
             + "xdut vdd vss inp out out iref ota_mmzcc\n"
             + ".control\nset num_threads=1\nop\nlet inn_point = v(out)\nprint inn_point\n.endc\n" + cell + ".end\n")
     return figure(run(folder, deck, "follower.sp"), "inn_point")
@@ -80,38 +87,21 @@ def follower_inn(cell, at, vcm, folder):
 
 def ngspice_solutions(cell, at, vcm, folder):
     """X of each DC solution of the open loop at the follower's INN, from X forced rail
-    to rail: each sign change of the forcing source's current"""
+    to rail"""
     inn = follower_inn(cell, at, vcm, folder)
-    deck = (header(f"X forced at {at.name}, VCM {vcm:g} V", at.process, at.temp) + sources(at, vcm)
-            + f"vinn inn 0 {inn:.9f}\nxdut vdd vss inp inn out iref ota_mmzcc\nvforce xdut.x 0 0\n"
-            + ".control\nset num_threads=1\nset filetype=binary\nsave i(vforce) v(xdut.x)\n"
-            + f"dc vforce 0 {at.vdd:g} {at.vdd / FORCE_STEPS:.6g}\nwrite force.raw\n.endc\n" + cell + ".end\n")
-    run(folder, deck, "force.sp")
-    plot = read_raw(Path(folder) / "force.raw")[0]
-    x, current = np.real(plot["v(xdut.x)"]), np.real(plot["i(vforce)"])
-    found = []
-    for index in np.nonzero(np.diff(np.sign(current)))[0]:
-        share = current[index] / (current[index] - current[index + 1])
-        found.append(float(x[index] + share * (x[index + 1] - x[index])))
-    return found
+    run(folder, study().force_deck(at, vcm, cell, inn), "force.sp")
+    found = study().solutions(read_raw(Path(folder) / "force.raw")[0])[0]
+    return [x for x, _ in found]
 
 
 def hysteresis(cell, at, vcm, folder):
     """The largest difference of X between the open loop's INN swept up and swept down,
-    rail to rail"""
-    step = at.vdd / SWEEP_STEPS
-    deck = (header(f"open loop at {at.name}, VCM {vcm:g} V", at.process, at.temp) + sources(at, vcm)
-            + "vinn inn 0 0\nxdut vdd vss inp inn out iref ota_mmzcc\n"
-            + ".control\nset num_threads=1\nset filetype=binary\nsave v(inn) v(xdut.x)\n"
-            + f"dc vinn 0 {at.vdd:g} {step:.6g}\nwrite up.raw\n"
-            + f"dc vinn {at.vdd:g} 0 {-step:.6g}\nwrite down.raw\n.endc\n" + cell + ".end\n")
-    run(folder, deck, "sweep.sp")
-    up, down = (read_raw(Path(folder) / f"{name}.raw")[0] for name in ("up", "down"))
-    inn, back = np.real(up["v(inn)"]), np.real(down["v(inn)"])
-    order = np.argsort(back)
-    x_down = np.interp(inn, back[order], np.real(down["v(xdut.x)"])[order])
-    gap = np.abs(np.real(up["v(xdut.x)"]) - x_down)
-    return float(gap.max()), float(inn[np.argmax(gap)])
+    rail to rail, and the INN where it falls"""
+    inn = follower_inn(cell, at, vcm, folder)
+    run(folder, study().sweep_deck(at, vcm, cell, inn, fine=False), "sweep.sp")
+    up, down = (read_raw(Path(folder) / f"wide_{name}.raw")[0] for name in ("up", "down"))
+    result = study().hysteresis(up, down, inn)[0]
+    return float(result["x_gap"]), float(result["x_at"]) + inn
 
 
 def test_swing_factor_takes_the_greatest_chord_in_either_order():

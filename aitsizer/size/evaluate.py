@@ -254,8 +254,7 @@ def swing_factor(x_way, restoring, conductance):
     if x_way.shape != restoring.shape or x_way.shape[0] < 2:
         raise ValueError("the way up of X needs the balanced X and at least one more point")
     rise = (restoring[1:] - restoring[:1]) / (conductance * (x_way[1:] - x_way[:1]))
-    factor = 1 - rise
-    return np.where(np.any(np.isnan(factor), axis=0), np.nan, np.max(factor, axis=0))
+    return np.max(1 - rise, axis=0)
 
 
 class Evaluator:

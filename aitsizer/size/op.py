@@ -64,6 +64,24 @@ def _device(point, name, current, vgs, vds, vsb):
     point.bias[name] = {"id": current, "vgs": vgs, "vds": vds, "vsb": vsb}
 
 
+def span(table, axis):
+    return table.axes[axis][0], table.axes[axis][-1]
+
+
+def held_current(looked, name, vgs, vds, vsb=0.0):
+    """Current of a device with its bias held inside the tables, unmarked: for the
+    trials of a bisection"""
+    table, it, il, iw, fingers = looked[name]
+    return fingers * table.look("id", it, il, iw, np.clip(vgs, *span(table, "vgs")),
+                                np.clip(vds, *span(table, "vds")), np.clip(vsb, *span(table, "vsb")))
+
+
+def triode_current(looked, name, vgs, vds, vsb=0.0):
+    """held_current, falling in proportion to VDS below the tables' least VDS"""
+    floor = span(looked[name][0], "vds")[0]
+    return held_current(looked, name, vgs, vds, vsb) * np.clip(np.asarray(vds) / floor, 0.0, 1.0)
+
+
 def solve(corner, temp, vdd, iref, vcm, sizes):
     """Node voltages and device biases with OUT held at VCM, as in the unity-gain
     follower; vcm broadcasts against the candidates' arrays"""
@@ -87,9 +105,6 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         value = np.asarray(value, dtype=float)
         outside[0] = outside[0] | (value < low) | (value > high) | ~np.isfinite(value)
         return np.clip(np.nan_to_num(value, nan=low), low, high)
-
-    def span(table, axis):
-        return table.axes[axis][0], table.axes[axis][-1]
 
     def current(name, vgs, vds, vsb=0.0):
         table, it, il, iw, fingers = looked[name]
@@ -123,13 +138,6 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         outside[0] = outside[0] | edge
         return value
 
-    def quiet(name, vgs, vds, vsb=0.0):
-        """Current of a device with its bias held inside the tables, unmarked: for the
-        trials of a bisection"""
-        table, it, il, iw, fingers = looked[name]
-        return fingers * table.look("id", it, il, iw, np.clip(vgs, *span(table, "vgs")),
-                                    np.clip(vds, *span(table, "vds")), np.clip(vsb, *span(table, "vsb")))
-
     def servo(vsg_pb, v_y, vcm, part, near=None):
         """S and G of the servo loop, by bisection on S: at each S the pair takes its
         part of the tail's current, which sets its VSG and so G, and the servo nfet MG
@@ -147,18 +155,18 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
             steps = NEAR_BISECTIONS
         for _ in range(steps):
             v_s = 0.5 * (low + high)
-            i_b = part * quiet("MT", vsg_pb, vdd - v_s)
+            i_b = part * held_current(looked, "MT", vsg_pb, vdd - v_s)
             vds, vsb = np.clip(v_s - v_y, *span(table, "vds")), np.clip(vcm - v_s, *span(table, "vsb"))
             vsg = table.vgs_at(np.maximum(i_b / fingers, 1e-18), it, il, iw, vds, vsb)
             edge = np.where(i_b / fingers > table.look("id", it, il, iw, high_gate, vds, vsb), high_gate, low_gate)
             v_g = v_s - np.where(np.isnan(vsg), edge, vsg)
-            sink = quiet("MG", v_s, np.maximum(v_g, floor)) * np.clip(v_g / floor, 0.0, 1.0)
-            feed = quiet("MPG", vsg_pb, vdd - v_g)
+            sink = triode_current(looked, "MG", v_s, v_g)
+            feed = held_current(looked, "MPG", vsg_pb, vdd - v_g)
             above = sink > feed
             high = np.where(above, v_s, high)
             low = np.where(above, low, v_s)
         v_s = 0.5 * (low + high)
-        i_b = part * quiet("MT", vsg_pb, vdd - v_s)
+        i_b = part * held_current(looked, "MT", vsg_pb, vdd - v_s)
         v_g = v_s - gate("M1B", i_b, v_s - v_y, vcm - v_s)
         held(v_g, -np.inf, vdd - floor)
         held(v_s, floor + 1e-6, vdd - floor - 1e-6)
@@ -212,20 +220,18 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         with np.errstate(invalid="ignore"):
             change = np.max(np.abs(np.stack([v_s, v_g, v_y, v_x, vsg_z]) - before), axis=0)
 
-        now = {"v_s": v_s, "v_g": v_g, "v_y": v_y, "v_x": v_x, "vsg_z": vsg_z, "share": share,
-               "part": part, "i_t": i_t, "i_g": i_g, "i_c": i_c, "i_3": i_3, "i_4": i_4, "i_b": i_b,
-               "vsg_1": vsg_1, "i_f": i_f, "i_o": i_o, "i_l": i_l, "outside": outside[0]}
-        state = now if state is None else {key: np.where(frozen, state[key], value)
-                                           for key, value in now.items()}
+        now = (v_s, v_g, v_y, v_x, vsg_z, share, part, i_t, i_g, i_c, i_3, i_4, i_b, vsg_1, i_f, i_o,
+               i_l, outside[0])
+        state = now if state is None else tuple(np.where(frozen, kept, value)
+                                                 for kept, value in zip(state, now))
         frozen = frozen | (change < SETTLED)
         (v_s, v_g, v_y, v_x, vsg_z, share, part, i_t, i_g, i_c, i_3, i_4, i_b, vsg_1, i_f, i_o,
-         i_l) = (state[key] for key in ("v_s", "v_g", "v_y", "v_x", "vsg_z", "share", "part", "i_t",
-                                        "i_g", "i_c", "i_3", "i_4", "i_b", "vsg_1", "i_f", "i_o", "i_l"))
+         i_l, _) = state
         if np.all(frozen):
             break
 
     point = Point()
-    outside[0] = np.zeros(shape, dtype=bool) | state["outside"]
+    outside[0] = np.zeros(shape, dtype=bool) | state[-1]
     point.settled = frozen & ~outside[0]
     i_a = i_4
     vsg_1a = gate("M1A", i_a, v_s - v_x, vcm - v_s)
@@ -299,13 +305,7 @@ def latch_curve(point, mc_scale=1.0, steps=LATCH_STEPS):
     looked = point.looked
 
     def current(name, vgs, vds, vsb=0.0):
-        table, it, il, iw, fingers = looked[name]
-        floor = table.axes["vds"][0]
-        vds = np.asarray(vds, dtype=float)
-        per_finger = table.look("id", it, il, iw, np.clip(vgs, *_span(table, "vgs")),
-                                np.clip(vds, floor, table.axes["vds"][-1]),
-                                np.clip(vsb, *_span(table, "vsb")))
-        return fingers * per_finger * np.clip(vds / floor, 0.0, 1.0)
+        return triode_current(looked, name, vgs, vds, vsb)
 
     v_s, x_0 = point.nodes["S"], point.nodes["X"]
     i_t = point.bias["MT"]["id"]
@@ -330,6 +330,3 @@ def latch_curve(point, mc_scale=1.0, steps=LATCH_STEPS):
     v_y = 0.5 * (low + high)
     return v_x, current("M4", v_y, v_x) - split(v_y)
 
-
-def _span(table, axis):
-    return table.axes[axis][0], table.axes[axis][-1]

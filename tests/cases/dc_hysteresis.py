@@ -99,14 +99,16 @@ def follower_deck(at, vcm, cell, devices):
             + control(lines) + cell + ".end\n")
 
 
-def sweep_deck(at, vcm, cell, inn):
+def sweep_deck(at, vcm, cell, inn, fine=True):
+    """INN swept up and down about the follower's INN (fine), then rail to rail (wide)"""
     low, high = inn - FINE_SPAN, inn + FINE_SPAN
-    fine, wide = 2 * FINE_SPAN / FINE_STEPS, at.vdd / WIDE_STEPS
-    lines = [f"save v(inn) {' '.join(f'v({node})' for node in NODES)}",
-             f"dc vinn {low:.9f} {high:.9f} {fine:.6g}", "write fine_up.raw",
-             f"dc vinn {high:.9f} {low:.9f} {-fine:.6g}", "write fine_down.raw",
-             f"dc vinn 0 {at.vdd:g} {wide:.6g}", "write wide_up.raw",
-             f"dc vinn {at.vdd:g} 0 {-wide:.6g}", "write wide_down.raw"]
+    step, wide = 2 * FINE_SPAN / FINE_STEPS, at.vdd / WIDE_STEPS
+    lines = [f"save v(inn) {' '.join(f'v({node})' for node in NODES)}"]
+    if fine:
+        lines += [f"dc vinn {low:.9f} {high:.9f} {step:.6g}", "write fine_up.raw",
+                  f"dc vinn {high:.9f} {low:.9f} {-step:.6g}", "write fine_down.raw"]
+    lines += [f"dc vinn 0 {at.vdd:g} {wide:.6g}", "write wide_up.raw",
+              f"dc vinn {at.vdd:g} 0 {-wide:.6g}", "write wide_down.raw"]
     return (header(f"open-loop sweeps at {at.name}, VCM {vcm:g} V", at.process, at.temp)
             + sources(at, vcm) + f"vinn inn 0 {inn:.9f}\nxdut vdd vss inp inn out iref ota_mmzcc\n"
             + control(lines) + cell + ".end\n")
