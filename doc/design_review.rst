@@ -186,7 +186,7 @@ open" a rule that the design does not meet yet. Each of these has its row in
        now holds the cross-coupled loop factor along X's way up to S
        (``latch_swing``), checked against ngspice's forced-X solutions in
        ``tests/test_latch.py``, which also holds the case as a sweep. Still open: no
-       sizing of this circuit meets the new constraint within the area row, so the
+       sizing found so far meets the new constraint with every other margin, so the
        committed sizing still latches (``miss:open_loop_latch``,
        ``miss:sizing_latch_swing``).
    * - 15

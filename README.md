@@ -36,8 +36,8 @@ check) and the xschem schematic and symbol only when every
 constraint holds with its margin; otherwise it names each row and corner that it
 missed, with the best figure, and exits 1. The method, the margins and the
 written sizing are in the note "Sizing". On the built-in specification it finds no
-sizing today: no sizing of ota_mmzcc holds the cross-coupled loop factor along X's
-way up within the area row (Sizing, "Latch constraint: attempts"), so the committed
+sizing today: none of three attempts holds the cross-coupled loop factor along X's way
+up with every other margin (Sizing, "Latch constraint: attempts"), so the committed
 sizing comes from the sizer before that constraint, and its open loop latches at the
 slow-nfet, fast-pfet corners (listed in `signoff/pending`).
 

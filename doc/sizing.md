@@ -10,7 +10,7 @@ The sizing in `designs/ota_mmzcc` was written by `make size` on 2026-12-25 (sect
 "Sizing of ota_mmzcc"), before the sizer held the cross-coupled loop factor along X's
 way up (section "Open-loop latch"). It meets every other constraint below with its
 margin at all ten corners and all seven common modes of the specification, in the
-model; `make size` now finds no sizing that also holds the new constraint (section
+model; `make size` has found no sizing that also holds the new constraint (section
 "Latch constraint: attempts"), and the committed sizing's open loop latches at sf_0c
 and sf_70c (`miss:open_loop_latch`). Two rules of the plan are not met as written
 either, and stay in `signoff/pending` with their figures: the pfet diodes' nfet feeds
@@ -359,7 +359,7 @@ sizer's solutions at sf_0c, 0.4 V are 0.2137 and 0.2462 V against ngspice's 0.21
 
 The sizer holds this factor, with MC's Vth 3 sigma on the side that raises its
 current, at most 0.8 at every corner and common mode, as it holds the small-signal
-one (constraint `latch_swing`). No sizing of this circuit meets it: see section
+one (constraint `latch_swing`). No sizing found so far meets it: see section
 "Latch constraint: attempts".
 
 The committed sizing of section "Sizing of ota_mmzcc" latches as well. The same study
@@ -375,36 +375,41 @@ sweep at sf_0c, VCM 0.4 V, which fails on this sizing and is listed
 
 ## Latch constraint: attempts
 
-Why no sizing meets `latch_swing`: MC's current at X = S is e^((S - X)/n UT) times its
+Why `latch_swing` is hard to meet: MC's current at X = S is e^((S - X)/n UT) times its
 balanced current, and at sf_0c S sits 0.15 to 0.20 V above X, because the servo nfet
 MG, in triode there with G near VSS, no longer holds S one nfet VGS above VSS. That is a
-factor of 150 to 800, so an MC that cannot latch at sf_0c returns almost nothing at
-the hot corners, where its gain is needed: without it the DC gain at ff_70c falls
-below the limit with its margin, and longer devices to restore it take area and phase
-margin. Three attempts, each run on 2026-12-25 with the constraint in place:
+factor of 150 to 800, so an MC that cannot latch at sf_0c returns little at the hot
+corners, where its gain is needed, and the gain has to come from elsewhere: more
+current in the output stage, which costs the tail and pair their headroom, or longer
+devices, which cost area and phase margin. Three attempts, each run on 2026-12-25 with
+the constraint in place and the sizer as committed:
 
 1. `python -m aitsizer size` from the start of section "Search" (60 generations, 6
-   coordinate passes, 3 pair rounds): the search gives up GBW at the slow corners to
-   hold the factor, and ends at a summed violation of 23.3: GBW at the high MIM corner
-   4.52 kHz at sf_0c and 8.82 kHz at ss_0c, the tail and pair headroom 17 and 15 mV
-   short at fs_0c and fs_70c, the operating point at sf_0c unsettled, and area 4.7 %
-   over its target; the factor itself holds.
-2. By hand from the same start: MC at one finger leaves the factor at 6.09 at sf_0c;
-   MC at one finger of W 0.5 um and L 8 um brings it to 0.06, and the DC gain at
-   ff_70c to 37.15 dB; L of 2 um on the mirror and the output stage as well gives
-   38.65 dB, with the phase margin at the low MIM corner 6.4 deg short at sf_0c and
-   the area at 14,422 um2.
-3. The sizer from that second point (MC of one finger, W 0.5 um, L 8 um; mirror and
-   output at L 2 um): summed violation 5.59, area 15,860 um2, over the area row's
-   15,000 um2 before any routing, DC gain 0.50 dB short of its margin at ff_70c, GBW
-   4.6 % short of its margin at sf_0c, and tail headroom 7 to 14 mV short at ss_0c,
-   sf_0c and fs_0c.
+   coordinate passes, 3 pair rounds): summed violation 3.24, with area 16.8 %
+   over its target (about 15,770 um2, over the area row's 15,000 um2 before any routing),
+   the DC gain at ff_70c 41.27 dB (0.23 dB short of its margin), and the tail
+   headroom 2.3 and 10.6 mV short at ss_0c and fs_0c; the factor holds.
+2. By hand from the same start (`python3 tests/cases/latch_attempts.py hand`): the
+   start itself reads a factor of 9.27 at worst (sf_0c); MC at one finger leaves it at
+   6.09 and drops the least DC gain to 38.23 dB; MC at one finger of W 0.5 um and
+   L 8 um brings the factor to 0.06 and the DC gain at ff_70c to 37.15 dB; L of 2 um on
+   the mirror and the output stage as well gives 38.65 dB, with the phase margin at the
+   low MIM corner 7.4 deg short of its margin at sf_0c and the area at 14,422 um2.
+3. The sizer from the last of those points
+   (`python3 tests/cases/latch_attempts.py search`): summed violation 4.33, area
+   13,194 um2, factor 0.60 at worst and least DC gain 41.38 dB (0.12 dB short of its
+   margin at ff_70c), but the tail headroom 5.7 to 20.4 mV short of 4 UT and 5 mV at
+   ss_0c, sf_0c, fs_0c and fs_70c, and GBW at the high MIM corner 2.2 % short of its
+   margin at sf_0c.
 
-The committed sizing therefore comes from `make size` with the factor computed but not
-held (section "Sizing of ota_mmzcc"), and its open loop latches
-(`miss:open_loop_latch`, `miss:sizing_latch_swing`). The way out
-is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
-change the circuit and are left to a later issue.
+The best of them, the third, meets the area and every binding row's limit in the model
+but not the margins and headroom that the sizer keeps, so the latch constraint is not
+shown out of reach: a start computed from the specification (issue 18) or a longer
+search may yet meet it. The committed sizing therefore comes from `make size` with the
+factor computed but not held (section "Sizing of ota_mmzcc"), and its open loop
+latches (`miss:open_loop_latch`, `miss:sizing_latch_swing`). Past the search, the way
+out is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
+change the circuit.
 
 ## Benchmark
 
