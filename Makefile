@@ -6,7 +6,7 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist benches cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
+.PHONY: ota test tables layout netlist benches bode cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
 
 ota: tables layout netlist rebuilt-views benches signoff
 
@@ -34,6 +34,10 @@ netlist:
 benches:
 	$(PYTHON) -m aitsizer.views.xschem --bench benches/openloop.sch build/benches/openloop.spice
 	$(PYTHON) -m aitsizer.views.xschem --bench benches/loop.sch build/benches/loop.spice
+
+# Bode plots of the open loop into doc/bode/, from the netlisted openloop bench
+bode: benches
+	$(PYTHON) -m aitsizer bode
 
 guard-ring: layout
 	$(PYTHON) -m aitsizer guard-ring

@@ -109,6 +109,17 @@ def step_predict(args):
     return main(args.predictions, args.benches)
 
 
+def step_bode(args):
+    from aitsizer.size.predict import PredictError
+    from aitsizer.spice import SpiceError
+    from aitsizer.views.bode import main
+    try:
+        return main(out=args.out)
+    except (SpiceError, PredictError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
 def step_size(args):
     from aitsizer.size.command import main
     return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch,
@@ -127,6 +138,7 @@ STEPS = {
     "size": (step_size, "designs/ota_mmzcc", "size ota_mmzcc for the least area under the specification"),
     "size-benchmark": (step_size_benchmark, "build/size-benchmark", "time the sizing against ngspice .op and .ac of its result"),
     "lookups": (step_lookups, "build/lookups", "check the sized devices' table lookups against a direct .op"),
+    "bode": (step_bode, "doc/bode", "draw Bode plots of the open loop at tt_0c and the least GBW and phase margin"),
     "predict": (step_predict, "", "compare the sizer's gain, GBW and phase margin with ngspice on signoff's netlist"),
 }
 

@@ -24,8 +24,9 @@ into `doc/tables/`), `make model-check` (the small-signal models against ngspice
 described in the note "Small-signal model"), `make layout` (GDS into `build/gds/`),
 `make netlist` (xschem netlists into `build/netlist/`), `make cells` (rewrites the
 committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
-(the primitives at more sizes through DRC, LVS and extraction), `make size` and
-`make signoff`. The cells are described in the note "Central cells".
+(the primitives at more sizes through DRC, LVS and extraction), `make size`,
+`make bode` (Bode plots of the open loop into `doc/bode/`, described in the note
+"Sizing", section "Bode plots") and `make signoff`. The cells are described in the note "Central cells".
 
 `make size` (`python -m aitsizer size [--limits FILE] [--out DIR] [--generations N]
 [--stretch]`) sizes ota_mmzcc for the least area under every row of a limits file,
