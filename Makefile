@@ -6,7 +6,7 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist benches bode cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
+.PHONY: ota test tables layout netlist benches bode plots cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
 
 ota: tables layout netlist rebuilt-views benches signoff
 
@@ -31,13 +31,21 @@ netlist:
 	$(PYTHON) -m aitsizer netlist
 
 # testbenches as top-level decks
+BENCHES = openloop loop step noise rejection swing
+
 benches:
-	$(PYTHON) -m aitsizer.views.xschem --bench benches/openloop.sch build/benches/openloop.spice
-	$(PYTHON) -m aitsizer.views.xschem --bench benches/loop.sch build/benches/loop.spice
+	for bench in $(BENCHES); do \
+		$(PYTHON) -m aitsizer.views.xschem --bench benches/$$bench.sch build/benches/$$bench.spice || exit 1; \
+	done
 
 # Bode plots of the open loop into doc/bode/, from the netlisted openloop bench
 bode: benches
 	$(PYTHON) -m aitsizer bode
+
+# Bode, step and noise plots into doc/, from the netlisted benches
+plots: bode
+	$(PYTHON) -m aitsizer.views.step_plot
+	$(PYTHON) -m aitsizer.views.noise_plot
 
 guard-ring: layout
 	$(PYTHON) -m aitsizer guard-ring

@@ -26,7 +26,9 @@ described in the note "Small-signal model"), `make layout` (GDS into `build/gds/
 committed schematics from `designs/*/sizes.json`), `make guard-ring`, `make sweep`
 (the primitives at more sizes through DRC, LVS and extraction), `make size`,
 `make bode` (Bode plots of the open loop into `doc/bode/`, described in the note
-"Sizing", section "Bode plots") and `make signoff`. The cells are described in the note "Central cells".
+"Sizing", section "Bode plots"), `make plots` (those and the step and noise plots
+of the note "Testbenches") and `make signoff`. The testbenches of ota_mmzcc and
+their figures at every corner are described in the note "Testbenches". The cells are described in the note "Central cells".
 
 `make size` (`python -m aitsizer size [--limits FILE] [--out DIR] [--generations N]
 [--stretch]`) sizes ota_mmzcc for the least area under every row of a limits file,
