@@ -26,27 +26,33 @@ POINT = re.compile(r"^(?P<corner>.+?)_cl_[^_]+_iref_[^_]+(?:_vcm_(?P<vcm>[\d.]+)
 PROCESSES = "tt ss ff sf fs".split()
 
 
+def read_runs_of(spec, bench):
+    """{(bench, figure, corner): [(value, vcm)]} of one bench; a run without its figure
+    reads None"""
+    found = {}
+    logs = sorted((Path(spec) / bench).glob("*/run.log"))
+    if not logs:
+        raise SystemExit(f"{spec}: no runs of bench {bench}")
+    for log in logs:
+        point = POINT.match(log.parent.name)
+        if point is None:
+            if "sample" in log.parent.name:
+                continue
+            raise SystemExit(f"{log.parent}: not a corner's folder")
+        text = log.read_text(errors="replace")
+        for name, figure, *_ in FIGURES:
+            if name != bench:
+                continue
+            values = re.findall(rf"^{figure} = (\S+)\s*$", text, re.MULTILINE)
+            value = float(values[-1]) if values else None
+            found.setdefault((bench, figure, point["corner"]), []).append((value, point["vcm"] or "-"))
+    return found
+
+
 def read_runs(spec):
-    """{(bench, figure, corner): [(value, vcm)]}; a run without its figure reads None"""
     found = {}
     for bench in sorted({item[0] for item in FIGURES}):
-        folders = sorted((Path(spec) / bench).glob("*/run.log"))
-        if not folders:
-            raise SystemExit(f"{spec}: no runs of bench {bench}")
-        for log in folders:
-            point = POINT.match(log.parent.name)
-            if point is None:
-                if "sample" in log.parent.name:
-                    continue
-                raise SystemExit(f"{log.parent}: not a corner's folder")
-            text = log.read_text(errors="replace")
-            for name, figure, *_ in FIGURES:
-                if name != bench:
-                    continue
-                values = re.findall(rf"^{figure} = (\S+)\s*$", text, re.MULTILINE)
-                value = float(values[-1]) if values else None
-                key = (bench, figure, point["corner"])
-                found.setdefault(key, []).append((value, point["vcm"] or "-"))
+        found |= read_runs_of(spec, bench)
     return found
 
 
