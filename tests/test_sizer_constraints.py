@@ -33,7 +33,8 @@ def baseline(vcms=VCMS):
         return np.full((1, count), value)
 
     return {"vsd_tail": flat(0.25), "vsd_pair": flat(0.25), "vds_outputs": flat(0.2),
-            "vds_diodes": flat(0.2), "iref_node": flat(0.2), "settled": flat(True),
+            "vds_diodes": flat(0.2), "iref_node": flat(0.2), "converged": flat(True),
+            "inside_tables": flat(True),
             "gain_db": flat(60.0), "gbw_khz_high_cc": flat(30.0), "pm_deg_low_cc": flat(70.0),
             "idd_ua": flat(0.5), "gain_db_weak_cross": flat(60.0), "latch_factor": flat(0.3),
             "latch_swing_factor": flat(0.3)}
@@ -65,7 +66,7 @@ def test_baseline_meets_every_constraint():
     for corner in SPEC.corners:
         slack = slacks(baseline(), ROWS, corner, row_masks(VCMS))
         print(f"{corner.name}: least slack {min(float(value[0]) for value in slack.values()):.4f}")
-        assert set(slack) == set(EDGES) | {"settled"}
+        assert set(slack) == set(EDGES) | {"converged", "inside_tables"}
         assert others_pass(slack, None)
 
 
@@ -88,14 +89,15 @@ def test_constraint_fails_just_past_its_edge_and_passes_just_inside(name, corner
 
 
 @pytest.mark.parametrize("corner_name", ["tt_0c", "fs_70c"])
-def test_unsettled_point_fails_settled(corner_name):
+@pytest.mark.parametrize("name", ["converged", "inside_tables"])
+def test_unsettled_or_outside_point_fails_its_own_constraint(corner_name, name):
     corner = CORNERS[corner_name]
-    assert slacks(baseline(), ROWS, corner, row_masks(VCMS))["settled"][0] > 0
+    assert slacks(baseline(), ROWS, corner, row_masks(VCMS))[name][0] > 0
     measures = baseline()
-    measures["settled"][0, MIDDLE] = False
+    measures[name][0, MIDDLE] = False
     slack = slacks(measures, ROWS, corner, row_masks(VCMS))
-    assert slack["settled"][0] < 0
-    assert others_pass(slack, "settled")
+    assert slack[name][0] < 0
+    assert others_pass(slack, name)
 
 
 def test_tail_headroom_edge_at_0c_is_4_ut_plus_5_mv():

@@ -276,3 +276,13 @@ def test_missing_vector_raises(tmp_path, monkeypatch, missing):
     print(f"reading a plot with a {missing} vector")
     with pytest.raises(OpCheckError, match="Z" if missing == "node" else "MZ|xmz2"):
         fake_run(tmp_path, monkeypatch, sizes, plot)
+
+
+@pytest.mark.parametrize("gate,drain,expected", [((-0.2, 0.65), (0.01, 0.6), (0.01, 0.6)),
+                                                  ((0.02, 0.6), (0.01, 0.65), (0.02, 0.6))])
+def test_diode_range_lies_inside_both_axes(gate, drain, expected):
+    from types import SimpleNamespace
+
+    from aitsizer.size.op import diode_range
+    table = SimpleNamespace(axes={"vgs": np.array(gate), "vds": np.array(drain)})
+    assert diode_range(table) == expected

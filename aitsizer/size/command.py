@@ -10,15 +10,20 @@ import numpy as np
 from aitsizer.designs import OTA, ota_sizes, write_views
 from aitsizer.gmid.sweep import TABLES, TableError
 from aitsizer.size import area as area_model
+from aitsizer.size.bounds import Reach, refusals
 from aitsizer.size.evaluate import (CONSTRAINTS, DIODE_FLOOR, DIODES, MARGINS, MIM_HIGH, MIM_LOW,
                                    SATURATED, SCALES)
-from aitsizer.size.op import small_signal, thermal_voltage
+from aitsizer.size.op import PASSES, small_signal, thermal_voltage
 from aitsizer.size.optimise import Sizer, candidate, single
 from aitsizer.size.spec import DEFAULT, SpecError, read
 from aitsizer.size.topology import BY_NAME, DEVICES
 
 COMMAND = "python -m aitsizer size"
 OUT = Path("designs/ota_mmzcc")
+
+# what a failed count constraint means
+COUNTS = {"converged": f"the operating point did not settle in {PASSES} passes",
+          "inside_tables": "a bias lies outside the gm/ID tables"}
 
 # how each constraint's slack reads in a report
 UNITS = {"dB": "dB", "relative": "of the limit", "deg": "deg", "V": "V", "factor": "", "count": ""}
@@ -154,6 +159,14 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
          passes=None, pair_rounds=None, log=print):
     try:
         spec = read(limits or DEFAULT)
+
+        # refuse a specification that no sizing can meet before searching
+        reasons = refusals(spec, Reach([corner.process for corner in spec.corners], tables or TABLES))
+        if reasons:
+            print(f"size: {spec.path} cannot be met; nothing is written:", file=sys.stderr)
+            for reason in reasons:
+                print(f"  {reason}", file=sys.stderr)
+            return 1
         sizer = Sizer(spec, tables or TABLES, stretch=stretch, log=log)
     except (SpecError, TableError, ValueError) as error:
         print(f"size: {error}", file=sys.stderr)
@@ -187,7 +200,7 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
               "with the best figure reached:", file=sys.stderr)
         figures = {row[0]: row for row in figure_rows(result, spec)}
         for corner, name, slack in failed:
-            detail = _format(slack, CONSTRAINTS[name])
+            detail = COUNTS.get(name) or _format(slack, CONSTRAINTS[name])
             if corner in figures and name in ("dc_gain", "gbw", "phase_margin", "supply_current"):
                 value = figures[corner][1 + ("dc_gain", "gbw", "phase_margin", "supply_current").index(name)]
                 detail = f"{value:.4g} {spec.rows[name].unit} ({detail} past the limit with its margin)"

@@ -102,7 +102,7 @@ CONSTRAINTS = {
     "dc_gain": "dB", "dc_gain_ppf": "dB", "gbw": "relative", "phase_margin": "deg",
     "supply_current": "relative", "tail_headroom": "V", "pair_headroom": "V",
     "saturation": "V", "diode": "V", "reference": "V", "latch": "factor", "latch_swing": "factor",
-    "settled": "count",
+    "converged": "count", "inside_tables": "count",
     "area": "relative", "noise": "relative", "offset_sigma": "relative", "area_small": "relative",
 }
 SCALES = {"dB": 1.0, "relative": 0.1, "deg": 2.0, "V": 0.01, "factor": 0.1, "count": 1.0}
@@ -224,7 +224,8 @@ def slacks(measures, rows, corner, masks):
     slack["saturation"] = least(measures["vds_outputs"] - 3 * ut - MARGINS["saturation"])
     slack["diode"] = least(measures["vds_diodes"] - DIODE_FLOOR - MARGINS["diode"])
     slack["reference"] = least(corner.vdd - measures["iref_node"] - 4 * ut)
-    slack["settled"] = least(np.where(measures["settled"], 1.0, -1.0))
+    slack["converged"] = least(np.where(measures["converged"], 1.0, -1.0))
+    slack["inside_tables"] = least(np.where(measures["inside_tables"], 1.0, -1.0))
 
     # gain, GBW at high Cc and the loop's phase margin at low Cc
     limit = rows["dc_gain"].low + MARGINS["dc_gain"]
@@ -306,7 +307,8 @@ class Evaluator:
                             vsd_pair=np.minimum(bias["M1A"]["vds"], bias["M1B"]["vds"]),
                             vds_outputs=np.min(np.stack([bias[name]["vds"] for name in SATURATED]), axis=0),
                             vds_diodes=np.min(np.stack([bias[name]["vds"] for name in DIODES]), axis=0),
-                            iref_node=point.nodes["IREF"], settled=point.settled)
+                            iref_node=point.nodes["IREF"], converged=point.converged,
+                            inside_tables=point.inside)
             slack = slacks(measures, rows, corner, masks)
             if predict:
                 nominal = respond(values)

@@ -10,8 +10,8 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # below which a pass counts as settled
 PASSES = 40
 SETTLED = 1e-4
-# a diode's VGS is found by bisection over the tables' VDS range
-DIODE_RANGE = (0.01, 0.5)
+# a diode's VGS is found by bisection over the range where VGS = VDS lies inside the
+# tables
 BISECTIONS = 18
 # later passes search S within WINDOW of the last pass's S
 WINDOW = 0.02
@@ -55,6 +55,8 @@ class Point:
         self.nodes = {}
         self.bias = {}
         self.settled = None
+        self.converged = None
+        self.inside = None
 
     def device(self, name):
         return self.bias[name]
@@ -66,6 +68,12 @@ def _device(point, name, current, vgs, vds, vsb):
 
 def span(table, axis):
     return table.axes[axis][0], table.axes[axis][-1]
+
+
+def diode_range(table):
+    """The VGS = VDS range of a diode inside the table"""
+    gate, drain = span(table, "vgs"), span(table, "vds")
+    return max(gate[0], drain[0]), min(gate[1], drain[1])
 
 
 def held_current(looked, name, vgs, vds, vsb=0.0):
@@ -126,15 +134,16 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
         range; a current outside that range is held at the edge and marked"""
         table, it, il, iw, fingers = looked[name]
         target = np.log(np.maximum(np.asarray(total, dtype=float) / fingers, 1e-30))
-        low = np.full(np.shape(target), DIODE_RANGE[0])
-        high = np.full(np.shape(target), DIODE_RANGE[1])
+        bottom, top = diode_range(table)
+        low = np.full(np.shape(target), bottom)
+        high = np.full(np.shape(target), top)
         for _ in range(BISECTIONS):
             middle = 0.5 * (low + high)
             above = np.log(table.look("id", it, il, iw, middle, middle, 0.0)) > target
             high = np.where(above, middle, high)
             low = np.where(above, low, middle)
         value = 0.5 * (low + high)
-        edge = (value - DIODE_RANGE[0] < 1e-6) | (DIODE_RANGE[1] - value < 1e-6)
+        edge = (value - bottom < 1e-6) | (top - value < 1e-6)
         outside[0] = outside[0] | edge
         return value
 
@@ -232,6 +241,8 @@ def solve(corner, temp, vdd, iref, vcm, sizes):
 
     point = Point()
     outside[0] = np.zeros(shape, dtype=bool) | state[-1]
+    point.converged = frozen
+    point.inside = ~outside[0]
     point.settled = frozen & ~outside[0]
     i_a = i_4
     vsg_1a = gate("M1A", i_a, v_s - v_x, vcm - v_s)

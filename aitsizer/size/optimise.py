@@ -49,6 +49,8 @@ START = {
 
 # limits by count
 GENERATIONS = 60
+# generations without a fall of the best violation after which the evolution stops
+STALL = 15
 POPULATION = 3
 LOCAL_PASSES = 6
 # Cc's step, as a fraction of its side, in the coordinate and pair searches
@@ -224,7 +226,7 @@ class Sizer:
     def run(self, generations=GENERATIONS, population=POPULATION, passes=LOCAL_PASSES,
             pair_rounds=PAIR_ROUNDS):
         start = time.monotonic()
-        best = {"cost": np.inf, "generation": 0}
+        best = {"cost": np.inf, "generation": 0, "since": 0}
 
         def progress(intermediate_result):
             best["generation"] += 1
@@ -233,6 +235,14 @@ class Sizer:
             self.log(f"generation {best['generation']:3d}: {self.evaluations:6d} evaluations, "
                      f"best {state}, area {value * 1e4 if value < 10 else float('nan'):.0f} um2, "
                      f"{time.monotonic() - start:.0f} s")
+
+            # stop an evolution whose best stays outside the constraints without moving
+            if value < best["cost"]:
+                best["cost"], best["since"] = value, best["generation"]
+            if value >= 10 and best["generation"] - best["since"] >= STALL:
+                self.log(f"the best violation has not moved for {STALL} generations; the evolution stops")
+                return True
+            return False
 
         result = differential_evolution(
             lambda x: self.costs(x), self.space.bounds, integrality=self.space.integrality,
