@@ -158,6 +158,18 @@ margins at all seven common modes on 2026-12-25, before the phase-margin margin 
 descent costed at every common mode. Issue 18 replaces it with a start computed from
 the specification.
 
+Before the search, the command refuses a specification that no sizing can meet, in
+seconds and without writing anything (`aitsizer/size/bounds.py`). It refuses a corner
+whose VDD lies past the tables' VGS and VDS range (0.5 V today) and a current limit at
+or under IREF. It also refuses a GBW row above gm / (2 pi CL), where gm is the tables'
+largest gm/ID (37.69 /V, the nfet at ff) times the current limit less IREF. The output
+devices carry no more than that current, and the phase margin needs the second pole,
+near gm / CL, above GBW. For the default specification (1.0 uA, 50 nA, 15 pF) the bound
+is 380 kHz. A diode's VGS is searched over the range where VGS = VDS lies inside the
+tables, and an operating point that did not settle is reported apart from one with a
+bias outside the tables. The evolution stops once its best violation has not fallen
+for 15 generations.
+
 ## Sizing of ota_mmzcc
 
 `make size` (2026-12-25, with the factor of section "Open-loop latch" computed but not
