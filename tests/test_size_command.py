@@ -8,7 +8,9 @@ from aitsizer.size.spec import DEFAULT, read
 from aitsizer.size.topology import NFET, PFET
 
 GBW_ROW = 'name = "gbw"\nfigure = "openloop.gbw_khz"\nmin = 10\n'
-GBW_KHZ = 10000
+# inside the bound that refuses a specification before the search (380 kHz here), but
+# far past what the circuit reaches
+GBW_KHZ = 300
 
 
 def written(folder):

@@ -16,6 +16,7 @@ from aitsizer.size.evaluate import (CONSTRAINTS, DIODE_FLOOR, DIODES, MARGINS, M
 from aitsizer.size.op import PASSES, small_signal, thermal_voltage
 from aitsizer.size.optimise import Sizer, candidate, single
 from aitsizer.size.spec import DEFAULT, SpecError, read
+from aitsizer.size.start import StartError
 from aitsizer.size.topology import BY_NAME, DEVICES
 
 COMMAND = "python -m aitsizer size"
@@ -179,7 +180,11 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
     start = time.monotonic()
     counts = {"generations": generations, "population": population, "passes": passes,
               "pair_rounds": pair_rounds}
-    x = sizer.run(**{name: count for name, count in counts.items() if count is not None})
+    try:
+        x = sizer.run(**{name: count for name, count in counts.items() if count is not None})
+    except StartError as error:
+        print(f"size: no start: {error}", file=sys.stderr)
+        return 2
     entry = candidate(sizer.space.sizes(x))
     sizes = single(entry)
     vcms = sizer.evaluator.vcm_all

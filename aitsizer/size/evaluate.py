@@ -263,6 +263,7 @@ class Evaluator:
 
     def __init__(self, spec, tables, stretch=False):
         self.spec = spec
+        self.folder = tables
         self.stretch = stretch
         self.corners = spec.corners
         self.tables = {corner.process: Corner(corner.process, tables, (NFET, PFET))

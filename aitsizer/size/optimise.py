@@ -9,6 +9,7 @@ from scipy.optimize import differential_evolution
 from aitsizer.layout.draw import snap
 from aitsizer.size.evaluate import Evaluator, penalty
 from aitsizer.size.op import Sizes
+from aitsizer.size.start import design
 from aitsizer.size.topology import BY_NAME, DEVICES, GROUPS
 
 SEED = 20261224
@@ -33,19 +34,6 @@ SAME = {"M1B": "M1A", "M4": "M3"}
 # finger count of the family alike, so the ratios stay while the density moves.
 FAMILIES = {"MNR": ("MNB",), "MPB": ("MT", "MPG", "MPO"), "MZ": ("MO",), "M3": ("MF",)}
 CC_SIDE = (5.0, 60.0)
-
-# A starting candidate inside the bounds: finger width index, L index and fingers. It
-# met every constraint with its margin at all seven common modes on 2026-12-25, before
-# the phase-margin margin rose from 1 to 2 deg: the end of a search with eight pair
-# rounds, one M3 finger added by a descent costed at every common mode (Sizing,
-# "Search"). Issue 18 replaces it by a start computed from the specification.
-START = {
-    "groups": {"nbias": (0, 0), "pbias": (3, 4), "servo": (1, 3), "pair": (3, 4), "load": (3, 1),
-               "ppf": (1, 2), "feedforward": (2, 4), "output": (3, 1)},
-    "fingers": {"MNR": 32, "MNB": 1, "MPB": 1, "MT": 39, "MPG": 3, "MG": 1, "M1A": 13, "M3": 22,
-                "MF": 7, "MC": 3, "MZ": 3, "MO": 26, "MPO": 42, "M2": 1},
-    "cc": 29.4,
-}
 
 # limits by count
 GENERATIONS = 60
@@ -89,17 +77,8 @@ class Space:
         self.integrality = np.array([kind != "cc" for kind, _ in self.names])
 
     def start(self):
-        values = []
-        for kind, key in self.names:
-            if kind == "width":
-                values.append(START["groups"][key][0])
-            elif kind == "length":
-                values.append(START["groups"][key][1])
-            elif kind == "fingers":
-                values.append(START["fingers"][key])
-            else:
-                values.append(START["cc"])
-        return np.array(values, dtype=float)
+        """The hand design of the specification (Sizing, "Start from the specification")"""
+        return design(self.evaluator.spec, self.evaluator.folder, self)
 
     def steps(self, x, cc_step):
         """Single steps from x as (index, value): each integer variable one either way,

@@ -14,8 +14,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from aitsizer.gmid.sweep import TABLES  # noqa: E402
 from aitsizer.size.evaluate import penalty  # noqa: E402
-from aitsizer.size.optimise import START, Sizer  # noqa: E402
+from aitsizer.size.optimise import Sizer  # noqa: E402
 from aitsizer.size.spec import DEFAULT, read  # noqa: E402
+
+# The start of these attempts, the search's remembered start until the start was computed
+# from the specification: finger width index and L index by group, fingers by device,
+# and Cc's side in um
+START = {
+    "groups": {"nbias": (0, 0), "pbias": (3, 4), "servo": (1, 3), "pair": (3, 4), "load": (3, 1),
+               "ppf": (1, 2), "feedforward": (2, 4), "output": (3, 1)},
+    "fingers": {"MNR": 32, "MNB": 1, "MPB": 1, "MT": 39, "MPG": 3, "MG": 1, "M1A": 13, "M3": 22,
+                "MF": 7, "MC": 3, "MZ": 3, "MO": 26, "MPO": 42, "M2": 1},
+    "cc": 29.4,
+}
 
 # changes to the start: finger counts by device, (finger width index, L index) by group
 TRIALS = {
@@ -27,13 +38,16 @@ TRIALS = {
 
 def point(sizer, changes):
     """The start's search variables with changes made"""
-    x = sizer.space.start()
-    for index, (kind, key) in enumerate(sizer.space.names):
-        if kind in ("width", "length") and key in changes:
-            x[index] = changes[key][0 if kind == "width" else 1]
-        elif kind == "fingers" and key in changes:
-            x[index] = changes[key]
-    return x
+    x = []
+    for kind, key in sizer.space.names:
+        if kind in ("width", "length"):
+            pick = changes.get(key, START["groups"][key])
+            x.append(pick[0 if kind == "width" else 1])
+        elif kind == "fingers":
+            x.append(changes.get(key, START["fingers"][key]))
+        else:
+            x.append(START["cc"])
+    return np.array(x, dtype=float)
 
 
 def report(sizer, label, x):
@@ -51,13 +65,12 @@ def report(sizer, label, x):
 def main(mode):
     sizer = Sizer(read(DEFAULT), TABLES, log=print if mode == "search" else (lambda *_: None))
     if mode == "hand":
-        report(sizer, "the start", sizer.space.start())
+        report(sizer, "the start", point(sizer, {}))
         for label, changes in TRIALS.items():
             report(sizer, label, point(sizer, changes))
     elif mode == "search":
-        last = list(TRIALS.values())[-1]
-        START["groups"].update({key: value for key, value in last.items() if key in START["groups"]})
-        START["fingers"].update({key: value for key, value in last.items() if key in START["fingers"]})
+        last = point(sizer, list(TRIALS.values())[-1])
+        sizer.space.start = lambda: last
         report(sizer, "the sizer's end", sizer.run())
     else:
         raise SystemExit("usage: latch_attempts.py hand|search")

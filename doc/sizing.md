@@ -152,11 +152,10 @@ settles, so a candidate costs the same alone as in any batch
 also let a final point that was inside the constraints in its batch miss the tail
 headroom by 13 uV alone).
 
-The start in `aitsizer/size/optimise.py` is a point that met every constraint with its
-margins at all seven common modes on 2026-12-25, before the phase-margin margin became
-2 deg: the end of a search with eight pair rounds, with one M3 finger added by a
-descent costed at every common mode. Issue 18 replaces it with a start computed from
-the specification.
+The search starts from a hand design of the specification (section "Start from the
+specification"). Until 2026-12-25 it started from a remembered point, the end of an
+earlier search, so that every search of the default specification returned the same
+sizing whatever the rows asked.
 
 Before the search, the command refuses a specification that no sizing can meet, in
 seconds and without writing anything (`aitsizer/size/bounds.py`). It refuses a corner
@@ -169,6 +168,53 @@ is 380 kHz. A diode's VGS is searched over the range where VGS = VDS lies inside
 tables, and an operating point that did not settle is reported apart from one with a
 bias outside the tables. The evolution stops once its best violation has not fallen
 for 15 generations.
+
+## Start from the specification
+
+`aitsizer/size/start.py` designs the start the way you would by hand, from the rows
+and the gm/ID tables, at tt_0c and the middle common mode. For the default
+specification it reads as follows.
+
+1. Targets carry the sizer's margins: GBW 10 kHz times 1.10 and times 1.122 for the
+   high MIM corner (12.34 kHz), phase margin 47 deg, DC gain 41.5 dB.
+2. Node voltages come from the headroom rules. S sits one servo nfet VGS above VSS
+   and Y one load nfet VGS. The tables give each VGS shift over the corners at a held
+   current density (S from -96 mV at sf_70c to +31 mV at fs_0c, Y from -122 to
+   +29 mV). S is set as high as the tail's 4 UT and 5 mV allow at every corner, and Y
+   under it by the pair's headroom at every corner: S 0.370 V and Y 0.216 V.
+3. The output stage sets the second pole at GBW times tan(PM + 20 deg), 29.1 kHz, so
+   gm_out = 2 pi 29.1 kHz CL = 2.74 uS. M2's gm/ID at VGS Y gives its current
+   (81.6 nA). The feed-forward mirror MO carries half, the source MPO the other half.
+4. Currents follow by ratio. The tail equals MPO's current (40.8 nA) and the pair and
+   the load take half each. The servo runs at a twelfth of the tail, the feed-forward
+   diode at an eighth of MO, and the pfet bias branch at IREF / 32. The supply at
+   tt_0c (182.5 nA) times 1.9, the spread to the worst corner, must stay under 90 % of
+   the row.
+5. L comes from the gain. The two stage gains, gmb1 / (gds1 + gds4) and
+   gm2 / (gds2 + gds_MPO), are read over every corner at each device's held current
+   density. The four lengths of least sum whose product exceeds the gain target 2.5
+   times are taken (pair 4 um, load 0.5 um, output 2 um, sources 4 um). The estimate
+   leaves out MC, MO and the corners' VDS, and reads 12 dB above the model's least
+   gain on this start. A larger factor picks longer L, whose capacitance costs more
+   phase margin than the gain it gives: the start's summed violation is 91.1 with a
+   factor of 1.5, 68.7 with 2.5 and 81.4 with 3. The pfet sources also need the least L whose current rises by no
+   more than 20 % from the tail's VSD to VDD less the least VCM at every corner.
+6. MC gets one finger of the least width at the longest L, and stage 1's gain is taken
+   without it. On X's way up its current grows 150 to 800 fold at sf_0c (section
+   "Latch constraint: attempts"), so any MC that adds gain latches there.
+7. Finger widths and counts come from the current densities. Each group's diode, or
+   its one device, gets the widest finger width of the set that leaves it a finger at
+   its bias, and the others take its fingers times their current ratio. The servo nfet
+   takes the size whose one finger comes nearest its current, and M2's trim is set so
+   that its rule gives the designed count.
+8. Cc = 0.75 gmb1 / (2 pi GBW), where 0.75 is the ratio that the openloop bench read
+   at tt_0c (section "Testbenches on the schematic"). That gives 1.85 pF, a side of
+   30.3 um.
+
+The start for the default specification has area 12,131 um2 on the area model and a
+summed violation of 68.7. Its GBW at the high MIM corner is 61 % short at worst, its
+phase margin 5.6 deg and its DC gain 4.3 dB short, and the tail headroom misses by
+2.9 mV. The hand estimate is coarse, and the search is left to close these.
 
 ## Sizing of ota_mmzcc
 
