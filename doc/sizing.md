@@ -216,11 +216,36 @@ summed violation of 68.7. Its GBW at the high MIM corner is 61 % short at worst,
 phase margin 5.6 deg and its DC gain 4.3 dB short, and the tail headroom misses by
 2.9 mV. The hand estimate is coarse, and the search is left to close these.
 
+From this start, `python -m aitsizer size` (60 generations at most, the evolution
+stopped after 15 without a fall of its best violation, then 6 coordinate passes and 3
+pair rounds) reached no sizing that meets every constraint, on the default
+specification or on any of the three variants in `tests/cases`. The four runs of
+2026-12-25 ran side by side on this machine, each with two threads:
+
+| limits | generations | time (s) | summed violation at the end | constraints missed |
+|---|---|---|---|---|
+| default | 40 | 647 | 15.7 | tail headroom 16.5 mV short at ss_0c and 23.0 mV at fs_0c, GBW 0.3 % at sf_0c, pair headroom 0.7 mV at fs_70c, area 16.4 % over its target (about 15,700 um2) |
+| CL 20 pF (`limits_cl_20p.toml`) | 25 | 562 | 22.9 | tail headroom up to 30.2 mV short (fs_0c), GBW 59.7 % short at sf_0c with a bias outside the tables, DC gain 0.06 dB at ff_70c |
+| GBW 9 kHz (`limits_gbw_9k.toml`) | 19 | 474 | 21.9 | GBW 59.8 % short at sf_0c with a bias outside the tables, 20.4 % at ss_0c, DC gain 0.55 dB at ff_70c, tail headroom 16.5 mV at fs_0c |
+| PM 40 deg (`limits_pm_40.toml`) | 48 | 660 | 12.6 | tail headroom up to 15.3 mV short (fs_0c), DC gain 0.08 dB at ff_70c, latch factor 0.007 over at sf_0c, area 1.4 % over |
+
+The default run meets DC gain, GBW, phase margin and supply current at every corner
+but one GBW point, and holds the latch constraint. It misses the tail headroom at the
+cold corners, where S rises with the servo nfet's VGS, and the area. The remembered
+start reached a summed violation of 3.24 on the same specification (section "Latch
+constraint: attempts", first attempt), so the hand design is a worse start for this
+specification than the end of an earlier search. The committed sizing stays the one
+of section "Sizing of ota_mmzcc", made from the remembered start with the latch
+constraint not held. The failed cases are listed as `miss:sizing_from_hand_start` and
+`miss:sizing_variants`.
+
 ## Sizing of ota_mmzcc
 
-`make size` (2026-12-25, with the factor of section "Open-loop latch" computed but not
-held): 60 generations, 6 coordinate passes and 3 pair rounds, 9,948 evaluations in
-686 s. Area 13,275 um2 by the drawn boxes, with Cc 29.4 um by 29.4 um (1.75 pF at the
+`make size` (2026-12-25, from the remembered start that the search then used, with the
+factor of section "Open-loop latch" computed but not held): 60 generations, 6
+coordinate passes and 3 pair rounds, 9,948 evaluations in 686 s. The search now starts
+from the hand design of section "Start from the specification", and no run from it
+has yet met every constraint, so this sizing stays committed. Area 13,275 um2 by the drawn boxes, with Cc 29.4 um by 29.4 um (1.75 pF at the
 kit's typical density). The sizes, in um:
 
 | device | finger width | fingers | L |
@@ -442,7 +467,8 @@ current in the output stage, which costs the tail and pair their headroom, or lo
 devices, which cost area and phase margin. Three attempts, each run on 2026-12-25 with
 the constraint in place and the sizer as committed:
 
-1. `python -m aitsizer size` from the start of section "Search" (60 generations, 6
+1. `python -m aitsizer size` from the remembered start of that day, now kept in
+   `tests/cases/latch_attempts.py` (60 generations, 6
    coordinate passes, 3 pair rounds): summed violation 3.24, with area 16.8 %
    over its target (about 15,770 um2, over the area row's 15,000 um2 before any routing),
    the DC gain at ff_70c 41.27 dB (0.23 dB short of its margin), and the tail
