@@ -83,16 +83,12 @@ class Designer:
         return float(self.tables[(model, process)].look(name, temp, length, width, vgs, vds, vsb))
 
     def gate_for(self, model, corner, width, length, current, vds, vsb=0.0):
-        """VGS that carries current per finger at a corner, by bisection"""
+        """VGS that carries current per finger at a corner, interpolated in log ID over
+        the table's gate axis"""
         table = self.tables[(model, corner.process)]
-        low, high = float(table.axes["vgs"][0]), float(table.axes["vgs"][-1])
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if float(table.look("id", corner.temp, length, width, middle, vds, vsb)) > current:
-                high = middle
-            else:
-                low = middle
-        return 0.5 * (low + high)
+        gates = np.asarray(table.axes["vgs"], dtype=float)
+        drain = np.log(np.maximum(np.ravel(table.look("id", corner.temp, length, width, gates, vds, vsb)), 1e-30))
+        return float(np.interp(math.log(current), drain, gates))
 
     def worst(self, model, name, width, length, vgs, vds, vsb=0.0, pick=min):
         """name at each corner of the specification at the current density that VGS

@@ -239,6 +239,15 @@ of section "Sizing of ota_mmzcc", made from the remembered start with the latch
 constraint not held. The failed cases are listed as `miss:sizing_from_hand_start` and
 `miss:sizing_variants`.
 
+`tests/test_sizer_looser.py` checks that a looser specification never sizes worse. A
+short search (2 generations of a population of 1, one coordinate pass, the fixed seed)
+runs on the default specification and on each of four variants with one row loosened:
+area 20,000 um2, GBW 9 kHz, phase margin 40 deg, supply current 1.2 uA. None of these
+short searches meets every constraint, so the test compares the summed violation.
+In the run of 2026-12-25 the default ended at 40.16. The GBW variant ended at 37.76 and
+the phase-margin variant at 37.51, while the area and current variants ended at 40.16,
+because neither row binds there.
+
 ## Sizing of ota_mmzcc
 
 `make size` (2026-12-25, from the remembered start that the search then used, with the
