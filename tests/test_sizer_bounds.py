@@ -70,11 +70,12 @@ def test_gbw_either_side_of_the_bound(tmp_path, reach, factor, refused):
 
 
 def test_supply_past_the_tables_is_refused_with_its_range(tmp_path, reach):
-    path = variant(tmp_path, "vdd = 0.5\n", "vdd = 0.6\n")
+    past = round(reach.supply + 0.05, 3)
+    path = variant(tmp_path, "vdd = 0.5\n", f"vdd = {past!r}\n")
     reasons = refusals(read(path), reach)
     print(reasons)
     assert len(reasons) == len(read(path).corners)
-    assert all("VDD 0.6 V lies past the gm/ID tables" in reason and f"reach {reach.supply:g} V" in reason
+    assert all(f"VDD {past:g} V lies past the gm/ID tables" in reason and f"reach {reach.supply:g} V" in reason
                for reason in reasons)
 
 

@@ -30,7 +30,7 @@ def test_lookup_off_the_grid_fails():
     fast = FastTable("nfet_01v8_lvt", "tt", TABLES)
     with pytest.raises(ValueError, match="not on the table's grid"):
         fast.index("length", 0.7)
-    assert np.isnan(fast.look("id", 0, 0, 0, 0.6, 0.2, 0.0))
+    assert np.isnan(fast.look("id", 0, 0, 0, fast.axes["vgs"][-1] + 0.05, 0.2, 0.0))
 
 
 @pytest.mark.parametrize("case", ["nominal", "zero_on_second_pole", "crowded"])

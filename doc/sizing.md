@@ -159,7 +159,7 @@ sizing whatever the rows asked.
 
 Before the search, the command refuses a specification that no sizing can meet, in
 seconds and without writing anything (`aitsizer/size/bounds.py`). It refuses a corner
-whose VDD lies past the tables' VGS and VDS range (0.5 V today) and a current limit at
+whose VDD lies past the tables' VGS and VDS range (0.65 V) and a current limit at
 or under IREF. It also refuses a GBW row above gm / (2 pi CL), where gm is the tables'
 largest gm/ID (37.69 /V, the nfet at ff) times the current limit less IREF. The output
 devices carry no more than that current, and the phase margin needs the second pole,
@@ -247,6 +247,34 @@ short searches meets every constraint, so the test compares the summed violation
 In the run of 2026-12-25 the default ended at 40.16. The GBW variant ended at 37.76 and
 the phase-margin variant at 37.51, while the area and current variants ended at 40.16,
 because neither row binds there.
+
+## Supplies past 0.5 V
+
+The gm/ID tables reach VGS and VDS of 0.65 V (note "gm/ID tables", section "Grid"), so
+the sizer takes supplies up to 0.65 V. `tests/cases/limits_vdd_0v6.toml` is the
+specification with VDD 0.6 V at every corner. `python -m aitsizer size --limits
+tests/cases/limits_vdd_0v6.toml --out build/vdd_0v6` (2026-12-25, from the hand-designed
+start, 60 generations, 6 coordinate passes, 6,248 evaluations in 481 s) meets every
+constraint, the latch constraint included, with an area of 4,756 um2. The evolution
+reached a first feasible point of 7,382 um2 and the coordinate passes took it down.
+
+`tests/cases/vdd_0v6.toml` runs the openloop, loop and predict benches on that sizing's
+schematic at the variant's corners. Its run of the same day
+(`signoff run tests/cases/vdd_0v6.toml --only spec -j 7`, 13 s) meets every row:
+
+| row | worst | where | limit |
+|---|---|---|---|
+| DC gain | 42.01 dB | ff_70c, VCM 0.4 V | at least 40 dB |
+| GBW | 16.51 kHz | sf_0c, VCM 0.4 V | at least 10 kHz |
+| phase margin | 50.03 deg | ss_0c, VCM 0.1 V | at least 45 deg |
+| supply current | 0.749 uA | fs_70c, VCM 0.1 V | at most 1 uA |
+| predicted GBW error | 1.94 % | sf_0c, VCM 0.4 V | at most 25 % |
+| predicted PM error | 1.12 deg | fs_70c, VCM 0.25 V | at most 8 deg |
+| predicted gain error | 0.66 dB | ss_70c, VCM 0.1 V | at most 3 dB |
+
+The extra 100 mV relieves the cold corners' tail headroom that no 0.5 V search has
+met, and the area falls to about a third of the committed 0.5 V sizing. The open-loop
+hysteresis study was not run on this sizing.
 
 ## Sizing of ota_mmzcc
 

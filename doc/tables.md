@@ -26,8 +26,8 @@ so a pfet's axes are VSG, VSD and VBS, and a bulk voltage below 0 is forward bia
 |---|---|
 | corner | tt, ss, ff, sf, fs |
 | temperature | 0, 27 and 70 C |
-| VGS | 0 to 0.5 V in steps of 10 mV (51 points) |
-| VDS | 0.01 to 0.5 V in steps of 10 mV (50 points) |
+| VGS | -0.2 to 0.65 V in steps of 10 mV (86 points) |
+| VDS | 0.01 to 0.65 V in steps of 10 mV (65 points) |
 | VSB | -0.4 to 0.5 V in steps of 0.1 V (10 points) |
 | L of nfet_01v8_lvt | 0.5, 1, 2, 4 and 8 um |
 | finger width of nfet_01v8_lvt | 0.5, 1, 3 and 5 um |
@@ -44,7 +44,7 @@ width edge) stops at ff with a negative Pclm in BSIM4's parameter check for L of
 scales exactly with its finger count.
 
 Capacitances and Vth change slowly with the drain voltage, so they are saved on
-every fifth drain point only (0.05 to 0.5 V in steps of 50 mV). Noise is taken at
+every fifth drain point only (0.05 to 0.65 V in steps of 50 mV). Noise is taken at
 1 kHz on a coarser grid still, at VDS 0.05, 0.1, 0.25 and 0.5 V and VSB -0.4, -0.2,
 0, 0.2 and 0.5 V, with the full gate axis.
 
@@ -106,22 +106,24 @@ range, because the tables never extrapolate. A missing or unreadable file raises
 ## Build time
 
 These figures come from one build of all ten tables on two cores,
-`taskset -c 0,1 python3 -m aitsizer tables --jobs 2` under `/usr/bin/time -v`, on
-2026-12-24. Each sweep ran on one core.
+`taskset -c 0,1 python3 -m aitsizer tables --jobs 2 --force` under `/usr/bin/time -v`,
+on 2026-12-25, with the gate and drain axes up to 0.65 V. Each sweep ran on one core.
 
 | corner | nfet_01v8_lvt | pfet_01v8_lvt |
 |---|---|---|
-| tt | 32.6 s, 11.1 MB | 37.0 s, 14.4 MB |
-| ss | 33.2 s, 10.8 MB | 36.3 s, 13.2 MB |
-| ff | 34.8 s, 11.3 MB | 40.6 s, 15.5 MB |
-| sf | 33.6 s, 11.5 MB | 33.3 s, 12.4 MB |
-| fs | 29.0 s, 10.7 MB | 35.8 s, 16.1 MB |
+| tt | 39.9 s, 24.8 MB | 45.5 s, 31.3 MB |
+| ss | 41.8 s, 24.4 MB | 44.0 s, 29.1 MB |
+| ff | 39.5 s, 25.2 MB | 44.3 s, 33.3 MB |
+| sf | 38.4 s, 25.3 MB | 45.2 s, 27.7 MB |
+| fs | 36.5 s, 24.2 MB | 39.6 s, 34.6 MB |
 
-The whole build took 183 s of wall time and 342 s of CPU time, and no process
-exceeded 205 MB of resident memory. The ten tables take 122 MB together. The raw
-files of a running sweep (about 80 MB each) go to the system's temporary folder and
-are deleted once the table is written, and a failed sweep keeps them and names
-their folder.
+The whole build took 219 s of wall time and 383 s of CPU time, and no process
+exceeded 384 MB of resident memory. The ten tables take 280 MB together. Extending
+the axes from 0.5 V to 0.65 V raised the build on all eight cores of this machine from
+67 s to 84 s (the clean-clone CI run and a rebuild of the same day), and the tables
+from 173 MB to 280 MB. The raw files of a running sweep go to the system's temporary
+folder and are deleted once the table is written, and a failed sweep keeps them and
+names their folder.
 
 ## Charts
 
