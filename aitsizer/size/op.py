@@ -6,16 +6,18 @@ from aitsizer.size.topology import DEVICES, NFET, PFET
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
-# fixed-point passes over the bias chain and the first stage, and the change in V
-# below which a pass counts as settled
+# Fixed-point passes over the bias chain and the first stage, and the change in V below
+# which a pass counts as settled. 10 uV lies under the least slack of a written sizing
+# (the tail headroom's 27 uV at sf_0c), and the later passes' search of S resolves
+# 2.4 uV so that the passes can settle that far.
 PASSES = 40
-SETTLED = 1e-4
+SETTLED = 1e-5
 # a diode's VGS is found by bisection over the range where VGS = VDS lies inside the
 # tables
 BISECTIONS = 18
 # later passes search S within WINDOW of the last pass's S
 WINDOW = 0.02
-NEAR_BISECTIONS = 10
+NEAR_BISECTIONS = 14
 # X forced from its balanced value up to S in LATCH_STEPS steps, Y found at each by
 # LATCH_BISECTIONS halvings
 LATCH_STEPS = 12

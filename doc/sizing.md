@@ -150,7 +150,11 @@ settles, so a candidate costs the same alone as in any batch
 (`tests/test_sizer_batch.py`: 0 of 21 candidates differ; 20 of 21 differed, by up to
 0.018 of the cost, when the passes ran until the whole batch had settled, which
 also let a final point that was inside the constraints in its batch miss the tail
-headroom by 13 uV alone).
+headroom by 13 uV alone). A pass counts as settled below 10 uV of change, under the
+least slack of the committed sizing (the tail headroom's 27 uV at sf_0c). With the
+earlier 0.1 mV, a point could settle further from its fixed point than that slack.
+The later passes resolve S to 2.4 uV, so every point of the committed sizing still
+settles within the 40 passes, in the same time.
 
 The search starts from a hand design of the specification (section "Start from the
 specification"). Until 2026-12-25 it started from a remembered point, the end of an
