@@ -233,8 +233,15 @@ specification or on any of the three variants in `tests/cases`. The four runs of
 | GBW 9 kHz (`limits_gbw_9k.toml`) | 19 | 474 | 21.9 | GBW 59.8 % short at sf_0c with a bias outside the tables, 20.4 % at ss_0c, DC gain 0.55 dB at ff_70c, tail headroom 16.5 mV at fs_0c |
 | PM 40 deg (`limits_pm_40.toml`) | 48 | 660 | 12.6 | tail headroom up to 15.3 mV short (fs_0c), DC gain 0.08 dB at ff_70c, latch factor 0.007 over at sf_0c, area 1.4 % over |
 
-The default run meets DC gain, GBW, phase margin and supply current at every corner
-but one GBW point, and holds the latch constraint. It misses the tail headroom at the
+After the tables were extended to 0.65 V and the settle tolerance cut to 10 uV (section
+"Search"), the default run was repeated the same day (427 s, the evolution stopped at
+16 generations without a point better than the start). It ended at a summed violation
+of 20.82, with the tail headroom 17.9 mV short at fs_0c and 3.8 mV at ss_0c, GBW 50.7 %
+short at sf_0c with a bias outside the tables, the DC gain 0.67 dB short at ff_70c and
+the area 10.5 % over its target. The figures below are those of the first run.
+
+The first default run meets DC gain, GBW, phase margin and supply current at every
+corner but one GBW point, and holds the latch constraint. It misses the tail headroom at the
 cold corners, where S rises with the servo nfet's VGS, and the area. The remembered
 start reached a summed violation of 3.24 on the same specification (section "Latch
 constraint: attempts", first attempt), so the hand design is a worse start for this
@@ -260,7 +267,8 @@ specification with VDD 0.6 V at every corner. `python -m aitsizer size --limits
 tests/cases/limits_vdd_0v6.toml --out build/vdd_0v6` (2026-12-25, from the hand-designed
 start, 60 generations, 6 coordinate passes, 6,248 evaluations in 481 s) meets every
 constraint, the latch constraint included, with an area of 4,756 um2. The evolution
-reached a first feasible point of 7,382 um2 and the coordinate passes took it down.
+reached a first feasible point of 7,382 um2 and the coordinate passes took it down. A
+second run after the settle tolerance was cut to 10 uV wrote the same sizes.
 
 `tests/cases/vdd_0v6.toml` runs the openloop, loop and predict benches on that sizing's
 schematic at the variant's corners. Its run of the same day
