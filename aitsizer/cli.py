@@ -123,7 +123,7 @@ def step_bode(args):
 def step_size(args):
     from aitsizer.size.command import main
     return main(limits=args.limits, out=args.out, tables=args.tables, stretch=args.stretch,
-                generations=args.generations)
+                generations=args.generations, start=args.start)
 
 
 STEPS = {
@@ -156,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--limits", help="size: limits file (default: signoff/ota_mmzcc.limits.toml)")
     parser.add_argument("--stretch", action="store_true", help="size: hold the stretch rows as constraints")
     parser.add_argument("--generations", type=int, help="size: generations of the search (default: 60)")
+    parser.add_argument("--start", help="size: a sizes.json to start the search from (default: the "
+                                        "hand design of the specification)")
     parser.add_argument("--devices", help="lookups: JSON list of the devices that the sizing looked up")
     parser.add_argument("--bench", help="lookups: deck body with the cell as instance xdut")
     parser.add_argument("--corner", help="lookups: PROCESS_TEMPc, such as tt_0c (default: signoff's)")

@@ -37,7 +37,7 @@ def baseline(vcms=VCMS):
             "inside_tables": flat(True),
             "gain_db": flat(60.0), "gbw_khz_high_cc": flat(30.0), "pm_deg_low_cc": flat(70.0),
             "idd_ua": flat(0.5), "gain_db_weak_cross": flat(60.0), "latch_factor": flat(0.3),
-            "latch_swing_factor": flat(0.3)}
+            "latch_swing_factor": flat(0.3), "bias_spread": flat(0.0)}
 
 
 # Edge of each constraint from its limit and margin: the measure, its edge at a
@@ -158,3 +158,19 @@ def test_missing_measure_raises(key):
     del measures[key]
     with pytest.raises(KeyError):
         slacks(measures, ROWS, CORNERS["tt_0c"], row_masks(VCMS))
+
+
+@pytest.mark.parametrize("name", ["gbw", "supply_current"])
+def test_bias_spread_moves_the_edge(name):
+    # a GBW 10 % inside its edge fails with the bias current 2 sigma of 6 % low, and
+    # passes at 4 %; a supply current 10 % inside its edge likewise when it runs high
+    corner = CORNERS["tt_0c"]
+    key, edge_at, side = EDGES[name]
+    for spread, fails in ((0.12, True), (0.08, False)):
+        measures = baseline()
+        measures[key][0, MIDDLE] = edge_at(corner) * (1 - side * 0.10)
+        measures["bias_spread"][0, MIDDLE] = spread
+        slack = slacks(measures, ROWS, corner, row_masks(VCMS))
+        print(f"{name}: spread {spread}, slack {slack[name][0]:.4f}")
+        assert (slack[name][0] < 0) == fails
+        assert others_pass(slack, name)

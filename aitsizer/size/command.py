@@ -119,7 +119,7 @@ def predictions(result, spec, vcms):
             record = {"gain_db": pick("gain_db"), "gbw_khz": pick("gbw_khz"), "pm_deg": pick("pm_deg"),
                       "idd_ua": pick("idd_ua"), "gbw_khz_high_cc": pick("gbw_khz_high_cc"),
                       "pm_deg_low_cc": pick("pm_deg_low_cc"), "noise_uv": pick("noise_uv"),
-                      "offset_mv": pick("offset_mv")}
+                      "offset_mv": pick("offset_mv"), "bias_sigma_pct": pick("bias_sigma_pct")}
             record["nodes"] = {name: round(float(np.ravel(value)[index]), 4)
                                for name, value in point.nodes.items()}
             record["currents_na"] = {name: round(float(np.ravel(bias["id"])[index]) * 1e9, 3)
@@ -157,7 +157,7 @@ def write_devices(sizes, folder):
 
 
 def main(limits=None, out=None, tables=None, stretch=False, generations=None, population=None,
-         passes=None, pair_rounds=None, log=print):
+         passes=None, pair_rounds=None, start=None, log=print):
     try:
         spec = read(limits or DEFAULT)
 
@@ -169,7 +169,11 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
                 print(f"  {reason}", file=sys.stderr)
             return 1
         sizer = Sizer(spec, tables or TABLES, stretch=stretch, log=log)
-    except (SpecError, TableError, ValueError) as error:
+        start_entry = None
+        if start is not None:
+            start_entry = json.loads(Path(start).read_text())
+            sizer.space.encode(start_entry)
+    except (SpecError, TableError, ValueError, OSError, KeyError, TypeError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
     log(f"size: {len(spec.corners)} corners, common modes {', '.join(f'{v:g}' for v in sizer.evaluator.vcm_all)} V, "
@@ -177,11 +181,12 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
     log("margins: " + ", ".join(f"{name} {value:g}" for name, value in MARGINS.items()))
 
     # search, then check every common mode on the snapped sizes
-    start = time.monotonic()
+    began = time.monotonic()
     counts = {"generations": generations, "population": population, "passes": passes,
               "pair_rounds": pair_rounds}
     try:
-        x = sizer.run(**{name: count for name, count in counts.items() if count is not None})
+        x = sizer.run(**{name: count for name, count in counts.items() if count is not None},
+                      start_entry=start_entry)
     except StartError as error:
         print(f"size: no start: {error}", file=sys.stderr)
         return 2
@@ -189,7 +194,7 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
     sizes = single(entry)
     vcms = sizer.evaluator.vcm_all
     result = sizer.evaluator.evaluate(sizes, vcms, predict=True)
-    seconds = time.monotonic() - start
+    seconds = time.monotonic() - began
 
     # report each corner's worst figures and binding constraint
     log(f"{'corner':<8} {'gain dB':>8} {'GBW kHz':>8} {'PM deg':>7} {'IDD uA':>7}   binding constraint and its slack")

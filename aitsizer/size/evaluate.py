@@ -53,19 +53,25 @@ WIRING_OUT = 2 * 3.4e-15
 WELL = 18.4e-15
 WELL_AREA = area.pair_box(4.0, 4, 1.0)
 
-# the kit scales the mismatch of Vth by these slopes over sqrt(W L); the largest of a
-# device's bins is taken
-SLOPES = re.compile(r"sky130_fd_pr__(\w+?)__vth0_slope\d?\s*=\s*([0-9.eE+-]+)")
+# The combined library that every simulation here reads (the tables' and signoff's)
+# shifts each device's Vth by sw_mm_vth0_<model> * AGAUSS(0, 1, 1) / sqrt(l w mult),
+# with l and w in um: one constant a model, for every bin. (The kit's other library,
+# libs.tech/ngspice, has a slope a bin, up to 37 % higher for nfet_01v8_lvt.)
+SLOPES = re.compile(r"^\+\s*sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([0-9.eE+-]+)", re.M)
+
+
+def mismatch_library():
+    return pdk_root() / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 
 
 @lru_cache(maxsize=None)
 def vth_slope(model):
-    """sigma(Vth) times sqrt(W L), in V um"""
-    path = pdk_root() / "libs.tech" / "ngspice" / "parameters" / "invariant.spice"
+    """sigma(Vth) times sqrt(W L), in V um, as the combined library draws it"""
+    path = mismatch_library()
     found = [float(value) for name, value in SLOPES.findall(path.read_text()) if name == model]
-    if not found:
-        raise ValueError(f"{path} gives no vth0_slope of {model}")
-    return max(found)
+    if len(found) != 1 or not math.isfinite(found[0]) or found[0] <= 0:
+        raise ValueError(f"{path} gives no single positive sw_mm_vth0 of {model}: {found}")
+    return found[0]
 
 
 @lru_cache(maxsize=None)
@@ -184,6 +190,27 @@ def mismatch_sigma(sizes, name, model):
     return vth_slope(model) / np.sqrt(gate)
 
 
+# The PB mirror's output current (the tail MT, and MPG and MPO alike) against IREF: the
+# Vth mismatch of the reference diode MNR, its copy MNB, the pfet diode MPB and the
+# output, each times its gm/ID, adds in power (Pelgrom)
+BIAS_CHAIN = (("MNR", NFET), ("MNB", NFET), ("MPB", PFET), ("MT", PFET))
+# The binding rows under mismatch hold on every one of 30 samples, whose extreme lies
+# about 2 sigma out (2.04 sigma is the expected extreme of 30 normal draws); the GBW and
+# the supply current are held with the bias current that far off. The estimate reads
+# 1.21 to 1.26 times the spread of the simulated GBW and supply current over 30 samples
+# (sf_70c and tt_0c, two sizings, 2026-12-25), which is further margin.
+BIAS_SIGMAS = 2.0
+
+
+def bias_sigma(point, sizes):
+    """Relative sigma of the PB mirror's output current from the bias chain's mismatch"""
+    total = 0.0
+    for name, model in BIAS_CHAIN:
+        gm_id = small_signal(point, name, ("gm",))["gm"] / point.bias[name]["id"]
+        total = total + (gm_id * mismatch_sigma(sizes, name, model)) ** 2
+    return np.sqrt(total)
+
+
 def offset_sigma(point, sizes, values):
     """Input offset sigma (V) from the Vth mismatch of pair, mirror and the cross-coupled nfet"""
     pair = small_signal(point, "M1B", ("gm",))["gm"]
@@ -230,12 +257,14 @@ def slacks(measures, rows, corner, masks):
     # gain, GBW at high Cc and the loop's phase margin at low Cc
     limit = rows["dc_gain"].low + MARGINS["dc_gain"]
     slack["dc_gain"] = least(measures["gain_db"] - limit, masks["dc_gain"])
-    slack["gbw"] = least(measures["gbw_khz_high_cc"] / (rows["gbw"].low * (1 + MARGINS["gbw"])) - 1,
-                         masks["gbw"])
+    # GBW and supply current with the bias current BIAS_SIGMAS of its mismatch off
+    slack["gbw"] = least(measures["gbw_khz_high_cc"] * (1 - measures["bias_spread"])
+                         / (rows["gbw"].low * (1 + MARGINS["gbw"])) - 1, masks["gbw"])
     slack["phase_margin"] = least(measures["pm_deg_low_cc"] - rows["phase_margin"].low
                                   - MARGINS["phase_margin"], masks["phase_margin"])
     idd_limit = rows["supply_current"].high * (1 - MARGINS["supply_current"])
-    slack["supply_current"] = least(1 - measures["idd_ua"] / idd_limit, masks["supply_current"])
+    slack["supply_current"] = least(1 - measures["idd_ua"] * (1 + measures["bias_spread"]) / idd_limit,
+                                    masks["supply_current"])
 
     # the cross-coupled nfet at -3 sigma keeps the gain (the 3 sigma shift is its
     # margin), and at +3 sigma never latches
@@ -309,6 +338,7 @@ class Evaluator:
                             vds_outputs=np.min(np.stack([bias[name]["vds"] for name in SATURATED]), axis=0),
                             vds_diodes=np.min(np.stack([bias[name]["vds"] for name in DIODES]), axis=0),
                             iref_node=point.nodes["IREF"], converged=point.converged,
+                            bias_spread=BIAS_SIGMAS * bias_sigma(point, sizes),
                             inside_tables=point.inside)
             slack = slacks(measures, rows, corner, masks)
             if predict:
@@ -317,7 +347,8 @@ class Evaluator:
                 figures.update({"gbw_khz": nominal.gbw_hz() / 1e3, "pm_deg": loop.phase_margin_deg(),
                                 "pm_deg_open": nominal.phase_margin_deg(),
                                 "noise_uv": input_noise(point, values) * 1e6,
-                                "offset_mv": offset_sigma(point, sizes, values) * 1e3})
+                                "offset_mv": offset_sigma(point, sizes, values) * 1e3,
+                                "bias_sigma_pct": bias_sigma(point, sizes) * 1e2})
                 result.points[corner.name] = point
 
             # stretch figures at their own common mode

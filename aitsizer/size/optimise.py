@@ -80,6 +80,33 @@ class Space:
         """The hand design of the specification (Sizing, "Start from the specification")"""
         return design(self.evaluator.spec, self.evaluator.folder, self)
 
+    def encode(self, entry):
+        """The search variables of a sizes.json entry; an entry that the variables cannot
+        give again exactly (a size off the grids, a group whose devices differ) fails"""
+        x = np.zeros(len(self.names))
+        devices = entry["devices"]
+        for index, (kind, key) in enumerate(self.names):
+            if kind in ("width", "length"):
+                grid = self.grids[key][0 if kind == "width" else 1]
+                values = {devices[device.name]["finger_width" if kind == "width" else "length"]
+                          for device in DEVICES if device.group == key}
+                if len(values) != 1 or not any(abs(value - next(iter(values))) < 1e-9 for value in grid):
+                    raise ValueError(f"the {kind}s of group {key} are not one value of the grid: {sorted(values)}")
+                x[index] = [abs(value - next(iter(values))) < 1e-9 for value in grid].index(True)
+            elif kind == "fingers" and key != "M2":
+                x[index] = devices[key]["fingers"] / (PAIR_STEP if key == "M1A" else 1)
+            elif kind == "cc":
+                x[index] = entry["cc"]["width"]
+        # M2 follows the mirror rule: the least trim that gives its finger count
+        trim = self.names.index(("fingers", "M2"))
+        low, high = self.bounds[trim]
+        wanted = {"devices": {device.name: devices[device.name] for device in DEVICES}, "cc": entry["cc"]}
+        for value in range(low, high + 1):
+            x[trim] = value
+            if candidate(self.sizes(x)) == wanted:
+                return x
+        raise ValueError("the search variables do not give these sizes again")
+
     def steps(self, x, cc_step):
         """Single steps from x as (index, value): each integer variable one either way,
         and Cc's side by cc_step of itself, held to the bounds"""
@@ -203,7 +230,8 @@ class Sizer:
         return np.ravel(cost(result))
 
     def run(self, generations=GENERATIONS, population=POPULATION, passes=LOCAL_PASSES,
-            pair_rounds=PAIR_ROUNDS):
+            pair_rounds=PAIR_ROUNDS, start_entry=None):
+        """The search from the hand design, or from start_entry (a sizes.json entry)"""
         start = time.monotonic()
         best = {"cost": np.inf, "generation": 0, "since": 0}
 
@@ -227,7 +255,7 @@ class Sizer:
             lambda x: self.costs(x), self.space.bounds, integrality=self.space.integrality,
             seed=SEED, maxiter=generations, popsize=population, tol=0.0, atol=0.0,
             mutation=(0.5, 1.0), recombination=0.7, init="latinhypercube",
-            x0=self.space.start(), polish=False, vectorized=True, updating="deferred",
+            x0=self.space.start() if start_entry is None else self.space.encode(start_entry), polish=False, vectorized=True, updating="deferred",
             callback=progress)
         x = np.array(result.x)
         x = self.local(x, passes)

@@ -62,15 +62,24 @@ Constraints and the margins kept beyond each limit:
 | constraint | rule |
 |---|---|
 | dc_gain | 1.5 dB above the limit; with MC's Vth 3 sigma on the side that lowers its current, the limit itself (the 3 sigma shift is that case's margin) |
-| gbw | 10 % above the limit with Cc at +12.2 % |
+| gbw | 10 % above the limit with Cc at +12.2 % and the bias current 2 sigma of its mismatch low (see below) |
 | phase_margin | 2 deg above the limit, follower's loop, Cc at -11.6 %; the model reads the loop bench's phase margin up to 1.52 deg high (section "Testbenches on the schematic") |
-| supply_current | 10 % below the limit, IREF included |
+| supply_current | 10 % below the limit, IREF included, with the bias current 2 sigma high |
 | tail and pair | VSD of 4 UT plus 10 mV |
 | mirror outputs (MNB, M4, MF, MO, MPO) | VDS of 3 UT plus 5 mV; the servo's MG and MPG are exempt (section "The pair's gate") |
 | diodes (MNR, MPB, M3, MZ) | VDS above the tables' least VDS (10 mV) by 5 mV |
 | reference | IREF node at least 4 UT below VDD |
 | cross-coupled loop factor | at most 0.8 with MC's Vth 3 sigma on the side that raises its current, at the balanced X and along X's way up to S (section "Open-loop latch") |
 | area | 10 % below the limit |
+
+The bias current's mismatch is the Pelgrom sum over the bias chain: the reference
+diode MNR, its copy MNB, the pfet diode MPB and the tail MT, each device's sigma of Vth
+(the combined library's sw_mm_vth0 of its model over the square root of its gate area)
+times its gm/ID at the operating point. Every mirror off PB carries it. Two sigma is
+about the worst of the 30 samples of the binding rows under mismatch (Testbenches,
+"Binding rows under mismatch"), where the committed sizing's one-finger MNB and MPB
+left the GBW under its limit on 50 of 360 points. The offset sigma and the cross-coupled
+nfet's 3 sigma shift take the same constants.
 
 The search is scipy's differential evolution with integer finger counts, L and
 finger width from the table's sets, Cc's side continuous, a fixed seed and a fixed
@@ -172,6 +181,11 @@ is 380 kHz. A diode's VGS is searched over the range where VGS = VDS lies inside
 tables, and an operating point that did not settle is reported apart from one with a
 bias outside the tables. The evolution stops once its best violation has not fallen
 for 15 generations.
+
+`python -m aitsizer size --start FILE` starts the search from a sizes.json instead of
+the hand design: its sizes are mapped back to the search variables (L and finger width
+on the table's sets, the same in each group, M2 on its mirror rule) and a sizing that
+the variables cannot give again exactly is refused before the search.
 
 ## Start from the specification
 
