@@ -6,7 +6,7 @@ CONFIG = signoff/ota_mmzcc.toml
 TABLES ?= build/tables
 LOOKUP_CORNERS ?= tt_0c tt_70c ss_0c ss_70c ff_0c ff_70c sf_0c sf_70c fs_0c fs_70c
 
-.PHONY: ota test tables layout netlist benches bode plots cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark clean
+.PHONY: ota test tables layout netlist benches bode plots cells rebuilt-views guard-ring pending pytest sweep lookups-check model-check signoff charts size size-benchmark mc clean
 
 ota: tables layout netlist rebuilt-views benches signoff
 
@@ -31,7 +31,7 @@ netlist:
 	$(PYTHON) -m aitsizer netlist
 
 # testbenches as top-level decks
-BENCHES = openloop loop step noise rejection swing
+BENCHES = openloop loop step noise rejection swing offset
 
 benches:
 	for bench in $(BENCHES); do \
@@ -53,7 +53,8 @@ guard-ring: layout
 pending:
 	$(PYTHON) -m aitsizer pending
 
-pytest: tables
+# tests/test_mismatch.py runs signoff sim on the netlisted cell and benches
+pytest: tables netlist benches
 	$(PYTHON) -m pytest -q
 
 # primitives at the sizes that the sizer may pick, through drc, lvs and pex
@@ -79,6 +80,10 @@ size: tables
 # the sizing's wall time against ngspice .op and .ac of its result at every corner
 size-benchmark: tables
 	$(PYTHON) -m aitsizer size-benchmark
+
+# input offset and CMRR over 200 fixed-seed mismatch samples, outside make test
+mc: netlist benches
+	$(PYTHON) -m aitsizer.views.mc
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)

@@ -15,6 +15,7 @@ layout yet.
 | noise | openloop's circuit with a .noise analysis referred to INP | `vn_1k_uv` | 0.25 V | 1.9 | 10 |
 | rejection | openloop's circuit with AC drives on INN, VDD and VSS | `cmrr_db`, `psrr_db`, `psrr_vss_db` | 0.1, 0.25, 0.4 V | 2.1 | 30, and 60 mismatch samples |
 | swing | openloop's circuit with OUT held at a swept level | `vout_low_v`, `vout_high_v` | 0.25 V | 13.1 | 10 |
+| offset | unity-gain follower, OUT wired to INN, one .op | `vos_mv` | 0.25 V | 2.6 | 60 mismatch samples |
 
 The run times are single ngspice runs of the decks that signoff wrote, timed one after
 the other on this 8-core machine on 2026-12-25. The openloop and loop benches, the
@@ -70,6 +71,72 @@ At sf_0c it stops: for targets of 10 to 60 mV each `.op` lands on the latched so
 (OUT under 0.7 mV, X at 0.387 V), though a DC sweep that comes down from VCM holds OUT
 down to 7.7 mV. This is the open-loop latch of the note "Sizing", section "Open-loop
 latch", and it is listed as `miss:swing_sf_0c_latch`.
+
+## Offset
+
+The offset bench is the unity-gain follower with OUT wired to INN and INP at VCM. Its
+.op gives `vos_mv`, OUT less INP in mV: the input difference that holds OUT at VCM, so
+no gain error enters it. On the nominal devices it is the systematic offset; under
+mismatch each sample adds its own random part. Signoff runs it on the specification's
+30 fixed-seed samples at tt_0c and tt_70c for the stretch row offset_sigma, whose
+statistic is the sigma over the samples (with the n - 1 denominator). The 30 samples
+give 4.181 mV at tt_0c (mean -2.77 mV) and 3.972 mV at tt_70c (`signoff run
+signoff/ota_mmzcc.toml --only spec -j 4`, 2026-12-25), over the row's 3 mV; the sizer
+does not hold that row without `--stretch`.
+
+The check against the Pelgrom estimate is in `tests/test_mismatch.py`. The kit's
+combined library, which the tables and signoff read, shifts each device's Vth by
+sw_mm_vth0 / sqrt(W L): 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for
+pfet_01v8_lvt, one constant a model. Referred to the bulk-driven input by the pair's
+gmb, the estimate is
+
+    sigma(Vos)^2 = [2 (s_p gm1)^2 / (W L)_M1 + 2 (s_n gm3)^2 / (W L)_M3 + (s_n gmc)^2 / (W L)_MC] / gmb1^2
+
+with gm1 / gmb1 = 3.15, gm3 / gmb1 = 3.69 and gmc / gmb1 = 0.075 at tt_0c and VCM
+0.25 V from the tables, and gate areas of 1,040 um2 (M1A, M1B), 51 um2 (M3, M4) and
+6 um2 (MC). The mirror's nfets carry 87 % of the variance, the pair 12 %. The sizer
+gives 4.263 mV at tt_0c; the bench's 30 samples give 4.181 mV, 1.9 % under it, against
+a bound of 30 % (a factor of 2 is 100 % up or 50 % down; 30 samples leave the sigma
+uncertain by about 13 %). Until this check the sizer read the constants of the kit's
+other library (libs.tech/ngspice), the largest of each model's bins, and predicted
+5.78 mV, 38 % high.
+
+## Binding rows under mismatch
+
+The second review's case 1 asks that the binding rows hold under mismatch, not only at
+the corners. signoff/ota_mmzcc.toml adds four rows of the project's own, with the
+specification's limits on every one of 30 fixed-seed samples, at tt_0c and tt_70c and
+at the sizing's two worst gain corners, ff_70c and sf_70c (Sizing, "Testbenches on the
+schematic"), at VCM 0.1, 0.25 and 0.4 V. The locked table is not edited. From `signoff
+run signoff/ota_mmzcc.toml --only spec -j 4` (2026-12-25), worst sample of 90 at each
+corner:
+
+| corner | DC gain (dB) | GBW (kHz) | PM (deg) | supply (uA) |
+|---|---|---|---|---|
+| tt_0c | 43.95 (0.4 V, sample 25) | **6.99 (0.4 V, sample 8), 18 under 10** | 51.43 (0.1 V, sample 1) | 0.374 (0.1 V, sample 7) |
+| tt_70c | 41.25 (0.4 V, sample 25) | 7.85 (0.4 V, sample 14), 12 under | 53.38 (0.1 V, sample 1) | 0.416 (0.1 V, sample 7) |
+| ff_70c | 40.06 (0.4 V, sample 25) | 9.58 (0.4 V, sample 14), 2 under | 55.27 (0.25 V, sample 1) | **0.468 (0.1 V, sample 7)** |
+| sf_70c | **39.77 (0.4 V, sample 14), 1 under 40** | 7.24 (0.4 V, sample 14), 18 under | 52.84 (0.1 V, sample 1) | 0.386 (0.1 V, sample 7) |
+
+Phase margin and supply current hold on every sample. GBW misses on 50 of the 360
+points and the gain on one. Over the 30 samples at sf_70c and VCM 0.4 V the GBW
+follows the supply current with a correlation of 0.999: the spread is the bias chain's.
+MNB, which copies IREF into the pfet diode MPB at 1/32 of it, is one finger of W 0.5 um
+and L 0.5 um, whose Vth has a sigma of 10.9 mV, and MPB is one finger; every mirror
+off PB (the tail MT, MPG, MPO) carries the error, 23 % of the current at one sigma
+(sf_70c, simulated). On a copy of the design with MNR and MNB at L 4 um and with MNB
+and MPB at four fingers each (the mirror ratios, and so the currents, unchanged), the
+four rows hold on every sample at tt_0c, sf_70c and sf_0c: least GBW 12.05, 10.99 and
+11.04 kHz, least gain 43.89, 41.01 and 49.62 dB, least phase margin 51.27, 52.73 and
+48.62 deg (`signoff sim` of openloop and loop, 30 samples, 2026-12-25).
+
+The sizer now holds GBW and supply current with the bias current 2 sigma off, from
+the same Pelgrom sum over MNR, MNB, MPB and MT (Sizing, "Method"). Its estimate of the
+spread is checked against the spread of the loop bench's supply current over 30
+samples at tt_0c (`tests/test_mismatch.py`): 34.5 % predicted, 29.0 % simulated, and
+1.21 to 1.26 times the simulated spread on two sizings at two corners, inside a bound
+of a factor 1.6 either way. The committed sizing predates the constraint and misses
+it; `signoff/pending` lists the rows and the sizing.
 
 ## Checks
 
