@@ -138,6 +138,36 @@ samples at tt_0c (`tests/test_mismatch.py`): 34.5 % predicted, 29.0 % simulated,
 of a factor 1.6 either way. The committed sizing predates the constraint and misses
 it; `signoff/pending` lists the rows and the sizing.
 
+## Mismatch samples (make mc)
+
+`make mc` runs the offset and rejection benches on 200 fixed-seed mismatch samples
+(seeds 1 to 200) at tt_0c and tt_70c, VCM 0.25 V, through `signoff sim`, outside CI,
+and `aitsizer/views/mc.py` reads every sample's figure, fails on a missing or garbled
+one, and gives mean, sigma (n - 1) and the worst sample: the largest offset in
+magnitude, the least CMRR. From the run of 2026-12-25 (172 s on this 8-core machine,
+shared with a sizing run; 251 and 260 s in two earlier runs):
+
+| corner | figure | samples | mean | sigma | worst sample | the sizer's sigma | under 60 dB |
+|---|---|---|---|---|---|---|---|
+| tt_0c | offset (mV) | 200 | -3.495 | 3.958 | -14.759 (sample 194) | 4.263 | |
+| tt_70c | offset (mV) | 200 | -2.461 | 3.781 | -13.114 (sample 194) | 4.080 | |
+| tt_0c | CMRR (dB) | 200 | 53.74 | 8.81 | 39.71 (sample 194) | | 167 |
+| tt_70c | CMRR (dB) | 200 | 56.66 | 8.61 | 42.47 (sample 194) | | 146 |
+
+The offset sigma over 200 samples is 7 % under the sizer's Pelgrom estimate at both
+corners; 200 samples leave it uncertain by about 5 %. The 30 samples of the signoff
+row give 4.181 and 3.972 mV. The sigma misses the stretch row's 3 mV either way, and
+the mean is not zero: with mismatch off the offset is -2.79 mV at tt_0c and -1.79 mV at
+tt_70c (the offset deck with MC_MM_SWITCH set to 0), the follower's systematic offset
+from the unequal loads of X and Y. The CMRR has a long upper tail (to 96 dB, where a
+sample's mismatch cancels the systematic imbalance); without mismatch it is 54.7 dB,
+so the stretch row cmrr_mismatch misses on the design's own imbalance before any
+mismatch. The same sample, 194, is the worst of all four runs, and over the samples the
+offset's magnitude and the CMRR are correlated (r = -0.83).
+
+![Offset histograms](mc/offset.png)
+![CMRR histograms](mc/cmrr.png)
+
 ## Checks
 
 Each bench was checked once against a hand calculation or a second simulation, at tt_0c
