@@ -558,6 +558,32 @@ latches (`miss:open_loop_latch`, `miss:sizing_latch_swing`). Past the search, th
 out is a servo that holds S at sf_0c, or an MC whose gate cannot follow X to S; both
 change the circuit.
 
+## Bias chain under mismatch: attempts
+
+The committed sizing draws MNB, which copies IREF into the pfet diode MPB at 1/32 of
+it, as one finger of W 0.5 um and L 0.5 um, and MPB as one finger. Its Vth sigma of
+10.9 mV moves every mirror off PB by 29 % at tt_0c (the sizer's estimate, 34.5 %), and
+the GBW under mismatch misses its limit on 50 of 360 points (Testbenches, "Binding rows
+under mismatch"). The sizer now holds GBW and supply current with the bias current
+2 sigma off (section "Method"), and the committed sizing misses that by far (summed
+violation 148). Three runs of `python -m aitsizer size` with the constraint, on
+2026-12-25, none of which meets every constraint, so none is written:
+
+| attempt | start | summed violation | time (s) | not met |
+|---|---|---|---|---|
+| 1 | the committed sizing (`--start designs/ota_mmzcc/sizes.json`) | 19.71 | 937 | tail headroom at ss_0c and fs_0c (7.0 and 16.1 mV), DC gain at ff_70c and fs_70c (0.76 and 0.20 dB), GBW at sf_0c 52 % short with a bias outside the tables, area 2.4 % over its target |
+| 2 | the committed sizing with MNR and MNB at L 4 um and MNB and MPB at 4 fingers (`tests/cases/ota_mmzcc_bias_chain.json`) | 20.43 | 655 | tail headroom at ss_0c and fs_0c (9.9 and 23.3 mV), pair headroom at fs_70c (6.7 mV), DC gain at ff_70c (0.44 dB), GBW at sf_0c 46 % short with a bias outside the tables, area 3.6 % over |
+| 3 | the hand design (`make size`) | 23.98 | 767 | tail headroom at four corners (up to 28.2 mV), DC gain at four corners (up to 1.59 dB), GBW at ss_0c and sf_0c, phase margin at sf_0c (1.33 deg), latch factor at sf_0c |
+
+The second start meets the binding rows on every mismatch sample at tt_0c, sf_70c and
+sf_0c in simulation (Testbenches, "Binding rows under mismatch"), but misses the
+sizer's latch constraint at sf_0c and its headroom margins, as the committed sizing
+does; the search from it trades the latch factor for headroom and GBW at sf_0c. The
+bias chain is therefore not shown out of reach: the search, not the bias chain, is what
+fails, as in section "Latch constraint: attempts". The sizing stays as committed, the
+GBW and gain rows under mismatch stay listed, and `miss:sizing_bias_chain` in the
+pending list names these runs.
+
 ## Benchmark
 
 `make size-benchmark` (2026-12-24) sizes with the default settings and then runs one
