@@ -281,3 +281,10 @@ configuration.
 The whole `signoff run signoff/ota_mmzcc.toml --only spec` took 183 s with `-j 7` on
 this 8-core machine (2026-12-25). With `-j 2`, standing in for a 2-core machine, it took
 481 s, within the budget of 30 minutes.
+
+The offset bench and the binding rows under mismatch came later. `signoff run
+signoff/ota_mmzcc.toml --only spec -j 4` with them took 816 s (2026-12-25), on a machine
+shared with a sizing run and `make mc`. Their own cost, from the CPU time of `signoff
+sim` at tt_70c with 30 samples: 94 s for openloop's 90 runs and 100 s for loop's 90, so
+about 780 s of CPU for the four corners, about 390 s on two cores, within the 15 minutes
+that the mismatch rows may add; the offset row's 60 runs take about 2.6 s each.
