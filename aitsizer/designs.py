@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from aitsizer.layout.cells import FetSize, MimSize
+from aitsizer.layout.mirror import ROW_WIDTH, fold, ota_families
 from aitsizer.layout.primitives import finger_diffusion
 from aitsizer.size import topology
 from aitsizer.views.xschem import write_schematic, write_symbol
@@ -15,16 +16,24 @@ OTA = "ota_mmzcc"
 # islands, so A takes the dummies of two islands.
 ROW_DUMMIES = 2
 PAIR_DUMMIES = {"M1A": 4, "M1B": 2}
+# The mirror arrays are drawn at the sizes of ota_mmzcc's own devices
+MIRRORS = {"pmirror": "pfet", "nmirror": "nfet"}
 
 PORTS = {
     "bd_pair": [("S", "inout"), ("DA", "inout"), ("DB", "inout"), ("G", "in"),
                 ("BA", "in"), ("BB", "in")],
     "cmim": [("TOP", "inout"), ("BOT", "inout")],
     "nfet_unit": [("D", "inout"), ("G", "in"), ("S", "inout"), ("B", "inout")],
+    "pmirror": [("VDD", "inout"), ("PB", "inout"), ("S", "inout"), ("G", "inout"),
+                ("OUT", "inout"), ("Z", "inout")],
+    "nmirror": [("VSS", "inout"), ("IREF", "inout"), ("PB", "inout"), ("Y", "inout"),
+                ("X", "inout"), ("Z", "inout"), ("OUT", "inout"), ("G", "inout"), ("S", "in")],
 }
 
 
 def load_sizes(cell, root=Path(".")):
+    if cell in MIRRORS:
+        return ota_sizes(load_sizes(OTA, root))[0]
     path = root / DESIGNS / cell / "sizes.json"
     data = json.loads(path.read_text())
     if data.get("cell") != cell:
@@ -58,7 +67,27 @@ def _fet(name, model, nets, size, fingers):
     } for index in range(1, fingers + 1)]
 
 
+def mirror_instances(kind, fets, width=ROW_WIDTH):
+    """Kit devices of a mirror array, one a finger, with the dummies of the rows it is drawn in"""
+    devices = []
+    for family in ota_families(kind, fets):
+        rows = fold(family, width)
+        size = FetSize(family.finger_width, 1, family.length)
+        for member in family.devices:
+            device = topology.BY_NAME[member.name]
+            nets = (device.drain, device.gate, device.source, device.bulk)
+            devices += _fet(device.name, device.model, nets, size, member.fingers)
+        first = topology.BY_NAME[family.devices[0].name]
+        dummy = (first.source, first.source, first.source, first.bulk)
+        devices += _fet("MDUM" + first.name[1:], first.model, dummy, size,
+                        sum(row.dummies for row in rows))
+    return devices
+
+
 def instances(cell, size):
+    if cell in MIRRORS:
+        return mirror_instances(MIRRORS[cell], size)
+
     # one dummy at each end of every island, with gate, source and drain on S
     if cell == "bd_pair":
         size.check_fingers(4, cell)

@@ -5,35 +5,66 @@ cases=${1:-tests/cases/size_sweep.txt}
 [ -f "$cases" ] || { echo "FAIL: no sweep list $cases"; exit 1; }
 failed=0
 count=0
-while read -r name pair_w pair_n pair_l nfet_w nfet_n nfet_l extra; do
+while read -r name fields; do
     case "$name" in ''|\#*) continue ;; esac
-    if [ -z "${nfet_l:-}" ] || [ -n "${extra:-}" ]; then
+    read -r -a values <<< "$fields"
+
+    # a mirror row sets every mirror device of ota_mmzcc; any other row sets bd_pair and nfet_unit
+    kind=primitives
+    expected=6
+    if [ "${values[0]:-}" = mirror ]; then
+        kind=mirror
+        expected=4
+    fi
+    if [ "${#values[@]}" -ne "$expected" ]; then
         echo "FAIL: cannot read the sweep row '$name'"; exit 1
+    fi
+    if [ "$kind" = mirror ]; then
+        about="pmirror and nmirror ${values[1]} x ${values[3]} fingers, L ${values[2]}"
+    else
+        about="bd_pair ${values[0]} x ${values[1]}, L ${values[2]}; nfet_unit ${values[3]} x ${values[4]}, L ${values[5]}"
     fi
     count=$((count + 1))
     work=build/sweep/$name
 
-    # copy the project's tracked files, as they are in the work tree
+    # copy the project's files as they are in the work tree, new ones not yet added included
     rm -rf "$work"
     mkdir -p "$work"
-    git ls-files -z | xargs -0 cp --parents -t "$work"
+    git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$work"
 
     # set the sizes, rebuild the views and judge them
     (
         cd "$work"
-        python3 - "$pair_w" "$pair_n" "$pair_l" "$nfet_w" "$nfet_n" "$nfet_l" <<'PY'
+        # a step that fails fails the row, so the checks never judge sizes that were not set
+        python3 - "$kind" "${values[@]}" <<'PY' &&
 import json, sys
-values = sys.argv[1:]
-for cell, (width, fingers, length) in (("bd_pair", values[0:3]), ("nfet_unit", values[3:6])):
-    path = f"designs/{cell}/sizes.json"
+kind, values = sys.argv[1], sys.argv[2:]
+if kind == "primitives":
+    for cell, (width, fingers, length) in (("bd_pair", values[0:3]), ("nfet_unit", values[3:6])):
+        path = f"designs/{cell}/sizes.json"
+        sizes = json.load(open(path))
+        sizes.update(finger_width=float(width), fingers=int(fingers), length=float(length))
+        json.dump(sizes, open(path, "w"), indent=2)
+else:
+    from aitsizer.size.optimise import FINGERS, M2_FINGERS, SAME
+    from aitsizer.size.topology import DEVICES
+    _, width, length, fingers = values
+    path = "designs/ota_mmzcc/sizes.json"
     sizes = json.load(open(path))
-    sizes.update(finger_width=float(width), fingers=int(fingers), length=float(length))
+    for device in DEVICES:
+        if device.group == "pair":
+            continue
+        if fingers == "max":
+            count = M2_FINGERS if device.name == "M2" else FINGERS[SAME.get(device.name, device.name)][1]
+        else:
+            count = int(fingers)
+        sizes["devices"][device.name].update(finger_width=float(width), fingers=count, length=float(length))
     json.dump(sizes, open(path, "w"), indent=2)
 PY
-        make -s cells layout netlist >sweep.out 2>&1
+        make -s cells layout netlist >sweep.out 2>&1 &&
         signoff run signoff/ota_mmzcc.toml --only drc,lvs,pex >>sweep.out 2>&1
     ) && result=ok || result=FAIL
-    echo "$result: $name (bd_pair $pair_w x $pair_n, L $pair_l; nfet_unit $nfet_w x $nfet_n, L $nfet_l)"
+    echo "$result: $name ($about)"
     if [ "$result" = FAIL ]; then
         failed=$((failed + 1))
         grep -E "fail|FAIL|rror" "$work/sweep.out" | head -n 10 || true

@@ -28,7 +28,7 @@ USAGE = "usage: python -m aitsizer.checks.guard_ring GDS [GDS ...]"
 # Input ports by top cell, where a cell not listed has INP and INN. bd_pair is
 # driven on its bulks, so its input wells are tapped to BA and BB.
 DEFAULT_INPUTS = ("INP", "INN")
-INPUT_PORTS = {"bd_pair": ("BA", "BB"), "cmim": (), "nfet_unit": ()}
+INPUT_PORTS = {"bd_pair": ("BA", "BB"), "cmim": (), "nfet_unit": (), "pmirror": (), "nmirror": ()}
 
 # Conductors from the n-tap up to met4, each joined to the next
 STACK = ("ntap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from aitsizer.kit import RULES
 from aitsizer.layout.draw import DBU, VIA1_REACH, Canvas, snap, via1
+from aitsizer.layout.mirror import ROW_WIDTH, mirror_array, ota_families
 from aitsizer.layout.primitives import RING_METAL, TAP_WIDTH, mim_cap, mos_row, tap_ring
 
 # Clearances inside a well island: diffusion to the ring's tap, top and bottom
@@ -167,7 +168,26 @@ def cmim(layout, size, name="cmim"):
     return canvas.cell
 
 
-CELLS = {"bd_pair": bd_pair, "cmim": cmim, "nfet_unit": nfet_unit}
+def pmirror(layout, size, name="pmirror", width=ROW_WIDTH):
+    """pfet mirrors of ota_mmzcc on PB and Z in one n-well on VDD.
+
+    size maps each device of ota_mmzcc to its FetSize. Ports: VDD PB S G OUT Z.
+    """
+    ports = ["VDD", "PB", "S", "G", "OUT", "Z"]
+    return mirror_array(layout, name, "pfet", ota_families("pfet", size), ports, width)
+
+
+def nmirror(layout, size, name="nmirror", width=ROW_WIDTH):
+    """nfet mirrors and the servo of ota_mmzcc on the substrate, between p-tap strips on VSS.
+
+    size maps each device of ota_mmzcc to its FetSize. Ports: VSS IREF PB Y X Z OUT G S.
+    """
+    ports = ["VSS", "IREF", "PB", "Y", "X", "Z", "OUT", "G", "S"]
+    return mirror_array(layout, name, "nfet", ota_families("nfet", size), ports, width)
+
+
+CELLS = {"bd_pair": bd_pair, "cmim": cmim, "nfet_unit": nfet_unit, "pmirror": pmirror,
+         "nmirror": nmirror}
 
 
 def write_gds(name, path, **sizes):

@@ -58,6 +58,68 @@ proves the nfet primitive and the p-tap ring through sign-off, and it is the uni
 from which the first-stage load will be built. Ports D, G, S and B are met2
 buses. The provisional size is a finger width of 2 um, 4 fingers and L of 1 um.
 
+## pmirror and nmirror
+
+The mirror arrays of ota_mmzcc at the sizes of `designs/ota_mmzcc/sizes.json`, drawn by
+the mirror-row primitive of `aitsizer/layout/mirror.py`. A row holds the fingers of
+several devices on one gate net and one source net:
+
+- A device's fingers pair up around their drain column (S D S), so every column
+  between two devices is on the source. Half of each device's pairs go to each half of
+  the row, the right half the mirror image of the left, and the pairs are interleaved
+  in proportion to their counts. So each mirror ratio is a ratio of fingers and each
+  device's centroid lies within one finger pitch of the row's centre; the sizer picks
+  odd counts (1 and 3 here), whose last finger sits in the middle, the smallest devices
+  nearest it, and a finger left without a partner ends on its drain at a diffusion
+  break (0.57 um more row). The only case that no single row can centre is three or
+  more one-finger devices on one gate; it is still drawn exactly.
+- One dummy at each end of every row, with gate, drain and source on the source net
+  (VDD or VSS): no dummy's drain sits on a signal net, where an off device's leakage
+  would add to currents of nanoamps.
+- pfets sit in one n-well on VDD, nfets on the substrate; a tap strip runs along the
+  whole row above and below it, so no row breaks LU.3 however long it is, and the
+  source columns drop onto the strip below. Drains go to met2 buses, and each net is
+  joined by a met3 track that carries its port label.
+- A family too long for a row folds into rows of at most 75 um (the cell's width
+  argument), which makes pmirror near square; every row takes an equal share of each
+  device's pairs, the rest going to the middle rows.
+
+| cell | rows (fingers) |
+|---|---|
+| pmirror, PB (W 5 um, L 4 um) | six rows of MT and MPO, 6 to 8 fingers each, with MPG's 3 and MPB's 1 spread over three of them |
+| pmirror, Z (W 5 um, L 4 um) | {MZ 2, MO 10} twice, {MO 10} |
+| nmirror | {MNR 32, MNB 1} on IREF; {MG 1} on S; {M3 34, M4 34, MF 12} on Y; {MC 3} and two rows of {M2 48} on X |
+
+Ports: pmirror VDD PB S G OUT Z; nmirror VSS IREF PB Y X Z OUT G S. The schematics
+are generated from sizes.json with the same row plan (`python -m aitsizer cells`).
+
+Areas from `signoff run signoff/ota_mmzcc.toml --only drc,lvs,pex,rebuilt -j 2`
+(2026-12-25), beside the sizer's one island per device (`aitsizer/size/area.py`):
+
+| cell | box | active gate | gate over box | the sizer's islands |
+|---|---|---|---|---|
+| pmirror | 71.91 um x 69.29 um, 4,982.6 um2 | 2,320.0 um2 | 46.6 % | 4,755.2 um2, 5,545.5 um2 with their well strips |
+| nmirror | 68.09 um x 29.39 um, 2,001.0 um2 | 618.25 um2 | 30.9 % | 1,807.8 um2 |
+
+nmirror is 11 % over its islands because the short MG and MC rows (13.8 and 12.4 um)
+each take a band of the full width; placed beside the IREF row they would save about
+10 %. drc, lvs and pex of the two cells took 4.0, 1.9 and 4.9 s (pmirror) and 4.3,
+0.8 and 3.6 s (nmirror) with `-j 2`, each cell alone in a copy of the configuration.
+
+Wiring capacitance from `signoff extract signoff/ota_mmzcc.toml pmirror nmirror`
+(2026-12-25), summed over each net's pieces, in fF:
+
+| cell | net to VDD or VSS | between nets |
+|---|---|---|
+| pmirror | PB 187.3, Z 85.7, OUT 60.4, S 24.1, G 4.6 | OUT-PB 40.8, OUT-Z 38.6, PB-S 38.5, OUT-S 31.0, G-OUT 14.7, G-S 13.7, G-PB 1.7, PB-Z 0.5 |
+| nmirror | X 105.9, Y 61.0, OUT 38.9, IREF 25.9, Z 7.1, S 5.6, G 4.6, PB 2.6 | OUT-X 39.0, X-Y 11.2, IREF-PB 9.3, Y-Z 8.0, X-Z 6.1, S-Y 3.5, G-IREF 3.3, G-S 2.0, the rest under 0.1 |
+
+X carries 105.9 fF to VSS and 39.0 fF to OUT in nmirror alone (M2's 96 fingers and the
+mirror's drain bus), against the 23 fF of wiring that the sizer allows on X and Y
+today; the floorplan's allowances will come from these extractions. pmirror has no
+substrate tap of its own, so its extraction shows the n-well's 540.3 fF from VDD to
+the substrate as a separate net.
+
 ## ota_mmzcc
 
 The amplifier's schematic `ota_mmzcc.sch` and symbol `ota_mmzcc.sym` are written
