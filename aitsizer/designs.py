@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from aitsizer.layout.cells import FetSize, MimSize
+from aitsizer.layout.cells import PAIR_WIDTH, FetSize, MimSize, island_roles, pair_islands
 from aitsizer.layout.mirror import ROW_WIDTH, fold, ota_families
 from aitsizer.layout.primitives import finger_diffusion
 from aitsizer.size import topology
@@ -12,9 +12,13 @@ from aitsizer.views.xschem import write_schematic, write_symbol
 DESIGNS = Path("designs")
 OTA = "ota_mmzcc"
 
-# Dummies of each device's row. The pair is drawn as bd_pair, A B B A over three
-# islands, so A takes the dummies of two islands.
+# Dummies of each device's row. The pair M1A and M1B is drawn as bd_pair, whose
+# devices take the dummies of all their islands (pair_dummies).
 ROW_DUMMIES = 2
+PAIR = ("M1A", "M1B")
+# The ota_mmzcc schematic and the sizer's model keep the pair's dummies of the earlier
+# bd_pair, A B B A over three islands, until the floorplan places the folded bd_pair
+# (signoff/pending, miss:ota_pair_dummies)
 PAIR_DUMMIES = {"M1A": 4, "M1B": 2}
 # The mirror arrays are drawn at the sizes of ota_mmzcc's own devices
 MIRRORS = {"pmirror": "pfet", "nmirror": "nfet"}
@@ -31,14 +35,24 @@ PORTS = {
 }
 
 
+def pair_dummies(size, width=PAIR_WIDTH):
+    """Dummy fingers of each device of bd_pair folded into width (um), a dummy at each
+    end of each island"""
+    return pair_islands(size, width) * island_roles(0).count("dummy")
+
+
 def load_sizes(cell, root=Path(".")):
     if cell in MIRRORS:
         return ota_sizes(load_sizes(OTA, root))[0]
+    # bd_pair is the design's pair, so its size is that of M1A (equal to M1B)
+    if cell == "bd_pair":
+        fets, _ = ota_sizes(load_sizes(OTA, root))
+        return fets[PAIR[0]]
     path = root / DESIGNS / cell / "sizes.json"
     data = json.loads(path.read_text())
     if data.get("cell") != cell:
         raise ValueError(f"{path} is not the size file of {cell}")
-    if cell in ("bd_pair", "nfet_unit"):
+    if cell == "nfet_unit":
         return FetSize(float(data["finger_width"]), int(data["fingers"]), float(data["length"]))
     if cell == "cmim":
         return MimSize(float(data["width"]), float(data["length"]))
@@ -84,19 +98,19 @@ def mirror_instances(kind, fets, width=ROW_WIDTH):
     return devices
 
 
-def instances(cell, size):
+def instances(cell, size, width=PAIR_WIDTH):
     if cell in MIRRORS:
         return mirror_instances(MIRRORS[cell], size)
 
     # one dummy at each end of every island, with gate, source and drain on S
     if cell == "bd_pair":
-        size.check_fingers(4, cell)
+        dummies = pair_dummies(size, width)
         model = "pfet_01v8_lvt"
         return [
             *_fet("MA", model, ("DA", "G", "S", "BA"), size, size.fingers),
             *_fet("MB", model, ("DB", "G", "S", "BB"), size, size.fingers),
-            *_fet("MDUMA", model, ("S", "S", "S", "BA"), size, 4),
-            *_fet("MDUMB", model, ("S", "S", "S", "BB"), size, 2),
+            *_fet("MDUMA", model, ("S", "S", "S", "BA"), size, dummies),
+            *_fet("MDUMB", model, ("S", "S", "S", "BB"), size, dummies),
         ]
     if cell == "nfet_unit":
         size.check_fingers(2, cell)
@@ -175,8 +189,8 @@ def ota_instances(sizes):
         nets = (device.drain, device.gate, device.source, device.bulk)
         dummy = (device.source, device.source, device.source, device.bulk)
         devices += _fet(device.name, device.model, nets, size, size.fingers)
-        devices += _fet("MDUM" + device.name[1:], device.model, dummy, size,
-                        PAIR_DUMMIES.get(device.name, ROW_DUMMIES))
+        dummies = PAIR_DUMMIES.get(device.name, ROW_DUMMIES)
+        devices += _fet("MDUM" + device.name[1:], device.model, dummy, size, dummies)
     devices.append({
         "symbol": "sky130_fd_pr/cap_mim_m3_1.sym",
         "name": "CC",

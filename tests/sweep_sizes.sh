@@ -30,7 +30,9 @@ while read -r name fields; do
     # copy the project's files as they are in the work tree, new ones not yet added included
     rm -rf "$work"
     mkdir -p "$work"
-    git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$work"
+    git ls-files -z --cached --others --exclude-standard | while IFS= read -r -d '' file; do
+        [ -e "$file" ] && printf '%s\0' "$file"
+    done | xargs -0 cp --parents -t "$work"
 
     # set the sizes, rebuild the views and judge them
     (
@@ -39,12 +41,23 @@ while read -r name fields; do
         python3 - "$kind" "${values[@]}" <<'PY' &&
 import json, sys
 kind, values = sys.argv[1], sys.argv[2:]
+
+
+def fet(width, fingers, length):
+    return dict(finger_width=float(width), fingers=int(fingers), length=float(length))
+
+
 if kind == "primitives":
-    for cell, (width, fingers, length) in (("bd_pair", values[0:3]), ("nfet_unit", values[3:6])):
-        path = f"designs/{cell}/sizes.json"
-        sizes = json.load(open(path))
-        sizes.update(finger_width=float(width), fingers=int(fingers), length=float(length))
-        json.dump(sizes, open(path, "w"), indent=2)
+    # bd_pair is drawn at the size of M1A and M1B
+    path = "designs/ota_mmzcc/sizes.json"
+    sizes = json.load(open(path))
+    for name in ("M1A", "M1B"):
+        sizes["devices"][name].update(fet(*values[0:3]))
+    json.dump(sizes, open(path, "w"), indent=2)
+    path = "designs/nfet_unit/sizes.json"
+    sizes = json.load(open(path))
+    sizes.update(fet(*values[3:6]))
+    json.dump(sizes, open(path, "w"), indent=2)
 else:
     from aitsizer.size.optimise import FINGERS, M2_FINGERS, SAME
     from aitsizer.size.topology import DEVICES

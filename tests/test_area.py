@@ -53,7 +53,7 @@ def test_device_box(kind, size):
     report(f"{kind} {finger_width} um x {fingers} x L {length} um", drawn, width * height)
 
 
-@pytest.mark.parametrize("size", [(4.0, 4, 1.0), (0.5, 8, 0.35), LARGE])
+@pytest.mark.parametrize("size", [(4.0, 4, 1.0), (0.5, 8, 0.35), LARGE, (5.0, 52, 4.0)])
 def test_pair_box(tmp_path, size):
     path = tmp_path / "bd_pair.gds"
     write_gds("bd_pair", path, size=FetSize(*size))

@@ -7,7 +7,7 @@ from aitsizer.layout.cells import FetSize
 from aitsizer.layout.primitives import SD_GAP
 
 # cell, fingers of each active device, active devices, dummies
-CELLS = [("nfet_unit", 4, ["MN"], 2), ("bd_pair", 4, ["MA", "MB"], 6)]
+CELLS = [("nfet_unit", 4, ["MN"], 2), ("bd_pair", 4, ["MA", "MB"], 8)]
 
 
 @pytest.mark.parametrize("cell,fingers,active,dummies", CELLS)
@@ -32,4 +32,4 @@ def test_one_device_a_finger(cell, fingers, active, dummies):
 def test_names_unique():
     devices = instances("bd_pair", FetSize(4.0, 8, 1.0))
     names = [device["name"] for device in devices]
-    assert len(names) == len(set(names)) == 2 * 8 + 6
+    assert len(names) == len(set(names)) == 2 * 8 + 8

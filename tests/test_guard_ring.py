@@ -441,7 +441,9 @@ def test_bd_pair_wells_pass(tmp_path, size):
     assert inspection.inputs == ("BA", "BB")
     assert inspection.problems == []
     assert inspection.others == []
-    assert [(net, failures) for _, net, failures in inspection.wells] == [("BA", []), ("BB", []), ("BA", [])]
+    # wells in order of their left edge, then their bottom: A B over B A
+    assert [(net, failures) for _, net, failures in inspection.wells] == [
+        ("BA", []), ("BB", []), ("BB", []), ("BA", [])]
 
 
 def test_bd_pair_on_default_inputs_fails(tmp_path):
@@ -452,7 +454,7 @@ def test_bd_pair_on_default_inputs_fails(tmp_path):
     path = write(layout, tmp_path / "bd_pair.gds")
     inspection = guard_ring.inspect(path, guard_ring.DEFAULT_INPUTS)
     assert inspection.failures() == ["0 of 2 input ports have an input well, none on INP, INN"]
-    assert [nets for _, nets in inspection.others] == [["BA"], ["BB"], ["BA"]]
+    assert [nets for _, nets in inspection.others] == [["BA"], ["BB"], ["BB"], ["BA"]]
 
 
 def test_cell_without_inputs_passes_with_note(tmp_path, capsys):

@@ -4,7 +4,9 @@ import klayout.db as db
 import pytest
 
 from aitsizer.kit import LAYERS, RULES
-from aitsizer.layout.cells import FetSize, MimSize, bd_pair, cmim, nfet_unit
+from aitsizer.designs import pair_dummies
+from aitsizer.layout.cells import (FetSize, MimSize, bd_pair, cmim, nfet_unit, pair_islands, pair_row_width,
+                                   pair_rows)
 from aitsizer.layout.draw import DBU, Canvas, nm
 from aitsizer.layout.primitives import mos_row
 
@@ -31,7 +33,7 @@ def enclosure_gap(inner, outer, margin):
 
 
 # cell, size, gates drawn, implant of the diffusion, implant of the tap
-CASES = [(bd_pair, size, 2 * size.fingers + 6, "psdm", "nsdm") for size in SIZES] + [
+CASES = [(bd_pair, size, 2 * (size.fingers + pair_dummies(size)), "psdm", "nsdm") for size in SIZES] + [
     (nfet_unit, size, size.fingers + 2, "nsdm", "psdm")
     for size in (FetSize(2.0, 4, 1.0), FetSize(0.42, 2, 0.15), FetSize(5.0, 2, 8.0))]
 
@@ -54,7 +56,12 @@ def test_device_geometry(function, size, count, diff_implant, tap_implant):
 
     # enclosures that neither deck checks
     assert enclosure_gap(diff, region(layout, cell, diff_implant), 0.125).is_empty()
-    assert enclosure_gap(tap, region(layout, cell, tap_implant), 0.125).is_empty()
+    # the ring's tap takes the implant opposite to the diffusion's, and a tap in the
+    # n-well is n-tap and one outside it p-tap
+    nwell = region(layout, cell, "nwell")
+    assert not (tap & region(layout, cell, tap_implant)).is_empty()
+    assert enclosure_gap(tap & nwell, region(layout, cell, "nsdm"), 0.125).is_empty()
+    assert enclosure_gap(tap - nwell, region(layout, cell, "psdm"), 0.125).is_empty()
     assert enclosure_gap(gates, region(layout, cell, "lvtn"), 0.18).is_empty()
     poly_contacts = (region(layout, cell, "licon") & poly) - diff - tap
     assert not poly_contacts.is_empty()
@@ -75,13 +82,36 @@ def test_enclosure_test_sees_a_short_implant():
     assert not enclosure_gap(diff, region(layout, canvas.cell, "psdm"), 0.125).is_empty()
 
 
-def test_wells_keep_their_spacing():
-    print("bd_pair: three n-wells, 1.27 um apart")
-    layout, cell = draw(bd_pair, FetSize(4.0, 4, 1.0))
-    wells = sorted(region(layout, cell, "nwell").each(), key=lambda p: p.bbox().left)
-    assert len(wells) == 3
-    for left, right in zip(wells, wells[1:]):
-        assert (right.bbox().left - left.bbox().right) * DBU >= 1.27 - 1e-9
+@pytest.mark.parametrize("size", [FetSize(4.0, 4, 1.0), FetSize(5.0, 52, 4.0)], ids=["quad", "design"])
+def test_wells_keep_their_spacing(size):
+    wells = 2 * pair_islands(size)
+    print(f"bd_pair {size}: {wells} n-wells, 1.27 um apart")
+    layout, cell = draw(bd_pair, size)
+    nwell = region(layout, cell, "nwell")
+    assert nwell.count() == wells
+    assert nwell.space_check(nm(1.27)).is_empty()
+    assert not nwell.space_check(nm(1.275)).is_empty()
+
+
+def test_pair_folds_into_width():
+    size = FetSize(5.0, 52, 4.0)
+    two_pairs = pair_row_width(size, 14)
+    print(f"bd_pair {size}: two row pairs from {two_pairs} um, three below")
+    assert pair_rows(size, 1000.0) == [26]
+    assert pair_rows(size, two_pairs) == [14, 12]
+    assert pair_rows(size, two_pairs - 0.005) == [10, 8, 8]
+    for width in (two_pairs, two_pairs - 0.005, 60.0):
+        layout = db.Layout()
+        layout.dbu = DBU
+        box = bd_pair(layout, size, width=width).dbbox()
+        rows = 2 * len(pair_rows(size, width))
+        print(f"  width {width} um: {rows} rows, drawn {box.width():.2f} um by {box.height():.2f} um")
+        assert box.width() <= width + 1e-9
+        assert box.width() == pytest.approx(pair_row_width(size, max(pair_rows(size, width))), abs=1e-9)
+    least = pair_row_width(size, 2)
+    with pytest.raises(ValueError, match="two fingers an island"):
+        pair_rows(size, least - 0.005)
+    assert pair_rows(size, least) == [2] * 13
 
 
 @pytest.mark.parametrize("width,length", [(30.0, 30.0), (10.0, 12.5)])
@@ -193,19 +223,21 @@ def tap_reach_gaps(layout, cell, diff_implant, tap_implant):
     return diffusion - reach
 
 
-@pytest.mark.parametrize("function,diff_implant,tap_implant", [
-    (bd_pair, "psdm", "nsdm"), (nfet_unit, "nsdm", "psdm")], ids=["bd_pair", "nfet_unit"])
-def test_widest_finger_within_tap_reach(function, diff_implant, tap_implant):
+# bd_pair takes 16 fingers, so that its islands too are longer than the reach of
+# their ring's sides
+@pytest.mark.parametrize("function,diff_implant,tap_implant,fingers", [
+    (bd_pair, "psdm", "nsdm", 16), (nfet_unit, "nsdm", "psdm", 8)], ids=["bd_pair", "nfet_unit"])
+def test_widest_finger_within_tap_reach(function, diff_implant, tap_implant, fingers):
     widest = RULES["fet_width_max"]
-    print(f"{function.__name__}: finger width {widest} um, 8 fingers, L 4 um inside the tap's reach")
-    layout, cell = draw(function, FetSize(widest, 8, 4.0))
+    print(f"{function.__name__}: finger width {widest} um, {fingers} fingers, L 4 um inside the tap's reach")
+    layout, cell = draw(function, FetSize(widest, fingers, 4.0))
     assert tap_reach_gaps(layout, cell, diff_implant, tap_implant).is_empty()
 
 
 def test_reach_test_sees_a_wide_finger(monkeypatch):
     print("bd_pair at 32 um fingers, drawn past the limit, leaves diffusion out of reach")
     monkeypatch.setitem(RULES, "fet_width_max", 40.0)
-    layout, cell = draw(bd_pair, FetSize(32.0, 8, 4.0))
+    layout, cell = draw(bd_pair, FetSize(32.0, 16, 4.0))
     assert not tap_reach_gaps(layout, cell, "psdm", "nsdm").is_empty()
 
 

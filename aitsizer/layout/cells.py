@@ -5,9 +5,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aitsizer.kit import RULES
-from aitsizer.layout.draw import DBU, VIA1_REACH, Canvas, snap, via1
+from aitsizer.layout.draw import DBU, VIA1_REACH, Canvas, cut_positions, snap, via1
 from aitsizer.layout.mirror import ROW_WIDTH, mirror_array, ota_families
-from aitsizer.layout.primitives import RING_METAL, TAP_WIDTH, mim_cap, mos_row, tap_ring
+from aitsizer.layout.primitives import (RING_METAL, SD_END, SD_GAP, TAP_WIDTH, mim_cap, mos_row,
+                                       tap_ring)
 
 # Clearances inside a well island: diffusion to the ring's tap, top and bottom
 RING_SIDE = 0.40
@@ -119,28 +120,176 @@ def buses(canvas, left, right, rows):
         canvas.port("met2", net, left, y - BUS / 2, left + BUS, y + BUS / 2)
 
 
-def bd_pair(layout, size, name="bd_pair"):
-    """Common-centroid bulk-driven pfet_01v8_lvt pair, A B B A over three well islands.
+class Shifted:
+    """A canvas whose shapes land dy um higher, so that a row drawn at y = 0 can be stacked"""
 
-    Each island is one n-well closed by an n-tap ring on that device's bulk. The
-    ports are met2 buses that run across the cell: S DA DB G BA BB.
+    def __init__(self, canvas, dy):
+        self.canvas = canvas
+        self.dy = dy
+
+    def rect(self, layer, x1, y1, x2, y2):
+        return self.canvas.rect(layer, x1, y1 + self.dy, x2, y2 + self.dy)
+
+    def ring(self, layer, outer, width):
+        x1, y1, x2, y2 = outer
+        self.canvas.ring(layer, (x1, y1 + self.dy, x2, y2 + self.dy), width)
+
+
+# Width (um) into which bd_pair folds unless the floorplan gives another. The sized
+# pair (52 fingers of 5 um by L 4 um a device) folds at 145 um into two row pairs of
+# 14 and 12 fingers an island, 143.43 um by 39.93 um. One row pair (the bare quad)
+# would be 247 um long, and three row pairs take 6,600 um2 against 5,727 um2.
+PAIR_WIDTH = 145.0
+# Island side: well past the ring, ring, clearance to the diffusion
+ISLAND_SIDE = RULES["nwell_tap"] + TAP_WIDTH + RING_SIDE
+# met3 straps, and the clearance of an edge strap from the cell's side
+STRAP = 0.40
+STRAP_PITCH = 0.70
+STRAP_EDGE = 0.15
+# met3 straps over the gap between a row's islands, from left to right
+MIDDLE_STRAPS = ("BA", "S", "G", "BB")
+
+
+def island_width(size, active):
+    """Width (um) of a pfet island as island() draws it, well included"""
+    gates = active + island_roles(0).count("dummy")
+    diffusion = snap(2 * SD_END + gates * size.length + (gates - 1) * SD_GAP)
+    return round(diffusion + 2 * ISLAND_SIDE, 6)
+
+
+def pair_row_width(size, active):
+    return round(2 * island_width(size, active) + RULES["nwell_space"], 6)
+
+
+def pair_rows(size, width=PAIR_WIDTH):
+    """Active fingers of each island, one entry a row pair, with the pair folded into width.
+
+    A row pair is the quad A B over B A, so each device has two islands of the same
+    count in it, and every row pair is centred alone. An island holds an even count,
+    so that both its ends are sources and its dummies tie to S.
     """
-    size.check_fingers(4, name)
+    size.check_fingers(4, "bd_pair")
+    units = size.fingers // 4
+    for count in range(1, units + 1):
+        base, extra = divmod(units, count)
+        if pair_row_width(size, 2 * (base + (extra > 0))) <= width + 1e-9:
+            return [2 * (base + 1)] * extra + [2 * base] * (count - extra)
+    raise ValueError(f"bd_pair needs {pair_row_width(size, 2):.2f} um for two fingers an island, "
+                     f"more than the width of {width} um")
+
+
+def pair_islands(size, width=PAIR_WIDTH):
+    """Islands of each device of bd_pair"""
+    return 2 * len(pair_rows(size, width))
+
+
+def _ptap(canvas, x1, y1, x2, y2, along, clear=(0.0, 0.0)):
+    """Straight p-tap strip with licons, li1, mcons and met1 along its length.
+
+    along is "x" or "y". clear holds the lengths at the start and the end that stay
+    free of cuts, where the strip crosses another one.
+    """
+    r = RULES
+    canvas.rect("tap", x1, y1, x2, y2)
+    grow = r["implant"]
+    canvas.rect("psdm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    half_metal = RING_METAL / 2
+    if along == "x":
+        centre = (y1 + y2) / 2
+        start, stop = x1, x2
+        metal = (x1, centre - half_metal, x2, centre + half_metal)
+    else:
+        centre = (x1 + x2) / 2
+        start, stop = y1, y2
+        metal = (centre - half_metal, y1, centre + half_metal, y2)
+    canvas.rect("li1", *metal)
+    canvas.rect("met1", *metal)
+    for size, space, layer, end in ((r["licon"], r["licon_space"], "licon", r["tap_licon"]),
+                                    (r["mcon"], r["mcon_space"], "mcon", r["met1_mcon_end"])):
+        half = size / 2
+        for position in cut_positions(start + max(end, clear[0]), stop - max(end, clear[1]), size, space):
+            cx, cy = (position, centre) if along == "x" else (centre, position)
+            canvas.rect(layer, cx - half, cy - half, cx + half, cy + half)
+
+
+def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
+    """Common-centroid bulk-driven pfet_01v8_lvt pair, folded into rows of at most width um.
+
+    Rows pair up as A B over B A, so both devices have their gate centroid at the
+    cell's centre in x and y. Each island is one n-well closed by an n-tap ring on
+    its device's bulk, with a dummy at each end of its row; a p-tap strip runs in
+    every gap between wells. Each row carries met2 buses with S between DA and DB,
+    and met3 straps join the rows. The ports S DA DB G BA BB are labelled on the
+    straps at the top edge.
+    """
+    r = RULES
+    rows = [(active, order) for active in pair_rows(size, width) for order in ("AB", "BA")]
     canvas = Canvas(layout, name)
-    plan = Plan.below(size.finger_width, ["S", "DA", "DB"])
-    bulk_y = {"A": plan.ring_bottom_y, "B": plan.ring_top_y}
-    islands = [("A", size.fingers // 2), ("B", size.fingers), ("A", size.fingers // 2)]
+    plans = {order: Plan.below(size.finger_width, [f"D{order[0]}", "S", f"D{order[1]}"])
+             for order in ("AB", "BA")}
 
-    x_well = 0.0
-    wells = []
-    for device, active in islands:
-        well, gate_y = island(canvas, "pfet", size, active, x_well, plan, "D" + device, bulk_y[device])
-        wells.append(well)
-        x_well = well[2] + RULES["nwell_space"]
+    # Measure a row from its diffusion's bottom
+    plan = plans["AB"]
+    well_bottom = plan.ring_bottom_y - TAP_WIDTH / 2 - r["nwell_tap"]
+    well_top = plan.ring_top_y + TAP_WIDTH / 2 + r["nwell_tap"]
+    pitch = snap(well_top - well_bottom + r["nwell_space"])
+    cell_width = max(pair_row_width(size, active) for active, _ in rows)
+    middle = snap(cell_width / 2)
 
-    buses(canvas, wells[0][0], wells[-1][2],
-          [("S", plan.bus_y["S"]), ("DA", plan.bus_y["DA"]), ("DB", plan.bus_y["DB"]),
-           ("G", gate_y), ("BA", bulk_y["A"]), ("BB", bulk_y["B"])])
+    # Draw the islands of each row and its buses
+    bus_y = {net: [] for net in ("S", "DA", "DB", "G", "BA", "BB")}
+    gaps = []
+    for index, (active, order) in enumerate(rows):
+        dy = snap(index * pitch - well_bottom)
+        row_canvas = Shifted(canvas, dy)
+        plan = plans[order]
+        island_span = island_width(size, active)
+        x_left = snap((cell_width - pair_row_width(size, active)) / 2)
+        # Run the second device's bulk at the bottom, beside its own drain bus, so that
+        # the buses that face each other across the gap between two rows share a net
+        bulk_y = {order[1]: plan.ring_bottom_y, order[0]: plan.ring_top_y}
+        for device in order:
+            _, gate_y = island(row_canvas, "pfet", size, active, x_left, plan, "D" + device,
+                               bulk_y[device])
+            x_left = snap(x_left + island_span + r["nwell_space"])
+        rails = list(plan.bus_y.items())
+        rails += [("G", gate_y), ("B" + order[1], bulk_y[order[1]]), ("B" + order[0], bulk_y[order[0]])]
+        for net, y in rails:
+            canvas.rect("met2", 0.0, dy + y - BUS / 2, cell_width, dy + y + BUS / 2)
+            bus_y[net].append(snap(dy + y))
+        gaps.append((snap(dy + well_bottom), snap(dy + well_top)))
+
+    # Tie the substrate between the wells: a strip in each gap between rows and one
+    # between the islands of each row
+    half_tap = TAP_WIDTH / 2
+    end = r["implant"]
+    for (_, top), (bottom, _) in zip(gaps, gaps[1:]):
+        centre = snap((top + bottom) / 2)
+        _ptap(canvas, end, centre - half_tap, cell_width - end, centre + half_tap, "x")
+    for index, (bottom, top) in enumerate(gaps):
+        low, high = bottom + end, top - end
+        clear = [0.0, 0.0]
+        if index:
+            low = snap((gaps[index - 1][1] + bottom) / 2)
+            clear[0] = TAP_WIDTH
+        if index + 1 < len(gaps):
+            high = snap((top + gaps[index + 1][0]) / 2)
+            clear[1] = TAP_WIDTH
+        _ptap(canvas, middle - half_tap, low, middle + half_tap, high, "y", tuple(clear))
+
+    # Join the rows with met3 straps: DA and DB at the two edges, the rest over the middle
+    straps = {"DA": STRAP_EDGE + STRAP / 2, "DB": cell_width - STRAP_EDGE - STRAP / 2}
+    first = middle - (len(MIDDLE_STRAPS) - 1) * STRAP_PITCH / 2
+    straps.update({net: first + index * STRAP_PITCH for index, net in enumerate(MIDDLE_STRAPS)})
+    reach = r["via2"] / 2 + r["met3_via2"]
+    for net, x in straps.items():
+        x = snap(x)
+        half = r["via2"] / 2
+        for y in bus_y[net]:
+            canvas.rect("via2", x - half, y - half, x + half, y + half)
+        low, high = min(bus_y[net]) - reach, max(bus_y[net]) + reach
+        canvas.rect("met3", x - STRAP / 2, low, x + STRAP / 2, high)
+        canvas.port("met3", net, x - STRAP / 2, high - STRAP, x + STRAP / 2, high)
     return canvas.cell
 
 

@@ -6,15 +6,14 @@ from typing import NamedTuple
 import klayout.db as db
 
 from aitsizer.kit import RULES
-from aitsizer.layout.cells import FetSize, MimSize, Plan, bd_pair, cmim, island, island_roles
+from aitsizer.layout.cells import (PAIR_WIDTH, FetSize, MimSize, Plan, bd_pair, cmim, island, island_roles,
+                                   pair_islands)
 from aitsizer.layout.draw import DBU, Canvas
 from aitsizer.size.topology import BY_NAME, DEVICES
 
 PAIR = ("M1A", "M1B")
 PAIR_NAME = "M1A/M1B"
 DUMMIES = island_roles(0).count("dummy")
-# bd_pair splits its devices A B B A over three islands, each with its own dummies
-PAIR_ISLANDS = 3
 
 
 class Row(NamedTuple):
@@ -36,11 +35,12 @@ def _extent(cell):
 
 
 @lru_cache(maxsize=None)
-def _drawn(kind, width, fingers, length):
+def _drawn(kind, width, fingers, length, fold=PAIR_WIDTH):
     """Width and height (um) of one cell drawn into a scratch layout.
 
-    kind is nfet or pfet (one island), pair (bd_pair) or mim (cmim, whose plate is
-    width by length and whose fingers are ignored).
+    kind is nfet or pfet (one island), pair (bd_pair folded into rows of at most
+    fold um) or mim (cmim, whose plate is width by length and whose fingers are
+    ignored).
     """
     layout = db.Layout()
     layout.dbu = DBU
@@ -48,7 +48,7 @@ def _drawn(kind, width, fingers, length):
         return _extent(cmim(layout, MimSize(width, length)))
     size = FetSize(width, fingers, length)
     if kind == "pair":
-        return _extent(bd_pair(layout, size))
+        return _extent(bd_pair(layout, size, width=fold))
 
     # draw one island on the two buses of nfet_unit
     canvas = Canvas(layout, kind)
@@ -71,9 +71,9 @@ def device_box(kind, finger_width, fingers, length):
     return _drawn(kind, float(finger_width), _count(fingers), float(length))
 
 
-def pair_box(finger_width, fingers, length):
-    """Width and height (um) of bd_pair, fingers being each device's own count"""
-    return _drawn("pair", float(finger_width), _count(fingers), float(length))
+def pair_box(finger_width, fingers, length, fold=PAIR_WIDTH):
+    """Width and height (um) of bd_pair folded into fold um, fingers being each device's own count"""
+    return _drawn("pair", float(finger_width), _count(fingers), float(length), float(fold))
 
 
 def mim_box(side, length=None):
@@ -99,7 +99,7 @@ def _fet_row(name, kind, finger_width, fingers, length):
     try:
         if kind == "pair":
             width, height = pair_box(finger_width, fingers, length)
-            dummies = PAIR_ISLANDS * DUMMIES
+            dummies = 2 * pair_islands(FetSize(finger_width, _count(fingers), length)) * DUMMIES
             fingers = 2 * fingers
         else:
             width, height = device_box(kind, finger_width, fingers, length)

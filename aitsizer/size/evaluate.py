@@ -48,10 +48,11 @@ MIM_TOP_SUBSTRATE = 4.11e-15 / 900
 WIRING_XY = 2 * (8.1e-15 + 3.4e-15)
 WIRING_OUT = 2 * 3.4e-15
 
-# n-well of the two-island input device to the substrate, 18.4 fF at the provisional
-# bd_pair (4 um, 4 fingers, L 1 um), scaled with the pair's drawn area
-WELL = 18.4e-15
-WELL_AREA = area.pair_box(4.0, 4, 1.0)
+# n-well of each input device to the substrate, scaled with the pair's drawn area from
+# the larger of the two at the sized bd_pair (5 um, 52 fingers, L 4 um, four islands a
+# device): 349.7 fF on BB and 343.2 fF on BA (signoff extract, 2026-12-25)
+WELL = 349.7e-15
+WELL_AREA = area.pair_box(5.0, 52, 4.0)
 
 # The combined library that every simulation here reads (the tables' and signoff's)
 # shifts each device's Vth by sw_mm_vth0_<model> * AGAUSS(0, 1, 1) / sqrt(l w mult),

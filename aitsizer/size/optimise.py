@@ -15,7 +15,8 @@ from aitsizer.size.topology import BY_NAME, DEVICES, GROUPS
 SEED = 20261224
 
 # finger counts searched, per device; the pair's count is four times its variable,
-# because bd_pair splits each device over two or one islands of half its fingers
+# because bd_pair folds each device into islands of an even finger count, two in each
+# of its row pairs
 FINGERS = {
     "MNR": (1, 32), "MNB": (1, 16), "MPB": (1, 24), "MT": (1, 48), "MPG": (1, 12), "MG": (1, 12),
     "M1A": (1, 16), "M3": (1, 40), "MF": (1, 40), "MC": (1, 4), "MZ": (1, 16), "MO": (1, 32),

@@ -2,8 +2,8 @@
 
 The first cells of ota_mmzcc are drawn in KLayout's Python API from the project's
 own primitives in `aitsizer/layout/`. Each cell's size comes from its
-`designs/CELL/sizes.json`, which also feeds the generated xschem schematic, so the
-layout and the schematic can't drift apart. You rebuild both with:
+`designs/CELL/sizes.json` (bd_pair's from the amplifier's), which also feeds the
+generated xschem schematic, so the layout and the schematic can't drift apart. You rebuild both with:
 
 ```
 make cells     # schematics from sizes.json (committed)
@@ -14,31 +14,74 @@ make signoff   # DRC, LVS, RC extraction and the rest of sign-off
 
 ## bd_pair
 
-The bulk-driven input pair: two pfet_01v8_lvt whose n-wells are the inputs. The
-devices are split A B B A over three n-well islands, so both have their centroid
-at the cell's centre. Each island holds one device with a dummy at each end of its
-row, and an n-tap ring on that device's bulk net closes the island. The dummies
-tie gate, source and drain to S, so LVS drops them as shorted devices.
+The bulk-driven input pair: two pfet_01v8_lvt, A and B, whose n-wells are the
+inputs. It is drawn at the size of M1A and M1B in `designs/ota_mmzcc/sizes.json`
+(equal sizes, as `ota_sizes` checks), so the pair has no size file of its own and
+always matches the design. The finger count of each device must be a multiple of 4.
+
+The pair is folded into rows no wider than a width that the floorplan gives, 145 um
+unless it gives another. Rows pair up as a quad, A B over B A, and the pair takes
+as few row pairs as fit the width, each centred on the cell. Both islands of a
+device in a row pair hold the same even number of fingers, so the two devices have
+their gate centroid at the cell's centre in x and in y, and both ends of every
+island are sources. Each island is one device's n-well, closed by an n-tap ring on
+that device's bulk net, with a dummy at each end of its row. The dummies tie gate,
+source and drain to S, so LVS drops them as shorted devices. A p-tap strip on li1
+and met1 runs in every gap between wells, and the floorplan ties it to VSS.
 
 | port | metal | function |
 |---|---|---|
-| S | met2 | common source, to the tail |
-| DA | met2 | drain of device A |
-| DB | met2 | drain of device B |
-| G | met2 | gates of both devices |
-| BA | met2 | bulk (n-well) of device A, the first input |
-| BB | met2 | bulk (n-well) of device B, the second input |
+| S | met3 | common source, to the tail |
+| DA | met3 | drain of device A (X) |
+| DB | met3 | drain of device B (Y) |
+| G | met3 | gates of both devices |
+| BA | met3 | bulk (n-well) of device A, the first input |
+| BB | met3 | bulk (n-well) of device B, the second input |
 
-The ports are met2 buses that run across the whole cell, labelled at its left
-edge. Source and drain columns drop on met1 to their buses below the row; the
-gates meet in a poly bar above it and rise to the G bus.
+Each row carries six met2 buses across the cell. Below the diffusion run the two
+drain buses with S between them (DA, S, DB from the top in an A B row, DB, S, DA in
+a B A row), so that S screens X from Y. The gate
+bus runs on the poly bar above the diffusion, and the two bulk buses run on the ring
+lines, each device tapping its ring to its own. The bulk bus at the bottom of a row
+is that of the device whose drain bus runs beside it, so the buses that face each
+other across the gap between two rows carry the same net. Met3 straps join the rows:
+DA at the left edge, DB at the right edge, and BA, S, G and BB over the gap in the
+middle. The ports are labelled on the straps at the top edge.
 
-The provisional size is a finger width of 4 um, 4 fingers a side and L of 1 um,
-until the sizer gives one. The well islands cost area: at this size the cell is
-27.58 um by 8.03 um (221.47 um2) for 32 um2 of active gate and 24 um2 of dummy
-gate. The islands are 1.27 um apart (n-well spacing), and each adds 0.99 um left and
-right of its diffusion (0.40 um to the tap, a 0.41 um tap and 0.18 um of well
-past it).
+At the design's size (5 um fingers, 52 a device, L 4 um) the fold gives these boxes:
+
+| width (um) | row pairs | fingers an island | box (um) | area (um2) |
+|---|---|---|---|---|
+| 246.63 or more | 1 | 26 | 246.63 x 19.33 | 4,767 |
+| 143.43 to 246.62 | 2 | 14, 12 | 143.43 x 39.93 | 5,727 |
+| 109.03 to 143.42 | 3 | 10, 8, 8 | 109.03 x 60.53 | 6,600 |
+| 91.83 to 109.02 | 4 | 8, 6, 6, 6 | 91.83 x 81.13 | 7,450 |
+
+The default of 145 um gives two row pairs, since the bare quad would be 247 um long
+and each further row pair costs about 860 um2. At 145 um the cell holds 2,080 um2 of
+active gate and 320 um2 of dummy gate (16 dummies), so active gate fills 36.3 % of
+the box. Each island adds 0.99 um left and right of its diffusion (0.40 um to the
+tap, a 0.41 um tap and 0.18 um of well past it), and the wells are 1.27 um apart
+(n-well spacing) in both directions.
+
+The wiring capacitance of the cell at the design's size, summed over each pair of
+nets from `signoff extract signoff/ota_mmzcc.toml bd_pair` (2026-12-25), is given
+below in fF. The substrate column is the node that Magic names `untied_substrate`.
+
+| net | S | DA | DB | G | BA | BB | substrate | total |
+|---|---|---|---|---|---|---|---|---|
+| S | | 57.96 | 57.93 | 49.44 | 34.62 | 32.97 | 0.30 | 233.23 |
+| DA | 57.96 | | 1.97 | 31.28 | 38.30 | 5.68 | 2.56 | 137.74 |
+| DB | 57.93 | 1.97 | | 31.29 | 5.67 | 38.33 | 2.70 | 137.90 |
+| G | 49.44 | 31.28 | 31.29 | | 109.73 | 113.28 | 9.70 | 344.71 |
+| BA | 34.62 | 38.30 | 5.67 | 109.73 | | 27.26 | 343.24 | 558.82 |
+| BB | 32.97 | 5.68 | 38.33 | 113.28 | 27.26 | | 349.71 | 567.23 |
+
+Drawn by the previous code as one row 482.38 um long, with the buses in the order
+S, DA, DB, the same size gave 126.77 fF on DA and 132.35 fF on DB in the same
+extraction, of which 41.67 fF lay between them. Folded, the drains carry 137.74 fF
+and 137.90 fF, because their buses run 574 um each over four rows, but only 1.97 fF
+joins them, and the two are equal.
 
 ## cmim
 
@@ -128,9 +171,13 @@ by `write_views` in `aitsizer/designs.py` from the sizes in
 devices. Every device of `aitsizer/size/topology.py` is drawn one kit device a
 finger, with a dummy at each end of its row that ties gate, source and drain to the
 device's source and keeps its bulk. The pair M1A and M1B is drawn as bd_pair, so it
-takes that cell's dummies instead: four on INP for the two islands of M1A and two on
-INN for M1B, all on S. Cc is one cap_mim_m3_1 with its top plate (c0) on X and its
-bottom plate (c1) on OUT.
+takes the dummies of the bd_pair that was drawn when the sizing was made, A B B A
+over three islands: four on INP for the two islands of M1A and two on INN for M1B, all
+on S. The folded bd_pair has two for every island of each device (eight on INP and
+eight on INN at the design's size); the schematic and the sizer's model take those
+once the floorplan places the pair and the amplifier is sized again
+(`miss:ota_pair_dummies` in the pending list). Cc is one cap_mim_m3_1 with its top
+plate (c0) on X and its bottom plate (c1) on OUT.
 
 The sizes must give every device a finger width, a whole number of fingers and a
 length, and Cc a width and a length. M1A and M1B must have equal sizes with a finger
@@ -180,7 +227,8 @@ contacts above and below the row reach its middle. With the buses under the row,
 that reach covers rows up to about 26.7 um wide. A wider device takes more fingers.
 
 `make sweep` draws both devices at seven more sizes, listed in
-`tests/cases/size_sweep.txt`, and runs each through DRC, LVS and extraction. The
+`tests/cases/size_sweep.txt`, and runs each through DRC, LVS and extraction. Each
+size is set in a copy of the project, bd_pair's as the size of M1A and M1B. The
 list spans finger widths from 0.42 um to the widest allowed, 25 um, and L from the
 least of each device to 10 um, with lengths and widths that are odd multiples of
 5 nm. It is part of `make test`.
@@ -212,7 +260,7 @@ contacts and metals up to met4, a label of one of the cell's input ports: INP an
 INN unless the cell names its own (bd_pair's are BA and BB, its bulks; cmim and
 nfet_unit have none). Every input port must have at least one such well, so a ring
 tied to VDD, or a block with one input well, fails; a port may have more than one
-well, as bd_pair's A side has two islands. An n-well tapped to another net, such as
+well, as each side of bd_pair has several islands. An n-well tapped to another net, such as
 the VDD well of the pfet mirrors with its tap strip, is no input well and is only
 noted. A well that holds a pfet_01v8_lvt gate and whose tap reaches no label, or
 that has no tap, fails, because the check can't tell whether it is an input well;
@@ -244,6 +292,12 @@ earlier run.
 | bd_pair | 221.47 | 63.98 |
 | cmim | 977.44 | 99.64 |
 | nfet_unit | 53.04 | 8.90 |
+
+The bd_pair row is the provisional pair of that run (4 um, 4 fingers, L 1 um). Drawn
+at the design's size, `signoff run signoff/ota_mmzcc.toml --only drc,lvs,pex -j 2`
+on 2026-12-25 gives bd_pair 5,727.16 um2 and 1,343.92 fF of wiring, pmirror
+4,982.6 um2 and nmirror 2,001.0 um2. With a configuration that lists bd_pair alone,
+at `-j 2`, drc takes 4 s, lvs 1 s and pex 6 s.
 
 | check | time (s) |
 |---|---|
