@@ -584,6 +584,43 @@ fails, as in section "Latch constraint: attempts". The sizing stays as committed
 GBW and gain rows under mismatch stay listed, and `miss:sizing_bias_chain` in the
 pending list names these runs.
 
+## Parasitic allowances from extraction
+
+The model adds fixed wiring today: 23 fF on X and on Y and 6.8 fF on OUT (twice the
+wiring of the provisional bd_pair and nfet_unit), and Cc's plate parasitics. With the
+pair and the mirror arrays drawn at the design's sizes (Central cells, "bd_pair" and
+"pmirror and nmirror"), `aitsizer/size/parasitics.py` gives the wiring of the three
+cells from their geometry: twelve measures of each pair of nets (contact columns beside
+gates, column runs to the buses, met2 buses side by side, met3 tracks and their
+crossings, gate poly past the diffusion), each with one coefficient fitted on `signoff
+extract signoff/ota_mmzcc.toml bd_pair pmirror nmirror` at the design's sizes
+(2026-12-25), and checked against a second extraction with every finger count halved,
+which the fit never saw:
+
+| node | design's sizes: model / extraction (fF) | fingers halved: model / extraction (fF) | today's allowance (fF) |
+|---|---|---|---|
+| X to ground | 187.4 / 189.8 (-1.3 %) | 96.5 / 98.9 (-2.5 %) | 23 |
+| Y to ground | 149.9 / 147.1 (+1.9 %) | 77.8 / 78.3 (-0.7 %) | 23 |
+| S to ground | 238.2 / 232.2 (+2.6 %) | 117.6 / 115.7 (+1.6 %) | none |
+| Z to ground | 150.7 / 149.2 (+1.0 %) | 86.4 / 88.1 (-1.9 %) | none |
+| G to ground | 384.9 / 389.2 (-1.1 %) | 178.2 / 182.1 (-2.1 %) | none |
+| OUT to ground | 216.9 / 226.7 (-4.3 %) | 113.4 / 120.2 (-5.7 %) | 6.8 |
+| PB to ground | 280.4 / 282.2 (-0.7 %) | 155.3 / 155.5 (-0.1 %) | none |
+| X to Y | 12.6 / 13.2 (-4.7 %) | 7.6 / 7.8 (-2.6 %) | none |
+| X to OUT | 40.2 / 39.0 (+3.1 %) | 19.9 / 19.1 (+4.6 %) | none |
+| X to S | 55.2 / 58.0 (-4.8 %) | 24.4 / 25.8 (-5.7 %) | none |
+| Y to S | 58.7 / 61.4 (-4.5 %) | 27.7 / 29.2 (-4.9 %) | none |
+
+"To ground" holds every coupling to a rail, the substrate or another node not listed,
+the driven inputs included (X to INP 38.3 fF, Y to INN 38.3 fF); the input wells are
+the model's own cwell. On a third sizing with other widths, lengths and counts in
+every group the worst node was off by 17.5 % (X to Y), and the tests hold every node
+within 20 % (`tests/test_parasitics.py`). X carries 300 fF in all, Y 222 fF and OUT
+227 fF, ten to thirty times the model's allowances: the cells' own wiring, before any
+routing between them. The model does not take these yet; wiring them in, with X to Y
+and X to OUT as capacitors between the nodes, and sizing again is open
+(`unbuilt:model_allowances` in the pending list).
+
 ## Benchmark
 
 `make size-benchmark` (2026-12-24) sizes with the default settings and then runs one
