@@ -8,6 +8,7 @@ from pathlib import Path
 from aitsizer.kit import KitError, check_kit
 
 SPEC = Path("signoff/ota_mmzcc.limits.toml")
+CONFIG = Path("signoff/ota_mmzcc.toml")
 GENERATOR = "python -m aitsizer cells"
 
 
@@ -36,13 +37,26 @@ def step_cells(args):
 
 
 def step_layout(args):
-    from aitsizer.designs import CELL_NAMES, load_sizes
+    from aitsizer.designs import CELL_NAMES, OTA, load_sizes
+    from aitsizer.layout import floorplan
     from aitsizer.layout.cells import write_gds
-    for cell in args.cells or CELL_NAMES:
+    for cell in args.cells or CELL_NAMES + (OTA,):
         path = Path(args.out) / f"{cell}.gds"
+        if cell == OTA:
+            plan = floorplan.write_gds(path, load_sizes(OTA))
+            print(f"layout: {path} {plan.width:.2f} x {plan.height:.2f} um, rows folded at "
+                  f"{plan.fold:.2f} um, channels not routed")
+            continue
         box = write_gds(cell, path, size=load_sizes(cell))
         print(f"layout: {path} {box.width():.2f} x {box.height():.2f} um")
     return 0
+
+
+def unsigned_layouts(config=None):
+    """Cells that the sign-off configuration checks by their schematic alone (layout = "")"""
+    with open(config or CONFIG, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout") == ""}
 
 
 def step_netlist(args):
@@ -58,7 +72,21 @@ def step_netlist(args):
 
 def step_guard_ring(args):
     from aitsizer.checks import guard_ring
-    files = args.cells or sorted(str(path) for path in Path("build/gds").glob("*.gds"))
+    files = args.cells
+    if not files:
+        # Leave out a block that sign-off does not check by its layout yet: ota_mmzcc is
+        # placed but not routed, so no label of INP or INN reaches a well
+        try:
+            unsigned = unsigned_layouts()
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            print(f"error: cannot read {CONFIG}: {error}", file=sys.stderr)
+            return 2
+        files = []
+        for path in sorted(Path("build/gds").glob("*.gds")):
+            if path.stem in unsigned:
+                print(f"note: {path.name} is left out, {CONFIG} checks {path.stem} without its layout")
+            else:
+                files.append(str(path))
     return guard_ring.main(files)
 
 
@@ -128,7 +156,7 @@ def step_size(args):
 
 STEPS = {
     "cells": (step_cells, "designs", "write each cell's xschem schematic from its sizes"),
-    "layout": (step_layout, "build/gds", "draw each cell's GDS"),
+    "layout": (step_layout, "build/gds", "draw each cell's GDS and the placed ota_mmzcc"),
     "netlist": (step_netlist, "build/netlist", "netlist each schematic with xschem"),
     "guard-ring": (step_guard_ring, "", "check the n-tap ring of every input well"),
     "pending": (step_pending, "", "fail when a pending row covers a met row"),

@@ -6,9 +6,9 @@ import klayout.db as db
 
 from aitsizer.kit import RULES
 from aitsizer.layout.draw import DBU, VIA1_REACH, Canvas, cut_positions, snap, via1
-from aitsizer.layout.mirror import ROW_WIDTH, mirror_array, ota_families
-from aitsizer.layout.primitives import (RING_METAL, SD_END, SD_GAP, TAP_WIDTH, mim_cap, mos_row,
-                                       tap_ring)
+from aitsizer.layout.mirror import ROW_WIDTH, array_frame, mirror_array, ota_families, plan_array
+from aitsizer.layout.primitives import (RING_METAL, SD_END, SD_GAP, TAP_WIDTH, check_device, mim_cap,
+                                        mos_row, tap_ring)
 
 # Clearances inside a well island: diffusion to the ring's tap, top and bottom
 RING_SIDE = 0.40
@@ -161,6 +161,15 @@ def pair_row_width(size, active):
     return round(2 * island_width(size, active) + RULES["nwell_space"], 6)
 
 
+def pair_folds(size):
+    """Row pairs and the widest row of each fold of bd_pair, from one row pair up"""
+    size.check_fingers(4, "bd_pair")
+    units = size.fingers // 4
+    for count in range(1, units + 1):
+        base, extra = divmod(units, count)
+        yield count, pair_row_width(size, 2 * (base + (extra > 0)))
+
+
 def pair_rows(size, width=PAIR_WIDTH):
     """Active fingers of each island, one entry a row pair, with the pair folded into width.
 
@@ -168,11 +177,9 @@ def pair_rows(size, width=PAIR_WIDTH):
     count in it, and every row pair is centred alone. An island holds an even count,
     so that both its ends are sources and its dummies tie to S.
     """
-    size.check_fingers(4, "bd_pair")
-    units = size.fingers // 4
-    for count in range(1, units + 1):
-        base, extra = divmod(units, count)
-        if pair_row_width(size, 2 * (base + (extra > 0))) <= width + 1e-9:
+    for count, row_width in pair_folds(size):
+        if row_width <= width + 1e-9:
+            base, extra = divmod(size.fingers // 4, count)
             return [2 * (base + 1)] * extra + [2 * base] * (count - extra)
     raise ValueError(f"bd_pair needs {pair_row_width(size, 2):.2f} um for two fingers an island, "
                      f"more than the width of {width} um")
@@ -212,19 +219,47 @@ def _ptap(canvas, x1, y1, x2, y2, along, clear=(0.0, 0.0)):
             canvas.rect(layer, cx - half, cy - half, cx + half, cy + half)
 
 
-def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
-    """Common-centroid bulk-driven pfet_01v8_lvt pair, folded into rows of at most width um.
+@dataclass
+class PairFrame:
+    """Where bd_pair puts its rows and straps, in um.
 
-    Rows pair up as A B over B A, so both devices have their gate centroid at the
-    cell's centre in x and y. Each island is one n-well closed by an n-tap ring on
-    its device's bulk, with a dummy at each end of its row; a p-tap strip runs in
-    every gap between wells. Each row carries met2 buses with S between DA and DB,
-    and met3 straps join the rows. The ports S DA DB G BA BB are labelled on the
-    straps at the top edge.
+    rows holds (active fingers an island, order) from the bottom up. Row index i is
+    shifted up by row_shift(i) from the plan's own y, so the lowest well starts at 0.
+    straps holds the x of each net's met3 strap, and box the cell's bounding box as
+    bd_pair draws it.
     """
+
+    size: FetSize
+    rows: list
+    plans: dict
+    well_bottom: float
+    well_top: float
+    pitch: float
+    width: float
+    straps: dict
+
+    @property
+    def middle(self):
+        return snap(self.width / 2)
+
+    def row_shift(self, index):
+        return snap(index * self.pitch - self.well_bottom)
+
+    def wells(self, index):
+        """Bottom and top of the wells of row index"""
+        dy = self.row_shift(index)
+        return snap(dy + self.well_bottom), snap(dy + self.well_top)
+
+    @property
+    def box(self):
+        return (0.0, self.wells(0)[0], self.width, self.wells(len(self.rows) - 1)[1])
+
+
+def pair_frame(size, width=PAIR_WIDTH):
+    """Frame of bd_pair folded into rows of at most width um, without drawing"""
     r = RULES
+    check_device("pfet", size.finger_width, size.length)
     rows = [(active, order) for active in pair_rows(size, width) for order in ("AB", "BA")]
-    canvas = Canvas(layout, name)
     plans = {order: Plan.below(size.finger_width, [f"D{order[0]}", "S", f"D{order[1]}"])
              for order in ("AB", "BA")}
 
@@ -236,13 +271,37 @@ def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
     cell_width = max(pair_row_width(size, active) for active, _ in rows)
     middle = snap(cell_width / 2)
 
+    # Place the met3 straps: DA and DB at the two edges, the rest over the middle
+    straps = {"DA": STRAP_EDGE + STRAP / 2, "DB": cell_width - STRAP_EDGE - STRAP / 2}
+    first = middle - (len(MIDDLE_STRAPS) - 1) * STRAP_PITCH / 2
+    straps.update({net: first + index * STRAP_PITCH for index, net in enumerate(MIDDLE_STRAPS)})
+    straps = {net: snap(x) for net, x in straps.items()}
+    return PairFrame(size, rows, plans, well_bottom, well_top, pitch, cell_width, straps)
+
+
+def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
+    """Common-centroid bulk-driven pfet_01v8_lvt pair, folded into rows of at most width um.
+
+    Rows pair up as A B over B A, so both devices have their gate centroid at the
+    cell's centre in x and y. Each island is one n-well closed by an n-tap ring on
+    its device's bulk, with a dummy at each end of its row; a p-tap strip runs in
+    every gap between wells. Each row carries met2 buses with S between DA and DB,
+    and met3 straps join the rows. The ports S DA DB G BA BB are labelled on the
+    straps at the top edge.
+    """
+    r = RULES
+    frame = pair_frame(size, width)
+    canvas = Canvas(layout, name)
+    cell_width = frame.width
+    middle = frame.middle
+
     # Draw the islands of each row and its buses
     bus_y = {net: [] for net in ("S", "DA", "DB", "G", "BA", "BB")}
     gaps = []
-    for index, (active, order) in enumerate(rows):
-        dy = snap(index * pitch - well_bottom)
+    for index, (active, order) in enumerate(frame.rows):
+        dy = frame.row_shift(index)
         row_canvas = Shifted(canvas, dy)
-        plan = plans[order]
+        plan = frame.plans[order]
         island_span = island_width(size, active)
         x_left = snap((cell_width - pair_row_width(size, active)) / 2)
         # Run the second device's bulk at the bottom, beside its own drain bus, so that
@@ -257,7 +316,7 @@ def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
         for net, y in rails:
             canvas.rect("met2", 0.0, dy + y - BUS / 2, cell_width, dy + y + BUS / 2)
             bus_y[net].append(snap(dy + y))
-        gaps.append((snap(dy + well_bottom), snap(dy + well_top)))
+        gaps.append(frame.wells(index))
 
     # Tie the substrate between the wells: a strip in each gap between rows and one
     # between the islands of each row
@@ -277,13 +336,9 @@ def bd_pair(layout, size, name="bd_pair", width=PAIR_WIDTH):
             clear[1] = TAP_WIDTH
         _ptap(canvas, middle - half_tap, low, middle + half_tap, high, "y", tuple(clear))
 
-    # Join the rows with met3 straps: DA and DB at the two edges, the rest over the middle
-    straps = {"DA": STRAP_EDGE + STRAP / 2, "DB": cell_width - STRAP_EDGE - STRAP / 2}
-    first = middle - (len(MIDDLE_STRAPS) - 1) * STRAP_PITCH / 2
-    straps.update({net: first + index * STRAP_PITCH for index, net in enumerate(MIDDLE_STRAPS)})
+    # Join the rows with met3 straps
     reach = r["via2"] / 2 + r["met3_via2"]
-    for net, x in straps.items():
-        x = snap(x)
+    for net, x in frame.straps.items():
         half = r["via2"] / 2
         for y in bus_y[net]:
             canvas.rect("via2", x - half, y - half, x + half, y + half)
@@ -304,11 +359,31 @@ def nfet_unit(layout, size, name="nfet_unit"):
     return canvas.cell
 
 
+# met3 tab of cmim's bottom plate, left of the plate
+MIM_TAB = 2.0
+# Least plate side that mim_cap draws
+MIM_LEAST = 1.0
+
+
+def cmim_box(size):
+    """Bounding box (um) of cmim as it is drawn"""
+    if size.width < MIM_LEAST or size.length < MIM_LEAST:
+        raise ValueError("a MIM plate below 1 um is not drawn")
+    edge = RULES["capm_met3"]
+    return (snap(-edge - MIM_TAB), -edge, snap(size.width) + edge, snap(size.length) + edge)
+
+
+def cmim_pins(size):
+    """x (um) of cmim's ports: BOT at the middle of its tab, TOP at the plate's middle"""
+    x1 = cmim_box(size)[0]
+    return {"BOT": snap(x1 + MIM_TAB / 2), "TOP": snap(snap(size.width) / 2)}
+
+
 def cmim(layout, size, name="cmim"):
     """cap_mim_m3_1 with TOP on met4 and BOT on a met3 tab at its left"""
     canvas = Canvas(layout, name)
     capm, bottom = mim_cap(canvas, size.width, size.length)
-    tab = 2.0
+    tab = MIM_TAB
     canvas.rect("met3", bottom[0] - tab, bottom[1], bottom[0], bottom[3])
     canvas.port("met3", "BOT", bottom[0] - tab, bottom[1], bottom[0] - tab + 1.0, bottom[1] + 1.0)
     cx = (capm[0] + capm[2]) / 2
@@ -317,13 +392,16 @@ def cmim(layout, size, name="cmim"):
     return canvas.cell
 
 
+PMIRROR_PORTS = ("VDD", "PB", "S", "G", "OUT", "Z")
+NMIRROR_PORTS = ("VSS", "IREF", "PB", "Y", "X", "Z", "OUT", "G", "S")
+
+
 def pmirror(layout, size, name="pmirror", width=ROW_WIDTH):
     """pfet mirrors of ota_mmzcc on PB and Z in one n-well on VDD.
 
     size maps each device of ota_mmzcc to its FetSize. Ports: VDD PB S G OUT Z.
     """
-    ports = ["VDD", "PB", "S", "G", "OUT", "Z"]
-    return mirror_array(layout, name, "pfet", ota_families("pfet", size), ports, width)
+    return mirror_array(layout, name, "pfet", ota_families("pfet", size), list(PMIRROR_PORTS), width)
 
 
 def nmirror(layout, size, name="nmirror", width=ROW_WIDTH):
@@ -331,8 +409,17 @@ def nmirror(layout, size, name="nmirror", width=ROW_WIDTH):
 
     size maps each device of ota_mmzcc to its FetSize. Ports: VSS IREF PB Y X Z OUT G S.
     """
-    ports = ["VSS", "IREF", "PB", "Y", "X", "Z", "OUT", "G", "S"]
-    return mirror_array(layout, name, "nfet", ota_families("nfet", size), ports, width)
+    return mirror_array(layout, name, "nfet", ota_families("nfet", size), list(NMIRROR_PORTS), width)
+
+
+def pmirror_frame(size, width=ROW_WIDTH):
+    """Frame of pmirror, whose box and pins are those that pmirror draws"""
+    return array_frame("pfet", plan_array(ota_families("pfet", size), width), PMIRROR_PORTS)
+
+
+def nmirror_frame(size, width=ROW_WIDTH):
+    """Frame of nmirror, whose box and pins are those that nmirror draws"""
+    return array_frame("nfet", plan_array(ota_families("nfet", size), width), NMIRROR_PORTS)
 
 
 CELLS = {"bd_pair": bd_pair, "cmim": cmim, "nfet_unit": nfet_unit, "pmirror": pmirror,

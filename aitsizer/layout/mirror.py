@@ -52,6 +52,7 @@ middle rows.
 
 import itertools
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from aitsizer.kit import RULES
 from aitsizer.layout.draw import VIA1_REACH, Canvas, cut_positions, snap, via1
@@ -156,6 +157,16 @@ class Row:
     def centroid(self, name):
         xs = [x for x, finger in zip(self.gate_centres(), self.fingers) if finger.device == name]
         return sum(xs) / len(xs)
+
+    def worst_offset(self):
+        """Largest distance of a device's centroid from the row's centre, in one pass"""
+        centres = self.gate_centres()
+        centre = (centres[0] + centres[-1]) / 2
+        xs = {}
+        for x, finger in zip(centres, self.fingers):
+            if finger.device is not None:
+                xs.setdefault(finger.device, []).append(x)
+        return round(max(abs(sum(values) / len(values) - centre) for values in xs.values()), 6)
 
     @property
     def drain_nets(self):
@@ -287,7 +298,7 @@ def mirror_row(fam, counts=None):
         if variant[2] and not any(finger.gap for finger in fingers):
             continue
         row = Row(fam, dict(counts), fingers, strips(fingers))
-        worst = round(max(abs(row.centroid(name) - row.centre) for name in counts), 6)
+        worst = row.worst_offset()
         score = (worst > fam.pitch, len(row.strips), worst)
         if best is None or score < best[0]:
             best = (score, row)
@@ -317,15 +328,28 @@ def split(fam, rows):
     return counts
 
 
-def fold(fam, width=ROW_WIDTH):
-    """Fewest rows of the family that are each at most width um long"""
+@lru_cache(maxsize=1 << 14)
+def _shared_row(fam, counts):
+    return mirror_row(fam, dict(counts))
+
+
+def folds(fam):
+    """Every fold of the family from one row up, as lists of rows.
+
+    Rows of equal counts are built once and shared, within a fold and between
+    calls, so a row must not be changed by its user.
+    """
     total = sum(device.fingers for device in fam.devices)
-    shortest = None
     for rows in range(1, total + 1):
         counts = split(fam, rows)
-        if counts is None:
-            continue
-        plan = [mirror_row(fam, part) for part in counts]
+        if counts is not None:
+            yield [_shared_row(fam, tuple(part.items())) for part in counts]
+
+
+def fold(fam, width=ROW_WIDTH):
+    """Fewest rows of the family that are each at most width um long"""
+    shortest = None
+    for plan in folds(fam):
         longest = max(row.width for row in plan)
         if longest <= width + 1e-9:
             return plan
@@ -450,34 +474,86 @@ def _draw_row(canvas, row, y0, bus_y, tap_y):
     return gate_y
 
 
-def draw_array(canvas, kind, families, ports, width=ROW_WIDTH):
-    """The rows of the families stacked between tap strips, with a met3 track a net.
+@dataclass
+class ArrayFrame:
+    """Where an array puts its rows, tracks and source rail, in um.
 
-    ports lists the cell's nets, the source net among them. Returns the rows drawn.
+    box is the cell's bounding box as draw_array draws it, and pins holds the x of
+    each net's met3 track and of the source rail's middle.
     """
-    rows = plan_array(families, width)
-    source = families[0].source
+
+    kind: str
+    rows: list
+    source: str
+    tracks: dict
+    bus_end: float
+    rail: tuple
+    row_y: list
+    taps: list
+
+    @property
+    def margin(self):
+        """Outermost layer past the tap strips and the rail: n-well or implant"""
+        return WELL_MARGIN if self.kind == "pfet" else RULES["implant"]
+
+    @property
+    def box(self):
+        half = TAP_WIDTH / 2
+        x1 = -max(RULES["lvtn_gate"], RULES["implant"], self.margin)
+        x2 = max(self.rail[1] + self.margin, max(row.width for row in self.rows) + RULES["lvtn_gate"])
+        return (snap(x1), snap(self.taps[0] - half - self.margin), snap(x2),
+                snap(self.taps[-1] + half + self.margin))
+
+    @property
+    def pins(self):
+        return {**self.tracks, self.source: snap((self.rail[0] + self.rail[1]) / 2)}
+
+
+def array_frame(kind, rows, ports):
+    """Frame of the rows of an array stacked between tap strips, without drawing"""
+    source = rows[0].family.source
     nets = [net for net in ports if net != source]
     tracks = {net: TRACK_START + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
     bus_end = max(max(row.width for row in rows), TRACK_START + len(nets) * TRACK_PITCH) + BUS_END
     rail_x1 = bus_end + RULES["met1_space"]
-    rail_x2 = rail_x1 + RAIL
 
     # stack the rows from the bottom strip up, each over its own buses
     taps = [0.0]
-    pieces = {net: [] for net in nets}
+    row_y = []
+    used = set()
     for row in rows:
         drains = sorted(row.drain_nets, key=_bus_rank)
         unknown = [net for net in drains + [row.family.gate] if net not in tracks]
         if unknown:
             raise ValueError(f"net {', '.join(unknown)} of gate {row.family.gate} is not a port")
+        used.update(drains + [row.family.gate])
         y0 = snap(taps[-1] + lift(len(drains)))
-        bus_y = {net: snap(y0 + FIRST_BUS - index * BUS_PITCH) for index, net in enumerate(drains)}
-        gate_y = _draw_row(canvas, row, y0, bus_y, taps[-1])
-        for net, y in list(bus_y.items()) + [(row.family.gate, gate_y)]:
-            canvas.rect("met2", 0.0, y - BUS / 2, bus_end, y + BUS / 2)
-            pieces[net].append(y)
+        row_y.append(y0)
         taps.append(snap(y0 + drop(row.family.finger_width)))
+    for net in nets:
+        if net not in used:
+            raise ValueError(f"port {net} has no device in this array")
+    return ArrayFrame(kind, rows, source, tracks, bus_end, (rail_x1, rail_x1 + RAIL), row_y, taps)
+
+
+def draw_array(canvas, kind, families, ports, width=ROW_WIDTH):
+    """The rows of the families stacked between tap strips, with a met3 track a net.
+
+    ports lists the cell's nets, the source net among them. Returns the rows drawn.
+    """
+    frame = array_frame(kind, plan_array(families, width), ports)
+    rail_x1, rail_x2 = frame.rail
+    taps = frame.taps
+
+    # draw each row over its own buses
+    pieces = {net: [] for net in frame.tracks}
+    for row, y0, tap_y in zip(frame.rows, frame.row_y, taps):
+        drains = sorted(row.drain_nets, key=_bus_rank)
+        bus_y = {net: snap(y0 + FIRST_BUS - index * BUS_PITCH) for index, net in enumerate(drains)}
+        gate_y = _draw_row(canvas, row, y0, bus_y, tap_y)
+        for net, y in list(bus_y.items()) + [(row.family.gate, gate_y)]:
+            canvas.rect("met2", 0.0, y - BUS / 2, frame.bus_end, y + BUS / 2)
+            pieces[net].append(y)
 
     # draw the tap strips and the rail that joins them
     tap_kind = "n" if kind == "pfet" else "p"
@@ -485,12 +561,10 @@ def draw_array(canvas, kind, families, ports, width=ROW_WIDTH):
         tap_strip(canvas, tap_kind, 0.0, rail_x2, y)
     canvas.rect("met1", rail_x1, taps[0], rail_x2, taps[-1])
     middle = (taps[0] + taps[-1]) / 2
-    canvas.port("met1", source, rail_x1, middle - RAIL / 2, rail_x2, middle + RAIL / 2)
+    canvas.port("met1", frame.source, rail_x1, middle - RAIL / 2, rail_x2, middle + RAIL / 2)
 
     # join each net's buses by a met3 track over the rows' left ends
-    for net, x in tracks.items():
-        if not pieces[net]:
-            raise ValueError(f"port {net} has no device in this array")
+    for net, x in frame.tracks.items():
         low = min(pieces[net]) - TRACK / 2
         high = max(max(pieces[net]) + TRACK / 2, low + TRACK_LEAST)
         canvas.rect("met3", x - TRACK / 2, low, x + TRACK / 2, high)
@@ -503,7 +577,7 @@ def draw_array(canvas, kind, families, ports, width=ROW_WIDTH):
         half = TAP_WIDTH / 2
         canvas.rect("nwell", -WELL_MARGIN, taps[0] - half - WELL_MARGIN,
                     rail_x2 + WELL_MARGIN, taps[-1] + half + WELL_MARGIN)
-    return rows
+    return frame.rows
 
 
 def mirror_array(layout, name, kind, families, ports, width=ROW_WIDTH):
