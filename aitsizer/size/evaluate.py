@@ -9,6 +9,7 @@ import numpy as np
 
 from aitsizer.designs import PAIR_DUMMIES
 from aitsizer.kit import mim_capacitance_ff, pdk_root
+from aitsizer.layout import floorplan
 from aitsizer.model import mmzcc
 from aitsizer.size import area
 from aitsizer.size.fastlook import Corner
@@ -376,16 +377,22 @@ class Evaluator:
 
     @staticmethod
     def area(sizes):
-        """Layout area estimate of every candidate, Cc from its drawn margins"""
+        """Bounding box (um2) of every candidate's floorplan: the pair, the mirror arrays
+        and Cc placed in rows folded to one width, with the channels between them; a
+        candidate that the cells cannot draw has none"""
         count = np.size(sizes.cc_side)
         totals = np.zeros(count)
         for index in range(count):
+            side = float(np.ravel(sizes.cc_side)[index])
             entry = {"devices": {name: {key: float(np.ravel(value)[index if np.size(value) > 1 else 0])
                                         for key, value in device.items()}
                                  for name, device in sizes.devices.items()},
-                     "cc": {"width": 10.0, "length": 10.0}}
-            totals[index] = area.objective(entry) - math.prod(area.mim_box(10.0))
-        return totals + mim_area(np.ravel(sizes.cc_side))
+                     "cc": {"width": side, "length": side}}
+            try:
+                totals[index] = math.prod(floorplan.box(entry))
+            except ValueError:
+                totals[index] = np.inf
+        return totals
 
 
 def penalty(result):

@@ -584,6 +584,39 @@ fails, as in section "Latch constraint: attempts". The sizing stays as committed
 GBW and gain rows under mismatch stay listed, and `miss:sizing_bias_chain` in the
 pending list names these runs.
 
+## Floorplan
+
+`aitsizer/layout/floorplan.py` places the pair, pmirror, nmirror and Cc in rows folded
+to one common width, with a routing channel between rows that holds a track (0.60 um,
+met3's width and space) for every net that crosses it, and at least the n-well spacing
+where two n-wells face each other. It computes each cell's box from the cells' own
+geometry without drawing, tries the fold widths at which some cell's fold changes and
+every split of the four cells into rows, and keeps the least box. `make layout` draws
+the placed block into build/gds/ota_mmzcc.gds, whose box equals the computed one to the
+grid at the design's sizes and at four sweep sizings (`tests/test_floorplan.py`);
+the channels are not routed yet, and signoff keeps checking ota_mmzcc by its schematic.
+
+At the committed sizes the rows fold at 109.03 um: pmirror (102.01 x 47.42 um) on top,
+nmirror (68.08 x 29.39 um) and Cc (31.68 x 29.68 um) side by side, bd_pair (109.03 x
+60.53 um) at the bottom, channels of 3.60 um (6 nets) and 4.80 um (8 nets). The box is
+109.03 um by 146.03 um, 15,921.7 um2, for 5,018.2 um2 of gate (31.5 %); the sum of one
+island per device that the sizer used, with the pair and mirrors as now drawn, is
+14,255.2 um2. The box is over the area row's 15,000 um2, and 18 % over the 13,500 um2
+that the sizer keeps. Computing it takes 14 to 22 ms at the design's sizes and at most
+76.5 ms over 300 sizings drawn at random from the sizer's sets (median 19.3 ms), so the
+50 ms budget is not held everywhere (`miss:floorplan_box_time`).
+
+The sizer's area is now this box (`Evaluator.area`), with its 10 % margin below the
+area row. No sizing has been made with it: `make size` meets no sizing from any start
+(section "Bias chain under mismatch: attempts"), so the box of a new sizing, the
+three circuit changes of the floorplan issue and the stretch row's 8,000 um2 are open
+(`unbuilt:floorplan_sizing`). With the box as the area, `tests/test_sizer_looser.py`
+runs a short search (2 generations) on the default specification and on each of area,
+GBW, phase margin and supply current loosened alone: the looser area and supply current
+end no worse, while the looser GBW ends at summed violation 68.56 against the default's
+68.21 and the looser phase margin also ends worse; neither end meets the constraints,
+and both cases stay in as listed misses.
+
 ## Parasitic allowances from extraction
 
 The model adds fixed wiring today: 23 fF on X and on Y and 6.8 fF on OUT (twice the
