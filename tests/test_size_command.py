@@ -1,5 +1,6 @@
 """Failures of the size command"""
 
+import re
 import time
 
 from aitsizer.gmid.sweep import TABLES, table_path
@@ -41,6 +42,8 @@ def test_infeasible_gbw_fails_at_every_corner(tmp_path, capsys):
     assert "nothing is written" in captured.err
     for corner in spec.corners:
         assert f"  gbw at {corner.name}: " in captured.err, corner.name
+    # the box of the best candidate, against the area row less its margin
+    assert re.search(r"^  area at all: box \d+ um2 against 13500 um2 \(-\d", captured.err, re.M)
     assert "local pass 1:" in captured.out
     assert "local pass 2:" not in captured.out
     assert written(out) == []

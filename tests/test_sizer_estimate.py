@@ -56,10 +56,11 @@ def estimate(v):
     g_forward = v["gmb1"] / (2 * v["gmm"]) * v["gmf"] * v["gmo"] / v["gmz"]
     gain = v["gmb1"] / g_x * v["gm2"] / g_out + g_forward / g_out
 
-    # node capacitances, M2's gate-drain capacitance taken into Cc
-    miller = v["cc"] + v["cgd2"]
+    # node capacitances: M2's gate-drain capacitance and the wiring from X to OUT
+    # taken into Cc, the wiring from X to Y and to S counted whole on X
+    miller = v["cc"] + v["cgd2"] + v["cwxo"]
     c_x = (v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] - v["cgd2"] + v["cggc"]
-           + v["cbot"] + v["cwx"])
+           + v["cbot"] + v["cwx"] + v["cwxy"] + v["cwxs"])
     c_out = v["cl"] + v["cwo"] + v["cdd2"] - v["cgd2"] + v["cddl"] + v["cddo"]
 
     # Pole splitting: past the dominant pole, Cc and C_X divide OUT onto X, so M2 loads

@@ -50,13 +50,7 @@ PHASE_MARGIN_MISS = pytest.mark.xfail(strict=True, reason=(
     "0.75 of summed violation above the default's"))
 
 
-# With the floorplan's box as the sizer's area, the GBW loosened to 9 kHz ends its short
-# search at summed violation 68.56 against the default's 68.21 (2026-12-25): listed as
-# miss:sizer_looser_gbw
-GBW_MISS = pytest.mark.xfail(strict=True, reason=(
-    "miss:sizer_looser_gbw: the short search with the GBW loosened ends 0.35 of summed "
-    "violation above the default's"))
-MISSES = {"phase_margin": PHASE_MARGIN_MISS, "gbw": GBW_MISS}
+MISSES = {"phase_margin": PHASE_MARGIN_MISS}
 
 
 @pytest.mark.parametrize("row", [pytest.param(row, marks=MISSES[row]) if row in MISSES else row

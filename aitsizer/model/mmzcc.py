@@ -53,12 +53,15 @@ PARAMETERS = {
     # compensation, load and wiring
     "cc": "Miller capacitor from OUT to X", "cbot": "Cc's plate on X to the substrate",
     "cl": "load capacitance", "cwx": "wiring at X", "cwy": "wiring at Y", "cwo": "wiring at OUT",
+    "cws": "wiring at S", "cwg": "wiring at G", "cwz": "wiring at Z",
+    "cwxy": "wiring from X to Y", "cwxo": "wiring from X to OUT", "cwxs": "wiring from X to S",
+    "cwys": "wiring from Y to S",
 }
 
 SYMBOLS = {name: sympy.Symbol(name, positive=True) for name in PARAMETERS}
 
 FEEDFORWARD = ("gmf", "gdsf", "cggf", "cgdf", "cddf", "gmz", "gdsz", "cggz", "cgdz", "cddz",
-               "gmo", "gdso", "cggo", "cgdo", "cddo")
+               "gmo", "gdso", "cggo", "cgdo", "cddo", "cwz")
 
 
 def build(feedforward=True, follower=False, name="ota_mmzcc"):
@@ -139,14 +142,26 @@ def build(feedforward=True, follower=False, name="ota_mmzcc"):
         circuit.c("mg", "Z", "0", p["cggo"] - p["cgdo"])
         circuit.c("mgd", "Z", "OUT", p["cgdo"])
         circuit.c("md", "OUT", "0", p["cddo"] - p["cgdo"])
+        circuit.c("wz", "Z", "0", p["cwz"])
 
-    # compensation, load and wiring
+    # compensation and load
     circuit.c("c", "OUT", "X", p["cc"])
     circuit.c("bot", "X", "0", p["cbot"])
     circuit.c("l", "OUT", "0", p["cl"])
+
+    # Wiring to ground. PB's is left out because the diode MPB holds PB, which the
+    # model takes as AC ground.
     circuit.c("wx", "X", "0", p["cwx"])
     circuit.c("wy", "Y", "0", p["cwy"])
     circuit.c("wo", "OUT", "0", p["cwo"])
+    circuit.c("ws", "S", "0", p["cws"])
+    circuit.c("wg", "G", "0", p["cwg"])
+
+    # wiring couplings
+    circuit.c("wxy", "X", "Y", p["cwxy"])
+    circuit.c("wxo", "X", "OUT", p["cwxo"])
+    circuit.c("wxs", "X", "S", p["cwxs"])
+    circuit.c("wys", "Y", "S", p["cwys"])
     return circuit
 
 
@@ -176,11 +191,12 @@ def loop(values, feedforward=True):
 
 def node_capacitances(v, feedforward=True):
     """Total capacitance to ground of each node, the couplings counted whole"""
-    x = v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
+    x = (v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
+         + v["cwxy"] + v["cwxo"] + v["cwxs"])
     y = (v["cgd1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cddc"] + v["cwy"]
-         + (v["cggf"] if feedforward else 0))
-    out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + (v["cddo"] if feedforward else 0)
-    z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] if feedforward else 0.0
+         + v["cwxy"] + v["cwys"] + (v["cggf"] if feedforward else 0))
+    out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + v["cwxo"] + (v["cddo"] if feedforward else 0)
+    z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] + v["cwz"] if feedforward else 0.0
     return {"X": x, "Y": y, "OUT": out, "Z": z}
 
 
@@ -210,7 +226,7 @@ def closed_form(values, feedforward=True):
     gx = x_conductance(v)
     gout = v["gds2"] + v["gdsl"] + (v["gdso"] if feedforward else 0)
     gff = feedforward_gm(v) if feedforward else 0.0
-    cc = v["cc"] + v["cgd2"]
+    cc = v["cc"] + v["cgd2"] + v["cwxo"]
 
     gain = (gm1 * v["gm2"] + gff * gx) / (gx * gout)
     dominant = gx * gout / (v["gm2"] * cc)
@@ -263,6 +279,8 @@ NOMINAL = {
     "gmz": 0.6e-6, "gdsz": 1.5e-9, "cggz": 40e-15, "cgdz": 2e-15, "cddz": 5e-15,
     "gmo": 4.8e-6, "gdso": 12e-9, "cggo": 320e-15, "cgdo": 8e-15, "cddo": 30e-15,
     "cc": 0.9e-12, "cbot": 0.039e-12, "cl": 15e-12, "cwx": 5e-15, "cwy": 5e-15, "cwo": 10e-15,
+    "cws": 5e-15, "cwg": 5e-15, "cwz": 5e-15, "cwxy": 0.5e-15, "cwxo": 1e-15, "cwxs": 1e-15,
+    "cwys": 1e-15,
 }
 
 
@@ -285,8 +303,8 @@ def scaled(values, scale):
     return v
 
 
-# the pfet mirror 1.6566 times wider than nominal, from zero_on_second_pole(NOMINAL)
-ZERO_ON_SECOND_POLE_SCALE = 1.6566
+# the pfet mirror 1.6445 times wider than nominal, from zero_on_second_pole(NOMINAL)
+ZERO_ON_SECOND_POLE_SCALE = 1.6445
 
 
 def cases():

@@ -211,6 +211,9 @@ def main(limits=None, out=None, tables=None, stretch=False, generations=None, po
         figures = {row[0]: row for row in figure_rows(result, spec)}
         for corner, name, slack in failed:
             detail = COUNTS.get(name) or _format(slack, CONSTRAINTS[name])
+            if name in ("area", "area_small"):
+                limit = spec.rows[name].high * (1 - MARGINS[name])
+                detail = f"box {float(result.area[0]):.0f} um2 against {limit:.0f} um2 ({detail})"
             if corner in figures and name in ("dc_gain", "gbw", "phase_margin", "supply_current"):
                 value = figures[corner][1 + ("dc_gain", "gbw", "phase_margin", "supply_current").index(name)]
                 detail = f"{value:.4g} {spec.rows[name].unit} ({detail} past the limit with its margin)"

@@ -11,7 +11,7 @@ from aitsizer.designs import PAIR_DUMMIES
 from aitsizer.kit import mim_capacitance_ff, pdk_root
 from aitsizer.layout import floorplan
 from aitsizer.model import mmzcc
-from aitsizer.size import area
+from aitsizer.size import area, parasitics
 from aitsizer.size.fastlook import Corner
 from aitsizer.size.op import latch_curve, small_signal, solve, thermal_voltage
 from aitsizer.size.response import dc_gain, respond
@@ -41,13 +41,14 @@ MIM_HIGH = 0.122
 
 # Parasitics from the RC extraction of the central cells (signoff run of make test):
 # cmim 30 um by 30 um adds 78.3 fF from BOT to TOP (4.3 %), and 17.2 fF from BOT and
-# 4.11 fF from TOP to the substrate; bd_pair's drain nets carry 8.1 fF and nfet_unit's
-# 3.4 fF. Routing between the cells is taken to double the wiring of the cells.
+# 4.11 fF from TOP to the substrate. The wiring of the other cells and of the channels
+# between them is each candidate's own (cell_wiring).
 MIM_TOP_BOTTOM = 0.043
 MIM_BOTTOM_SUBSTRATE = 17.2e-15 / 900
 MIM_TOP_SUBSTRATE = 4.11e-15 / 900
-WIRING_XY = 2 * (8.1e-15 + 3.4e-15)
-WIRING_OUT = 2 * 3.4e-15
+# A channel track of the floorplan taken as a met3 track inside the cells, from the fit
+# of their extraction (Sizing, "Parasitic allowances from extraction")
+CHANNEL_TRACK = parasitics.COEFFICIENTS["track"]
 
 # n-well of each input device to the substrate, scaled with the pair's drawn area from
 # the larger of the two at the sized bd_pair (5 um, 52 fingers, L 4 um, four islands a
@@ -138,10 +139,40 @@ DEVICE_QUANTITIES = ("gm", "gmb", "gds", "cgg", "cgd", "cdd", "capbd")
 PAIR_QUANTITIES = DEVICE_QUANTITIES + ("cgs", "cbs", "capbs")
 
 
-def model_values(point, sizes, cl, cc_factor=1.0):
+def entry_of(sizes, index):
+    """One candidate of a population as a scalar sizes.json entry"""
+    side = float(np.ravel(sizes.cc_side)[index])
+    return {"devices": {name: {key: float(np.ravel(value)[index if np.size(value) > 1 else 0])
+                               for key, value in device.items()}
+                        for name, device in sizes.devices.items()},
+            "cc": {"width": side, "length": side}}
+
+
+def cell_wiring(sizes):
+    """Wiring (F) on each node and coupling of parasitics.FIGURES, each an array shaped
+    as Cc's side: the drawn pair and mirror arrays, and each node's tracks in the
+    floorplan's channels at the met3 track's capacitance a um. NaN where the cells or
+    the floorplan cannot draw the candidate, so its figures fail"""
+    count = np.size(sizes.cc_side)
+    found = {name: np.full(count, np.nan) for name in parasitics.FIGURES}
+    for index in range(count):
+        entry = entry_of(sizes, index)
+        try:
+            figures = parasitics.allowances(entry)
+            lengths = floorplan.plan(entry).lengths
+        except ValueError:
+            continue
+        for name in found:
+            found[name][index] = figures[name] + CHANNEL_TRACK * lengths.get(name, 0.0)
+    return {name: values.reshape(np.shape(sizes.cc_side)) for name, values in found.items()}
+
+
+def model_values(point, sizes, cl, cc_factor=1.0, wiring=None):
     """Small-signal values of the model at an operating point. Each drain's junction
     to its bulk joins its drain capacitance, and the pair's well takes its gate,
-    source, drain and dummies."""
+    source, drain and dummies. wiring is cell_wiring(sizes), found here if not given."""
+    if wiring is None:
+        wiring = cell_wiring(sizes)
     look = {name: small_signal(point, name, DEVICE_QUANTITIES) for name in
             ("M3", "M4", "MC", "M2", "MF", "MZ", "MO", "MPO", "MT", "MG", "MPG")}
     look.update({name: small_signal(point, name, PAIR_QUANTITIES) for name in ("M1A", "M1B")})
@@ -176,7 +207,9 @@ def model_values(point, sizes, cl, cc_factor=1.0):
         "cddl": drain["MPO"] + look["MPO"]["cgd"],
         "cc": cc_value(side) * (1 + MIM_TOP_BOTTOM) * cc_factor,
         "cbot": MIM_TOP_SUBSTRATE * side ** 2, "cl": cl,
-        "cwx": WIRING_XY, "cwy": WIRING_XY, "cwo": WIRING_OUT + MIM_BOTTOM_SUBSTRATE * side ** 2,
+        "cwx": wiring["X"], "cwy": wiring["Y"], "cwo": wiring["OUT"] + MIM_BOTTOM_SUBSTRATE * side ** 2,
+        "cws": wiring["S"], "cwg": wiring["G"], "cwz": wiring["Z"], "cwxy": wiring["X-Y"],
+        "cwxo": wiring["X-OUT"], "cwxs": wiring["X-S"], "cwys": wiring["Y-S"],
     }
     for prefix, name in (("f", "MF"), ("z", "MZ"), ("o", "MO")):
         entry = look[name]
@@ -313,15 +346,16 @@ class Evaluator:
         result = Result()
         masks = {name: np.array([value in rows[name].vcm for value in vcms])
                  for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
+        wiring = cell_wiring(sizes)
 
         for corner in self.corners:
             tables = self.tables[corner.process]
             point = solve(tables, corner.temp, corner.vdd, self.iref, vcm, sizes)
-            values = model_values(point, sizes, self.cl)
+            values = model_values(point, sizes, self.cl, wiring=wiring)
             bias = point.bias
             gain = 20 * np.log10(np.abs(dc_gain(values)))
-            high = respond(model_values(point, sizes, self.cl, 1 + MIM_HIGH))
-            low = respond(model_values(point, sizes, self.cl, 1 + MIM_LOW), follower=True)
+            high = respond(model_values(point, sizes, self.cl, 1 + MIM_HIGH, wiring))
+            low = respond(model_values(point, sizes, self.cl, 1 + MIM_LOW, wiring), follower=True)
 
             # the cross-coupled nfet at -3 and +3 sigma of its Vth, in weak inversion
             shift = 3 * mismatch_sigma(sizes, "MC", NFET) * small_signal(point, "MC", ("gm",))["gm"] / bias["MC"]["id"]
@@ -383,13 +417,8 @@ class Evaluator:
         count = np.size(sizes.cc_side)
         totals = np.zeros(count)
         for index in range(count):
-            side = float(np.ravel(sizes.cc_side)[index])
-            entry = {"devices": {name: {key: float(np.ravel(value)[index if np.size(value) > 1 else 0])
-                                        for key, value in device.items()}
-                                 for name, device in sizes.devices.items()},
-                     "cc": {"width": side, "length": side}}
             try:
-                totals[index] = math.prod(floorplan.box(entry))
+                totals[index] = math.prod(floorplan.box(entry_of(sizes, index)))
             except ValueError:
                 totals[index] = np.inf
         return totals

@@ -158,8 +158,9 @@ Wiring capacitance from `signoff extract signoff/ota_mmzcc.toml pmirror nmirror`
 | nmirror | X 105.9, Y 61.0, OUT 38.9, IREF 25.9, Z 7.1, S 5.6, G 4.6, PB 2.6 | OUT-X 39.0, X-Y 11.2, IREF-PB 9.3, Y-Z 8.0, X-Z 6.1, S-Y 3.5, G-IREF 3.3, G-S 2.0, the rest under 0.1 |
 
 X carries 105.9 fF to VSS and 39.0 fF to OUT in nmirror alone (M2's 96 fingers and the
-mirror's drain bus), against the 23 fF of wiring that the sizer allows on X and Y
-today; the floorplan's allowances will come from these extractions. pmirror has no
+mirror's drain bus), against the 23 fF of wiring that the sizer allowed on X and Y
+when this table was made; the sizer's allowances now come from these extractions
+(Sizing, "Parasitic allowances from extraction"). pmirror has no
 substrate tap of its own, so its extraction shows the n-well's 540.3 fF from VDD to
 the substrate as a separate net.
 

@@ -45,7 +45,8 @@ the servo that holds them.
 | pfet mirror output | OUT | ground | gmo v(Z), gdso; cgdo from Z to OUT |
 | Miller capacitor | OUT | X | cc, with cbot from X to ground |
 | load | OUT | ground | cl |
-| wiring | X, Y, OUT | ground | cwx, cwy, cwo |
+| wiring | X, Y, S, G, OUT, Z | ground | cwx, cwy, cws, cwg, cwo, cwz (cwz with the feed-forward path) |
+| wiring couplings | X, Y | Y, OUT, S | cwxy from X to Y, cwxo from X to OUT, cwxs from X to S, cwys from Y to S |
 
 The pair's well capacitances come from the tables of the sized device at its bias:
 cgb1 = cgg - cgs - cgd, cbs1 = cbs + capbs and cbd1 = cdd - cgd + capbd; a dummy, whose

@@ -52,8 +52,9 @@ at each S the pair takes its part of the tail current, which sets its VSG and so
 and MG (gate S, drain G) must sink what MPG feeds G; where G falls under 10 mV, MG's
 current is taken in proportion to its VDS. Currents follow the
 mirror ratios off IREF at each device's own VDS. The small-signal values at that
-point, with the extraction's parasitics (n-well, wiring on X, Y and OUT, and Cc's
-4.3 % from plate to plate), go into the model of `aitsizer/model/mmzcc.py`, whose
+point, with the extraction's parasitics (n-well, the wiring of the candidate's own
+cells and channels on X, Y, S, Z, G and OUT and between X, Y, OUT and S, section
+"Parasitic allowances from extraction", and Cc's 4.3 % from plate to plate), go into the model of `aitsizer/model/mmzcc.py`, whose
 roots are found for a whole population at once. Area comes from the islands, the
 pair and the MIM as the primitives draw them (`aitsizer/size/area.py`).
 
@@ -612,15 +613,17 @@ area row. No sizing has been made with it: `make size` meets no sizing from any 
 three circuit changes of the floorplan issue and the stretch row's 8,000 um2 are open
 (`unbuilt:floorplan_sizing`). With the box as the area, `tests/test_sizer_looser.py`
 runs a short search (2 generations) on the default specification and on each of area,
-GBW, phase margin and supply current loosened alone: the looser area and supply current
-end no worse, while the looser GBW ends at summed violation 68.56 against the default's
-68.21 and the looser phase margin also ends worse; neither end meets the constraints,
-and both cases stay in as listed misses.
+GBW, phase margin and supply current loosened alone. With the box alone the looser GBW
+ended at summed violation 68.56 against the default's 68.21; with the wiring
+allowances in the model as well it ends at 70.65 against 76.95 (full pytest run,
+2026-12-25), so that case passes again. The looser phase margin still ends worse;
+neither end meets the constraints, and that case stays in as a listed miss.
 
 ## Parasitic allowances from extraction
 
-The model adds fixed wiring today: 23 fF on X and on Y and 6.8 fF on OUT (twice the
-wiring of the provisional bd_pair and nfet_unit), and Cc's plate parasitics. With the
+The model added fixed wiring until this section's change: 23 fF on X and on Y and
+6.8 fF on OUT (twice the wiring of the provisional bd_pair and nfet_unit), with Cc's
+plate parasitics. With the
 pair and the mirror arrays drawn at the design's sizes (Central cells, "bd_pair" and
 "pmirror and nmirror"), `aitsizer/size/parasitics.py` gives the wiring of the three
 cells from their geometry: twelve measures of each pair of nets (contact columns beside
@@ -649,10 +652,39 @@ the driven inputs included (X to INP 38.3 fF, Y to INN 38.3 fF); the input wells
 the model's own cwell. On a third sizing with other widths, lengths and counts in
 every group the worst node was off by 17.5 % (X to Y), and the tests hold every node
 within 20 % (`tests/test_parasitics.py`). X carries 300 fF in all, Y 222 fF and OUT
-227 fF, ten to thirty times the model's allowances: the cells' own wiring, before any
-routing between them. The model does not take these yet; wiring them in, with X to Y
-and X to OUT as capacitors between the nodes, and sizing again is open
-(`unbuilt:model_allowances` in the pending list).
+227 fF, ten to thirty times the fixed allowances that the model used before.
+
+The model now takes them (`cell_wiring` in `aitsizer/size/evaluate.py`): for each
+candidate, the wiring of its own pair and mirror arrays from these measures, plus each
+node's length in the floorplan's channels at the fitted capacitance of a met3 track
+(0.053 fF a um; at the committed sizes 90 um on X, 111 um on Y and 74 um on OUT, about
+5 fF a node). X, Y, S, Z, G and OUT carry theirs to ground, and X to Y, X to OUT, X to S
+and Y to S are capacitors between the nodes; X to OUT joins Cc in the closed form.
+PB's wiring is left out: the diode MPB holds PB, which the model takes as AC ground.
+The wiring is that of the cells drawn alone, at their own fold widths; in the block
+they fold at the floorplan's width, which moves the rows but not the devices of each
+cell. The fixed 23 fF and 6.8 fF are gone.
+
+Second simulation. `tests/cases/wiring_check.py` writes the committed schematic's
+netlist with these allowances added as capacitors (build/wired/: 192 fF on X, 156 fF
+on Y, 221 fF on OUT, 40 fF from X to OUT) and prints the model's figures;
+`signoff run tests/cases/wiring_check.toml --only spec -j 3` (40 s, 2026-12-25) runs
+openloop and loop on it with Cc at its low and high MIM corner. Worst over the row's
+common modes, GBW with Cc at its high MIM corner and PM at its low:
+
+| corner | model: GBW (kHz) | simulated: GBW (kHz) | model: PM (deg) | simulated: PM (deg) |
+|---|---|---|---|---|
+| tt_0c | 12.16 | 11.90 | 48.10 | 47.85 |
+| ss_0c | 11.19 | 10.95 | 46.05 | 45.95 |
+| sf_0c | 10.79 | 10.51 | 45.29 | 45.01 |
+
+The model reads GBW 2.2 to 2.7 % high and the phase margin 0.10 to 0.28 deg high, both
+inside the margins that the sizer keeps (10 % and 2 deg). The committed sizing, made
+before the allowances, keeps 0.01 deg of phase margin at sf_0c with Cc at its low MIM
+corner once its cells' wiring is added (46.73 deg without it, section "MIM crossing"),
+and 0.51 kHz of GBW at the high MIM corner; the routed block adds the channels' own
+coupling. Its sizing must be made again with the allowances in the model (pending
+list, `unbuilt:floorplan_sizing`).
 
 ## Benchmark
 
