@@ -1,21 +1,25 @@
 """Floorplan of ota_mmzcc"""
 
 import copy
+import gc
 import statistics
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from aitsizer import cli
 from aitsizer.designs import OTA, load_sizes, ota_sizes
+from aitsizer.gmid.sweep import load_grid
 from aitsizer.kit import RULES
 from aitsizer.layout import floorplan, mirror
 from aitsizer.layout.cells import (FetSize, MimSize, bd_pair, cmim, cmim_box, cmim_pins, nmirror, nmirror_frame,
                                    pair_frame, pair_row_width, pmirror, pmirror_frame)
 from aitsizer.layout.draw import DBU, nm
-from aitsizer.size.optimise import FINGERS, M2_FINGERS, SAME
+from aitsizer.size.optimise import FINGERS, M2_FINGERS, SAME, Space, candidate
 from aitsizer.size.topology import DEVICES
 
 SWEEP = Path("tests/cases/size_sweep.txt")
@@ -24,6 +28,9 @@ SWEEP_ROWS = ("widest", "mirror_longest", "mirror_odd", "narrow")
 # Cold calls of the box, of which the median must stay within the time
 REPEATS = 7
 BOX_TIME_S = 0.050
+# Sizings drawn at random from the sizer's search space for the worst box time
+RANDOM_SIZINGS = 100
+RANDOM_SEED = 1
 GRID_NM = nm(RULES["grid"])
 
 
@@ -234,6 +241,48 @@ def test_box_time():
     start = time.perf_counter()
     floorplan.box(entry)
     print(f"cached: {(time.perf_counter() - start) * 1e6:.0f} us")
+
+
+def random_sizings(count=RANDOM_SIZINGS, seed=RANDOM_SEED):
+    """Sizings drawn evenly from the bounds of the sizer's variables, on the finger
+    widths and lengths of the gm/ID tables' grid"""
+    grid = load_grid()
+    tables = {model: SimpleNamespace(axes={"width": shape["widths"], "length": shape["lengths"]})
+              for model, shape in grid["devices"].items()}
+    space = Space(SimpleNamespace(tables={"tt": tables}))
+    rng = np.random.default_rng(seed)
+    entries = []
+    for _ in range(count):
+        x = [rng.integers(low, high + 1) if whole else rng.uniform(low, high)
+             for (low, high), whole in zip(space.bounds, space.integrality)]
+        entries.append(candidate(space.sizes(np.array(x, dtype=float))))
+    return entries
+
+
+def test_box_time_over_random_sizings():
+    entries = random_sizings()
+    times = []
+
+    # Freeze the objects made so far, so that only what box makes is collected while
+    # timed. A full collection of a process with scipy and pytest loaded takes 30 to
+    # 60 ms and would otherwise land in one call now and then.
+    gc.collect()
+    gc.freeze()
+    try:
+        for index, entry in enumerate(entries, 1):
+            floorplan._plan.cache_clear()
+            mirror._shared_row.cache_clear()
+            start = time.perf_counter()
+            floorplan.box(entry)
+            times.append(time.perf_counter() - start)
+            if index % 25 == 0:
+                print(f"{index} random sizings, no cache: median {statistics.median(times) * 1e3:.1f} ms, "
+                      f"greatest {max(times) * 1e3:.1f} ms")
+    finally:
+        gc.unfreeze()
+    slowest = times.index(max(times))
+    print(f"slowest: sizing {slowest}, box {floorplan.box(entries[slowest])} um")
+    assert max(times) < BOX_TIME_S
 
 
 def _without(entry, name):

@@ -136,12 +136,25 @@ class Arrangement:
 
     def box(self, cells):
         """Width and height of the block for cells, a map of name to (width, height)"""
+        return self.fit(_spans(zip(self.rows, self.gap_widths), cells))
+
+    def fit(self, spans):
+        """Width and height of the block from the width and height of each of its rows"""
         width = 0.0
         height = sum(self.channel_heights)
-        for row, gaps in zip(self.rows, self.gap_widths):
-            width = max(width, sum(cells[name][0] for name in row) + sum(gaps))
-            height += max(cells[name][1] for name in row)
+        for row in self.rows:
+            row_width, row_height = spans[row]
+            width = max(width, row_width)
+            height += row_height
         return round(width, 6), round(height, 6)
+
+
+def _spans(rows, cells):
+    """Width and height of each row of cells, given as (row, gap widths) pairs"""
+    spans = {}
+    for row, gaps in rows:
+        spans[row] = (sum(cells[name][0] for name in row) + sum(gaps), max(cells[name][1] for name in row))
+    return spans
 
 
 def _clearance(upper, lower):
@@ -197,6 +210,10 @@ def _arrangements():
 
 
 ARRANGEMENTS = _arrangements()
+# Rows of every arrangement with their gaps, each row once, so that the search works
+# out a row's span once for all arrangements
+ROWS = tuple({row: gaps for arranged in ARRANGEMENTS
+              for row, gaps in zip(arranged.rows, arranged.gap_widths)}.items())
 
 
 # Folding of each cell
@@ -349,7 +366,8 @@ def _search(foldings):
     while True:
         cells = {name: folding.at(width) for name, folding in foldings.items()}
         sizes = {name: (cell.width, cell.height) for name, cell in cells.items()}
-        boxes = [(*arranged.box(sizes), index) for index, arranged in enumerate(ARRANGEMENTS)]
+        spans = _spans(ROWS, sizes)
+        boxes = [(*arranged.fit(spans), index) for index, arranged in enumerate(ARRANGEMENTS)]
         found = least([(w * h, width, index, w, h) for w, h, index in boxes])
         candidates.append(found)
         searched.append((width, round(found[0], 6)))

@@ -52,7 +52,7 @@ middle rows.
 
 import itertools
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import cached_property, lru_cache
 
 from aitsizer.kit import RULES
 from aitsizer.layout.draw import VIA1_REACH, Canvas, cut_positions, snap, via1
@@ -135,19 +135,16 @@ class Row:
             x += strip_length(last - first + 1, self.family.length) + BREAK
         return starts
 
-    @property
+    # Keep the width once worked out: the fold search asks for it often, and a row is
+    # never changed once built.
+    @cached_property
     def width(self):
         first, last = self.strips[-1]
         return round(self.strip_starts()[-1] + strip_length(last - first + 1, self.family.length), 6)
 
     def gate_centres(self):
         """Centre of every gate, dummies included, from the row's left diffusion edge"""
-        centres = []
-        length = self.family.length
-        for (first, last), start in zip(self.strips, self.strip_starts()):
-            for index in range(last - first + 1):
-                centres.append(round(start + SD_END + index * (length + SD_GAP) + length / 2, 6))
-        return centres
+        return gate_centres(self.strips, self.family.length)
 
     @property
     def centre(self):
@@ -157,16 +154,6 @@ class Row:
     def centroid(self, name):
         xs = [x for x, finger in zip(self.gate_centres(), self.fingers) if finger.device == name]
         return sum(xs) / len(xs)
-
-    def worst_offset(self):
-        """Largest distance of a device's centroid from the row's centre, in one pass"""
-        centres = self.gate_centres()
-        centre = (centres[0] + centres[-1]) / 2
-        xs = {}
-        for x, finger in zip(centres, self.fingers):
-            if finger.device is not None:
-                xs.setdefault(finger.device, []).append(x)
-        return round(max(abs(sum(values) / len(values) - centre) for values in xs.values()), 6)
 
     @property
     def drain_nets(self):
@@ -214,14 +201,18 @@ def family(kind, gate, source, members):
 def _spread(counts, order):
     """Names repeated by count, each spread evenly over the sequence"""
     total = sum(counts.values())
-    placed = dict.fromkeys(order, 0)
+    wanted = [counts[name] for name in order]
+    placed = [0] * len(order)
     sequence = []
     for slot in range(1, total + 1):
         # take the largest shortfall against a steady share, the smaller device on a tie
-        name = max(order, key=lambda name: (counts[name] * slot - placed[name] * total,
-                                            -order.index(name)))
-        placed[name] += 1
-        sequence.append(name)
+        best, most = 0, None
+        for index, count in enumerate(wanted):
+            shortfall = count * slot - placed[index] * total
+            if most is None or shortfall > most:
+                best, most = index, shortfall
+        placed[best] += 1
+        sequence.append(order[best])
     return sequence
 
 
@@ -230,22 +221,31 @@ def _centred(names):
     return names[0::2][::-1] + names[1::2]
 
 
-def arrange(counts, drains, source, variant=(False, False, False)):
-    """Fingers of one row, left to right, with a dummy at each end.
-
-    variant holds three choices for the singles: the odd ones in mirrored order, the
-    halves' singles from the smallest device outwards, and a break before the run.
-    """
-    flip, inward, gap = variant
-
-    # split each count into pairs and singles of the two halves and an odd single
+def _halves(counts):
+    """The parts of a row that every variant shares: the outer pairs and the singles
+    of the halves, and the odd singles"""
     order = sorted(counts, key=lambda name: (counts[name], name))
     half = {name: counts[name] // 2 for name in order}
     outer = _spread({name: half[name] // 2 for name in order}, order)
-    singles = [name for name in (order if inward else reversed(order)) if half[name] % 2]
+    singles = [name for name in order if half[name] % 2]
     odd = _centred([name for name in order if counts[name] % 2])
+    return outer, singles, odd
+
+
+def arrange(halves, drains, source, variant=(False, False, False)):
+    """Fingers of one row, left to right, with a dummy at each end, as (device, left,
+    right, gap) tuples, which cost less to make than Finger for the variants dropped.
+
+    halves holds the parts of _halves. variant holds three choices for the singles: the
+    odd ones in mirrored order, the halves' singles from the smallest device outwards,
+    and a break before the run.
+    """
+    flip, inward, gap = variant
+    outer, singles, odd = halves
+    if not inward:
+        singles = singles[::-1]
     if flip:
-        odd.reverse()
+        odd = odd[::-1]
 
     # lay out the left half from the row's end inwards, the odd singles, then the mirror
     items = ([(name, 2) for name in outer] + [(name, 1) for name in singles]
@@ -253,35 +253,60 @@ def arrange(counts, drains, source, variant=(False, False, False)):
              + [(name, 1) for name in reversed(singles)] + [(name, 2) for name in reversed(outer)])
 
     # orient each single so that its source meets a source where it can
-    dummy = Finger(None, source, source)
+    dummy = (None, source, source, False)
     fingers = [dummy]
     right = source
     for index, (name, size) in enumerate(items):
         drain = drains[name]
         cut = gap and index == len(outer)
         if size == 2:
-            fingers += [Finger(name, source, drain, cut), Finger(name, drain, source)]
+            fingers += [(name, source, drain, cut), (name, drain, source, False)]
             right = source
         elif right == source:
-            fingers.append(Finger(name, source, drain, cut))
+            fingers.append((name, source, drain, cut))
             right = drain
         else:
-            fingers.append(Finger(name, drain, source, cut))
+            fingers.append((name, drain, source, cut))
             right = source
     fingers.append(dummy)
     return fingers
 
 
 def strips(fingers):
-    """First and last finger of each diffusion strip: a break wherever the columns differ"""
+    """First and last finger of each diffusion strip: a break wherever the columns
+    differ. fingers are (device, left, right, gap) tuples."""
     runs = []
     first = 0
     for index in range(1, len(fingers)):
-        if fingers[index - 1].right != fingers[index].left or fingers[index].gap:
+        if fingers[index - 1][2] != fingers[index][1] or fingers[index][3]:
             runs.append((first, index - 1))
             first = index
     runs.append((first, len(fingers) - 1))
     return runs
+
+
+def gate_centres(runs, length):
+    """Centre of every gate of the strips runs, from the row's left diffusion edge"""
+    centres = []
+    x = 0.0
+    step = length + SD_GAP
+    half = length / 2
+    for first, last in runs:
+        left = round(x, 6) + SD_END
+        centres += [round(left + index * step + half, 6) for index in range(last - first + 1)]
+        x += strip_length(last - first + 1, length) + BREAK
+    return centres
+
+
+def worst_offset(devices, centres):
+    """Largest distance of a device's centroid from the row's centre, given the device
+    of each gate (None for a dummy) and the gate centres"""
+    centre = (centres[0] + centres[-1]) / 2
+    xs = {}
+    for x, device in zip(centres, devices):
+        if device is not None:
+            xs.setdefault(device, []).append(x)
+    return round(max(abs(sum(values) / len(values) - centre) for values in xs.values()), 6)
 
 
 def mirror_row(fam, counts=None):
@@ -292,17 +317,32 @@ def mirror_row(fam, counts=None):
     worst device lies nearest the centre.
     """
     counts = {device.name: device.fingers for device in fam.devices} if counts is None else counts
+    halves = _halves(counts)
+    _, singles, odd = halves
+    drains = fam.drains
+    centres = {}
     best = None
     for variant in itertools.product((False, True), repeat=3):
-        fingers = arrange(counts, fam.drains, fam.source, variant)
-        if variant[2] and not any(finger.gap for finger in fingers):
+        # Skip a variant that reverses one name or none. It repeats an earlier one,
+        # which it cannot beat on a tie.
+        flip, inward, gap = variant
+        if (flip and len(odd) < 2) or (inward and len(singles) < 2):
             continue
-        row = Row(fam, dict(counts), fingers, strips(fingers))
-        worst = row.worst_offset()
-        score = (worst > fam.pitch, len(row.strips), worst)
+        fingers = arrange(halves, drains, fam.source, variant)
+        if gap and not any(finger[3] for finger in fingers):
+            continue
+        runs = strips(fingers)
+
+        # work out the gate centres once for variants that break the row alike
+        key = tuple(runs)
+        if key not in centres:
+            centres[key] = gate_centres(runs, fam.length)
+        worst = worst_offset([finger[0] for finger in fingers], centres[key])
+        score = (worst > fam.pitch, len(runs), worst)
         if best is None or score < best[0]:
-            best = (score, row)
-    return best[1]
+            best = (score, fingers, runs)
+    _, fingers, runs = best
+    return Row(fam, dict(counts), [Finger(*finger) for finger in fingers], runs)
 
 
 def split(fam, rows):
@@ -317,8 +357,12 @@ def split(fam, rows):
 
         # hand out the left-over pairs and the odd finger to the least filled rows
         for step in [2] * extra + [1] * odd:
-            index = min(central, key=lambda index: (load[index] + share[index], central.index(index)))
-            share[index] += step
+            chosen, least = None, None
+            for index in central:
+                filled = load[index] + share[index]
+                if least is None or filled < least:
+                    chosen, least = index, filled
+            share[chosen] += step
         for index in range(rows):
             if share[index]:
                 counts[index][device.name] = share[index]
