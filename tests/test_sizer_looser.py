@@ -42,12 +42,12 @@ def baseline():
     return sized(DEFAULT)
 
 
-# With the bias-chain constraint in the sizer, the phase margin loosened to 40 deg ends
-# its short search at summed violation 67.52 against the default's 66.77 (CI of
-# 2026-12-25): listed as miss:sizer_looser_phase_margin
+# With the box and the wiring allowances in the model, the phase margin loosened to
+# 40 deg ends its short search at summed violation 77.54 against the default's 76.95
+# (pytest -s tests/test_sizer_looser.py, 2026-12-25): listed as miss:sizer_looser_phase_margin
 PHASE_MARGIN_MISS = pytest.mark.xfail(strict=True, reason=(
     "miss:sizer_looser_phase_margin: the short search with the phase margin loosened ends "
-    "0.75 of summed violation above the default's"))
+    "0.59 of summed violation above the default's"))
 
 
 MISSES = {"phase_margin": PHASE_MARGIN_MISS}
