@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from aitsizer.gmid.lookups import (COPY_TOLERANCE, LookupsError, check_copies, copy_spread, flatten,
-                                   match, own_sense, parse_netlist, read_devices, read_params,
+from aitsizer.gmid.lookups import (COPY_TOLERANCE, LookupsError, _geometry, check_copies, copy_spread,
+                                   flatten, match, own_sense, parse_netlist, read_devices, read_params,
                                    undefined_params, worst)
 from aitsizer.gmid.table import OutsideTable, load_table
 from aitsizer.spice import header
@@ -333,6 +333,28 @@ XM2 D G S B sky130_fd_pr__nfet_01v8_lvt L = 1 W=2 nf=1 nrd={ 0.29 / W }
     fingers = flatten(parse_netlist(netlist), "unit")
     assert [(finger.path, finger.width, finger.length) for finger in fingers] == [
         ("xdut.xm1", 2.0, 1.0), ("xdut.xm2", 2.0, 1.0)]
+
+
+NRD_NETLIST = """* xschem
+.subckt unit D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 nrd='0.29 / W' nrs=0.5
+.ends
+"""
+
+
+def test_nrd_and_nrs_reach_the_direct_deck():
+    print("NRD and NRS, a number over W or a number, are read in squares and swap with drain and source")
+    finger = flatten(parse_netlist(NRD_NETLIST), "unit")[0]
+    assert finger.geometry["nrd"] == pytest.approx(0.145) and finger.geometry["nrs"] == 0.5
+    assert "nrd=0.145 nrs=0.5" in _geometry(finger, swapped=False)
+    assert "nrd=0.5 nrs=0.145" in _geometry(finger, swapped=True)
+
+
+@pytest.mark.parametrize("value", ["'0.29*W'", "'0.29/L'", "'/W'", "abc"])
+def test_garbled_nrd_fails(value):
+    print(f"an NRD of {value} fails")
+    with pytest.raises(LookupsError):
+        flatten(parse_netlist(NRD_NETLIST.replace("nrd='0.29 / W'", f"nrd={value}")), "unit")
 
 
 def test_bench_parameters():

@@ -75,6 +75,15 @@ def _number(text, where):
     return float(match.group(1)) * scale
 
 
+def _squares(text, width, where):
+    """NRD or NRS as a number of squares: a number, or a number over W as xschem writes it"""
+    bare = text.strip("'{}").lower()
+    match = re.fullmatch(r"(.+)/w", bare)
+    if match:
+        return _number(match.group(1), where) / width
+    return _number(bare, where)
+
+
 def _logical_lines(text):
     """Lines with continuations joined and comments dropped, each with its line number"""
     lines = []
@@ -160,6 +169,8 @@ def flatten(cells, cell, prefix="xdut"):
                 full = ".".join(part for part in (prefix, path, instance) if part)
                 drain, gate, source, bulk = (outer(node) for node in nodes)
                 geometry = {key: numbers[key] for key in ("ad", "as", "pd", "ps") if key in numbers}
+                geometry.update({key: _squares(values[key], numbers["w"], where)
+                                 for key in ("nrd", "nrs") if key in values})
                 fingers.append(Finger(full, model, drain, gate, source, bulk, numbers["w"],
                                       numbers["l"], geometry))
             elif target in cells:
@@ -290,7 +301,7 @@ def operating_points(plot, fingers):
 def _geometry(finger, swapped):
     geometry = dict(finger.geometry)
     if swapped:
-        for first, second in (("ad", "as"), ("pd", "ps")):
+        for first, second in (("ad", "as"), ("pd", "ps"), ("nrd", "nrs")):
             if first in geometry or second in geometry:
                 geometry[first], geometry[second] = finger.geometry.get(second), finger.geometry.get(first)
     return " ".join(f"{key}={value:.6g}" for key, value in sorted(geometry.items()) if value is not None)

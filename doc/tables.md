@@ -243,10 +243,12 @@ mirror nfet M3 (W 5 um, L 1 um), both held at their bias of tt_0c (M1A at VSG
 
 Only the kit's multi-finger instance differs, and only away from tt, because the
 kit's corner shift of Vth reads its total W. The block never draws a device that
-way, and the binning rows of the specification measure it. The direct deck does
-not copy NRD and NRS. The schematic writes 0.29/W for both against the kit's
-default of 0.14/W, which moves gm/gds of M1A by 0.024 % at fs_70c and every other
-figure by less.
+way, and the binning rows of the specification measure it. The direct deck copies
+each finger's NRD and NRS in squares, swapped with drain and source where the finger
+is turned (the schematic writes 0.29/W for both, and the kit's default is 0.14/W).
+Before it did, the worst ID/W and gm/gds errors of ota_mmzcc at fs_70c, VCM 0.1 V,
+read 0.4021 % and 1.9519 %, and with the copy they read 0.4016 % and 1.9511 %
+(`python -m aitsizer lookups` on the schematic's netlist, 2026-12-25).
 
 Until ota_mmzcc exists, `make lookups-check` runs it at all ten corners on a test
 stage of the project's own: a bulk-driven pfet pair (2 fingers of 3 um, L 2 um a
