@@ -748,9 +748,15 @@ and the tail headroom still missed by 16 to 31 mV, because MT's L does not move 
 With the servo's source beside it (runs 6 and 7) MT and MPG went to L 1.5 um in run 6,
 which gave the smallest box and the worst headroom. Placing Cc over the rows takes
 339 um2 from the box at the committed sizes (15,583 against 15,921.7 um2), and runs 8
-and 9 spent the room on larger devices without meeting the headroom. A change that
-holds S at the slow-pfet cold corners, such as a servo that cannot enter triode there,
-is what the sizing needs next. Until it is made,
+and 9 spent the room on larger devices without meeting the headroom. Forward body bias on the
+pfet current sources, the floorplan issue's fourth suggestion, was not tried. It lowers
+their threshold, but a source in weak inversion needs 3 to 4 UT of VSD to stay
+saturated whatever its threshold, so it would not give MT the headroom that binds, and
+the sources would need an n-well apart from the other pfets on VDD and a bias of their
+own. What the sizing needs next is a change that lowers S at the slow-pfet cold
+corners. With G at VSS, S can fall no lower than the pair's VSG at half the tail
+current, so the servo has to take G closer to VSS there, or the pair has to run at a
+lower current density without the capacitance that a wider pair brings to X, Y and S. Until it is made,
 the area row stays listed with the committed sizing's placed box of 15,921.7 um2, and
 the least box of any run, 13,162 um2 (run 3), which misses other constraints.
 
