@@ -742,21 +742,34 @@ sf_0c with the bias current 2 sigma off. They pull against each other, which is 
 section "The pair's gate" describes: at slow pfets and cold the bulk-driven pair needs
 a large VSG, G falls towards VSS, the servo nfet MG enters triode and S rises towards
 VDD, which takes the tail source's headroom. Longer pfet sources buy the gain at
-ff_70c but cost area, and shorter ones return area but lose gain. None of the three changes moves that balance. With its L freed (runs 4
-and 5) the search gave MT 4 and 2 um while the other PB mirrors went to 8 and 4 um,
-and the tail headroom still missed by 16 to 31 mV, because MT's L does not move S.
-With the servo's source beside it (runs 6 and 7) MT and MPG went to L 1.5 um in run 6,
-which gave the smallest box and the worst headroom. Placing Cc over the rows takes
-339 um2 from the box at the committed sizes (15,583 against 15,921.7 um2), and runs 8
-and 9 spent the room on larger devices without meeting the headroom. Forward body bias on the
-pfet current sources, the floorplan issue's fourth suggestion, was not tried. It lowers
-their threshold, but a source in weak inversion needs 3 to 4 UT of VSD to stay
-saturated whatever its threshold, so it would not give MT the headroom that binds, and
-the sources would need an n-well apart from the other pfets on VDD and a bias of their
-own. What the sizing needs next is a change that lowers S at the slow-pfet cold
-corners. With G at VSS, S can fall no lower than the pair's VSG at half the tail
-current, so the servo has to take G closer to VSS there, or the pair has to run at a
-lower current density without the capacitance that a wider pair brings to X, Y and S. Until it is made,
+ff_70c but cost area, and shorter ones return area but lose gain. None of the three
+changes moves that balance. With its L freed (runs 4 and 5) the search gave MT 4 and 2
+um while the other PB mirrors went to 8 and 4 um, and the tail headroom still missed
+by 16 to 31 mV, because MT's L does not move S. With the servo's source beside it
+(runs 6 and 7) MT and MPG went to L 1.5 um in run 6, which gave the smallest box and
+the worst headroom. Placing Cc over the rows takes 339 um2 from the box at the
+committed sizes (15,583 against 15,921.7 um2), and runs 8 and 9 spent the room on
+larger devices without meeting the headroom. Forward body bias on the pfet current
+sources, the floorplan issue's fourth suggestion, was not tried. It lowers their
+threshold, but a source in weak inversion needs 3 to 4 UT of VSD to stay saturated
+whatever its threshold, so it would not give MT the headroom that binds, and the
+sources would need an n-well apart from the other pfets on VDD and a bias of their
+own.
+
+The operating point of the sizer's model at the committed sizes (`Evaluator.evaluate`
+on designs/ota_mmzcc/sizes.json, 2026-12-25) shows how little room S has at the cold
+corners with slow nfets. At fs_0c the stack from VSS to VDD is the load diode's VGS
+(Y at 0.297 V, X at 0.287 to 0.294 V), the pair's VSD (0.104 to 0.114 V) and MT's VSD
+(0.099 to 0.102 V). The tail and pair headroom each need 4 UT and 5 mV, 99.2 mV at
+0 C, so the load's VGS may take at most 0.302 V of the 0.5 V supply, and the servo,
+which holds S at MG's VGS (0.398 to 0.401 V there), has about 5 mV of window. At
+sf_0c the pair's VSG of 0.318 to 0.395 V takes G down to 5 to 28 mV, MG leaves
+saturation, and S follows the pair up to 0.401 V. Every run above misses the tail or
+pair headroom at these corners because the load's nfet VGS at slow nfets and cold is
+nearly the supply less two saturation voltages. What the sizing needs next is a load
+with less than an nfet VGS across it at slow nfets and cold, for example M3 and M4 at
+a lower current density (which costs area and capacitance on X and Y), or load nfets
+with forward body bias in a p-well of their own over deep n-well. Until it is made,
 the area row stays listed with the committed sizing's placed box of 15,921.7 um2, and
 the least box of any run, 13,162 um2 (run 3), which misses other constraints.
 
