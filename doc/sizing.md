@@ -270,9 +270,11 @@ short search (2 generations of a population of 1, one coordinate pass, the fixed
 runs on the default specification and on each of four variants with one row loosened:
 area 20,000 um2, GBW 9 kHz, phase margin 40 deg, supply current 1.2 uA. None of these
 short searches meets every constraint, so the test compares the summed violation.
-In the run of 2026-12-25 the default ended at 40.16. The GBW variant ended at 37.76 and
-the phase-margin variant at 37.51, while the area and current variants ended at 40.16,
-because neither row binds there.
+In its first run of 2026-12-25, with the sum of device islands as the area, the
+default ended at 40.16. The GBW variant ended at 37.76 and the phase-margin variant at
+37.51, while the area and current variants ended at 40.16, because neither row binds
+there. Section "Floorplan" gives the figures with the box and the wiring allowances in
+the model.
 
 ## Supplies past 0.5 V
 
@@ -766,7 +768,9 @@ which holds S at MG's VGS (0.398 to 0.401 V there), has about 5 mV of window. At
 sf_0c the pair's VSG of 0.318 to 0.395 V takes G down to 5 to 28 mV, MG leaves
 saturation, and S follows the pair up to 0.401 V. Every run above misses the tail or
 pair headroom at these corners because the load's nfet VGS at slow nfets and cold is
-nearly the supply less two saturation voltages. What the sizing needs next is a load
+nearly the supply less two saturation voltages. With 100 mV more, the hand-designed
+start met every constraint on the area model of its day (section "Supplies past
+0.5 V"). What the sizing needs next is a load
 with less than an nfet VGS across it at slow nfets and cold, for example M3 and M4 at
 a lower current density (which costs area and capacitance on X and Y), or load nfets
 with forward body bias in a p-well of their own over deep n-well. Until it is made,
