@@ -73,6 +73,29 @@ def cc_over_rows():
     floorplan._plan.cache_clear()
 
 
+def wide_load():
+    """Twice the finger counts for the load nfets and the output nfet, so that M3 and M4
+    can run at half the current density while M2 keeps the mirror rule"""
+    from aitsizer.size import optimise
+
+    optimise.FINGERS["M3"] = (1, 80)
+    optimise.FINGERS["MF"] = (1, 80)
+    optimise.M2_FINGERS = 192
+
+    # read a start under the old cap, so that a clipped M2 finds its trim; the start's
+    # M2 then follows the mirror rule without the cap
+    encode = optimise.Space.encode
+
+    def capped(self, entry):
+        optimise.M2_FINGERS = 96
+        try:
+            return encode(self, entry)
+        finally:
+            optimise.M2_FINGERS = 192
+
+    optimise.Space.encode = capped
+
+
 ATTEMPTS = {
     "tail_group": (lambda: own_group({"MT"}, "tail"),
                    "MT, the tail source, in a group of its own, so that its L can fall where "
@@ -80,6 +103,7 @@ ATTEMPTS = {
     "tail_servo_group": (lambda: own_group({"MT", "MPG"}, "tail"),
                          "MT and MPG, the tail's and the servo's sources, in a group of their own"),
     "cc_over_rows": (cc_over_rows, "Cc over a mirror array where it fits right of the array's met3 tracks"),
+    "wide_load": (wide_load, "M3, M4 and MF up to 80 fingers and M2 up to 192, for a lower load VGS"),
 }
 
 

@@ -616,7 +616,7 @@ out once for every arrangement the figures were 14 to 22 ms and at most 76.5 ms.
 
 The sizer's area is now this box (`Evaluator.area`), with its 10 % margin below the
 area row. No run of the sizer with it meets every constraint, with the circuit as it is
-or with any of three changes, so the committed sizing stays, and section "Floorplan:
+or with any of four changes, so the committed sizing stays, and section "Floorplan:
 attempts" gives the runs. With the box as the area, `tests/test_sizer_looser.py` runs a
 short search (2 generations) on the default specification and on each of area, GBW,
 phase margin and supply current loosened alone. With the box and the wiring allowances
@@ -695,16 +695,16 @@ coupling. No sizing made with the allowances in the model meets every constraint
 ## Floorplan: attempts
 
 With the floorplan's box as the area and the wiring allowances in the model, no run of
-the sizer meets every constraint. Four runs of `python -m aitsizer size` with the
-circuit as it is and six runs of `tests/cases/floorplan_attempts.py`, three circuit
-changes from two starts each, were made on 2026-12-25 with the default settings (60
+the sizer meets every constraint. Three runs of `python -m aitsizer size` with the
+circuit as it is and eight runs of `tests/cases/floorplan_attempts.py`, four changes
+from two starts each, were made on 2026-12-25 with the default settings (60
 generations, 6 coordinate passes, 3 pair rounds, the fixed seed). The script makes its
 change in its own process only and writes the best point, its box and each missed
-constraint to build/attempts/. A fifth run with the circuit as it is, from the
+constraint to build/attempts/. A fourth run with the circuit as it is, from the
 bias-chain copy of section "Bias chain under mismatch: attempts", was cut off by a
 restart of the machine and is not counted.
 
-The three changes:
+The four changes:
 
 1. `tail_group`: MT, the tail source, in a group of its own, so that its finger width
    and L can leave those of the other PB mirrors. Today all four share the pbias group,
@@ -715,6 +715,11 @@ The three changes:
    wherever it fits there at the fold width, so that it takes no room of its own. The
    plate's coupling to the buses under it is not counted and the block is not drawn,
    so this attempt bounds what the change can give.
+4. `wide_load`: the load nfets M3, M4 and MF allowed 80 fingers instead of 40, and the
+   output nfet M2 192 instead of 96, so that the load can run at half the current
+   density while M2 keeps the mirror rule. This one came after the analysis below. A
+   start whose M2 sat at the old cap of 96 takes the count that the mirror rule gives
+   without the cap.
 
 The summed violation is the cost less 10, the box is 13,500 um2 times one less the area
 slack, and a headroom figure is the shortfall against the sizer's margin of 4 UT and
@@ -731,11 +736,13 @@ slack, and a headroom figure is the shortfall against the sizer's margin of 4 UT
 | 7 | `tail_servo_group` | hand design | 16.01 | 17,440 | tail headroom at four corners (up to 35.8 mV), GBW at five corners (28.3 % at sf_0c), phase margin at sf_0c 1.82 deg, DC gain at ff_70c 0.24 dB |
 | 8 | `cc_over_rows` | committed sizing | 13.59 | 19,049 | tail headroom at ss_0c, sf_0c and fs_0c (up to 22.1 mV), DC gain at four corners (up to 1.37 dB), GBW at sf_0c 24.4 %, phase margin at sf_0c 0.28 deg |
 | 9 | `cc_over_rows` | hand design | 11.49 | 16,070 | tail headroom at ss_0c and fs_0c (up to 15.1 mV), pair headroom at fs_70c 3.0 mV, DC gain at three corners (up to 0.86 dB), GBW at sf_0c 33.1 % with its bias outside the tables, phase margin at sf_0c, latch factor at sf_0c |
+| 10 | `wide_load` | committed sizing | 9.77 | 16,725 | tail headroom at ss_0c, fs_0c and fs_70c (up to 26.9 mV at fs_0c), DC gain at four corners (up to 0.81 dB at ff_70c), GBW at sf_0c 11.4 % |
+| 11 | `wide_load` | hand design | 20.42 | 24,186 | tail headroom at ss_0c and fs_0c (up to 28.7 mV), DC gain at three corners (up to 0.90 dB), GBW at sf_0c 51.4 % with its bias outside the tables, phase margin at sf_0c 0.16 deg |
 
 Runs 1 to 3 are `python -m aitsizer size`, run 1 with no start given and runs 2 and 3
-with `--start designs/ota_mmzcc/sizes.json`. Runs 4 to 9 are
+with `--start designs/ota_mmzcc/sizes.json`. Runs 4 to 11 are
 `python3 tests/cases/floorplan_attempts.py NAME` and `... NAME hand`, 7,100 to 11,500
-evaluations each. The best of them, run 1, still misses by 8.82.
+evaluations each. The best of them, run 1, still misses by 8.82, and run 10 by 9.77.
 
 The box is not the binding constraint. Runs 3 and 6 reach boxes under 13,500 um2, and
 every run, whatever its box, misses the same three things: the tail headroom at the
@@ -744,12 +751,12 @@ sf_0c with the bias current 2 sigma off. They pull against each other, which is 
 section "The pair's gate" describes: at slow pfets and cold the bulk-driven pair needs
 a large VSG, G falls towards VSS, the servo nfet MG enters triode and S rises towards
 VDD, which takes the tail source's headroom. Longer pfet sources buy the gain at
-ff_70c but cost area, and shorter ones return area but lose gain. None of the three
-changes moves that balance. With its L freed (runs 4 and 5) the search gave MT 4 and 2
-um while the other PB mirrors went to 8 and 4 um, and the tail headroom still missed
-by 16 to 31 mV, because MT's L does not move S. With the servo's source beside it
-(runs 6 and 7) MT and MPG went to L 1.5 um in run 6, which gave the smallest box and
-the worst headroom. Placing Cc over the rows takes 339 um2 from the box at the
+ff_70c but cost area, and shorter ones return area but lose gain. None of the first
+three changes moves that balance. With its L freed (runs 4 and 5) the search gave MT 4
+and 2 um while the other PB mirrors went to 8 and 4 um, and the tail headroom still
+missed by 16 to 31 mV, because MT's L does not move S. With the servo's source beside
+it (runs 6 and 7) MT and MPG went to L 1.5 um in run 6, which gave the smallest box
+and the worst headroom. Placing Cc over the rows takes 339 um2 from the box at the
 committed sizes (15,583 against 15,921.7 um2), and runs 8 and 9 spent the room on
 larger devices without meeting the headroom. Forward body bias on the pfet current
 sources, the floorplan issue's fourth suggestion, was not tried. It lowers their
@@ -770,16 +777,23 @@ saturation, and S follows the pair up to 0.401 V. Every run above misses the tai
 pair headroom at these corners because the load's nfet VGS at slow nfets and cold is
 nearly the supply less two saturation voltages. With 100 mV more, the hand-designed
 start met every constraint on the area model of its day (section "Supplies past
-0.5 V"). What the sizing needs next is a load
-with less than an nfet VGS across it at slow nfets and cold, for example M3 and M4 at
-a lower current density (which costs area and capacitance on X and Y), or load nfets
-with forward body bias in a p-well of their own over deep n-well. Until it is made,
+0.5 V").
+
+The fourth change, `wide_load`, gave the search room for a load at a lower current
+density, and the search did not take it. Runs 10 and 11 lengthened M3 and M4 to L 2 um
+at 46 and 58 fingers (W/L of 69 and 145, against the committed 204 at L 0.5 um), a
+higher density, because the DC gain at ff_70c asks for longer load devices, and the
+tail headroom still missed by 20 to 29 mV. A lower load density therefore costs the
+gain at the hot corners, and what the sizing needs next is a load whose voltage does
+not rise with the gain that it gives, for example load nfets with forward body bias in
+a p-well of their own over deep n-well, or more of the gain taken in the output stage.
+Until such a change is made,
 the area row stays listed with the committed sizing's placed box of 15,921.7 um2, and
 the least box of any run, 13,162 um2 (run 3), which misses other constraints.
 
 The stretch row's 8,000 um2 is further still. At the 31.5 % of gate over box of the
 committed block, 8,000 um2 holds about 2,520 um2 of gate. The best points of runs 4
-to 9 keep 4,135 to 7,054 um2 of gate, 26 to 70 % of it in the pfet current sources and
+to 11 keep 4,135 to 8,755 um2 of gate, 26 to 70 % of it in the pfet current sources and
 the feed-forward pfets, whose L of 4 to 8 um holds the gain at the hot corners. The
 offset stretch row needs more gate, not less: M3 and M4 carry 87 % of the offset
 variance (Testbenches, "Offset"), so bringing the predicted 4.263 mV at tt_0c to 3 mV
