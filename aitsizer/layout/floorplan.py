@@ -235,27 +235,25 @@ class _Steps:
         self.done = True
         return False
 
-    def index_at(self, width):
-        """Index of the fold taken at width, or None when none fits"""
+    def _first(self, fits):
+        """Index of the first fold whose widest row fits, found as far as needed"""
         index = 0
         while True:
             while index >= len(self.steps):
                 if self.done or not self._more():
                     return None
-            if self.steps[index][0] <= width + 1e-9:
+            if fits(self.steps[index][0]):
                 return index
             index += 1
 
+    def index_at(self, width):
+        """Index of the fold taken at width, or None when none fits"""
+        return self._first(lambda widest: widest <= width + 1e-9)
+
     def below(self, width):
         """Widest row of the first fold narrower than width, None when there is none"""
-        index = 0
-        while True:
-            while index >= len(self.steps):
-                if self.done or not self._more():
-                    return None
-            if self.steps[index][0] < width - 1e-9:
-                return self.steps[index][0]
-            index += 1
+        index = self._first(lambda widest: widest < width - 1e-9)
+        return None if index is None else self.steps[index][0]
 
     @property
     def widest(self):

@@ -190,12 +190,13 @@ def loop(values, feedforward=True):
 
 
 def node_capacitances(v, feedforward=True):
-    """Total capacitance to ground of each node, the couplings counted whole"""
+    """Total capacitance to ground of each node, the couplings counted whole except
+    those from X to OUT, which join Cc"""
     x = (v["cgd1"] + v["cbd1"] + v["cddm"] + v["cgg2"] + v["cggc"] + v["cbot"] + v["cwx"]
-         + v["cwxy"] + v["cwxo"] + v["cwxs"])
+         + v["cwxy"] + v["cwxs"])
     y = (v["cgd1"] + v["cbd1"] + 2 * v["cggm"] + v["cddm"] - v["cgdm"] + v["cddc"] + v["cwy"]
          + v["cwxy"] + v["cwys"] + (v["cggf"] if feedforward else 0))
-    out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + v["cwxo"] + (v["cddo"] if feedforward else 0)
+    out = v["cdd2"] + v["cddl"] + v["cl"] + v["cwo"] + (v["cddo"] if feedforward else 0)
     z = v["cddf"] + v["cggz"] + v["cddz"] - v["cgdz"] + v["cggo"] + v["cwz"] if feedforward else 0.0
     return {"X": x, "Y": y, "OUT": out, "Z": z}
 

@@ -6,8 +6,8 @@ from typing import NamedTuple
 import klayout.db as db
 
 from aitsizer.kit import RULES
-from aitsizer.layout.cells import (PAIR_WIDTH, FetSize, MimSize, Plan, bd_pair, cmim, island, island_roles,
-                                   pair_islands)
+from aitsizer.layout.cells import (PAIR_WIDTH, FetSize, MimSize, Plan, bd_pair, cmim_box, island,
+                                   island_roles, pair_islands)
 from aitsizer.layout.draw import DBU, Canvas
 from aitsizer.size.topology import BY_NAME, DEVICES
 
@@ -38,14 +38,11 @@ def _extent(cell):
 def _drawn(kind, width, fingers, length, fold=PAIR_WIDTH):
     """Width and height (um) of one cell drawn into a scratch layout.
 
-    kind is nfet or pfet (one island), pair (bd_pair folded into rows of at most
-    fold um) or mim (cmim, whose plate is width by length and whose fingers are
-    ignored).
+    kind is nfet or pfet (one island) or pair (bd_pair folded into rows of at most
+    fold um).
     """
     layout = db.Layout()
     layout.dbu = DBU
-    if kind == "mim":
-        return _extent(cmim(layout, MimSize(width, length)))
     size = FetSize(width, fingers, length)
     if kind == "pair":
         return _extent(bd_pair(layout, size, width=fold))
@@ -79,7 +76,8 @@ def pair_box(finger_width, fingers, length, fold=PAIR_WIDTH):
 def mim_box(side, length=None):
     """Width and height (um) of cmim, square unless length is given"""
     side = float(side)
-    return _drawn("mim", side, 1, side if length is None else float(length))
+    x1, y1, x2, y2 = cmim_box(MimSize(side, side if length is None else float(length)))
+    return round(x2 - x1, 6), round(y2 - y1, 6)
 
 
 def well_strip(width, height):

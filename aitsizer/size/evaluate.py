@@ -77,21 +77,6 @@ def vth_slope(model):
     return found[0]
 
 
-@lru_cache(maxsize=None)
-def mim_margins():
-    """Drawn cmim box past the plate, from two drawn sizes"""
-    width_a, height_a = area.mim_box(10.0)
-    width_b, height_b = area.mim_box(20.0)
-    if abs((width_b - width_a) - 10.0) > 1e-6 or abs((height_b - height_a) - 10.0) > 1e-6:
-        raise ValueError("the drawn cmim does not grow with its plate")
-    return width_a - 10.0, height_a - 10.0
-
-
-def mim_area(side):
-    extra_width, extra_height = mim_margins()
-    return (side + extra_width) * (side + extra_height)
-
-
 def cc_value(side):
     return mim_capacitance_ff(side, side) * 1e-15
 

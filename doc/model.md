@@ -98,8 +98,8 @@ The closed forms assume widely spaced roots and an ideal mirror:
 
 Here gm1 is gmb1, gff the auxiliary transconductance above, gX (the conductance at X
 less gmc, which the cross-coupled nfet returns through the mirror) and gout the
-conductances at X and OUT, Cc includes cgd2, and CX, CY, CZ and COUT are the
-node capacitances with each coupling counted whole. Without the auxiliary branch
+conductances at X and OUT, Cc includes cgd2 and the X to OUT wiring cwxo, and CX,
+CY, CZ and COUT are the node capacitances with every other coupling counted whole. Without the auxiliary branch
 the zero is the Miller zero gm2/Cc in the right half-plane. GBW and phase margin
 of the closed form come from the same response built on these roots.
 
