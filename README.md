@@ -15,7 +15,8 @@ tolerance. With VDD 5 % low (0.475 V), the GBW fails its row at sf_0c, VCM 0.4 V
 (9.76 kHz), and the DC gain fails at VCM 0.4 V at every 70 C corner (36.54 dB at
 ff_70c). At 0.45 V the DC gain fails at VCM 0.4 V at every corner (28.83 dB at
 sf_70c). These figures come from the openloop testbench on the committed schematic
-(`signoff run tests/cases/vdd_low.toml --only spec`, 2026-12-25).
+(`signoff sim signoff/ota_mmzcc.toml openloop --schematic --at vdd=0.475,0.45`,
+2026-12-25).
 
 ## Commands
 
